@@ -1,0 +1,237 @@
+HOLT integrator OTA, differential and common-mode loop gain in the four frame loads
+.include $ROOT/ip/holt_gain_stage.sp
+
+.param dcap=0
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+vexsrc vex_src 0 1.65
+xrvex vex_src vex 0 rppd w=2u l=7.5u $ 1 kohm
+vcmsrc vcm_src 0 1.5
+xrvcm vcm_src vcm 0 rppd w=2u l=7.5u $ 1 kohm
+
+* BIAS
+xbias vdd 0 isrc isnk isrc_amp holt_bias
+
+* PHASE CONTROLS
+* Static levels, set for each load in the control section.
+vrst rst_src 0 0
+vrstb rstb_src 0 0
+vexh exh_src 0 0
+vexhb exhb_src 0 0
+vexl exl_src 0 0
+vexlb exlb_src 0 0
+xrrst rst_src rst 0 rppd w=2u l=7.5u
+xrrstb rstb_src rst_b 0 rppd w=2u l=7.5u
+xrexh exh_src exh 0 rppd w=2u l=7.5u
+xrexhb exhb_src exh_b 0 rppd w=2u l=7.5u
+xrexl exl_src exl 0 rppd w=2u l=7.5u
+xrexlb exlb_src exl_b 0 rppd w=2u l=7.5u
+
+* SENSOR
+csp exp inp {2p+dcap}
+csn exn inp {2p-dcap}
+cpadp exp 0 1p
+cpadn exn 0 1p
+cpads inp 0 1p
+
+* INTEGRATOR
+* holt_integrator is built here from its three leaves so that both loops can be opened.
+xswitches inp inn outp outn exp exn refp refn vex vdd 0 rst rst_b exh exh_b exl exl_b holt_switches
+xcaps inp inn outp outn refp refn 0 holt_caps
+xota ota_inp ota_inn outp outn senp senn vcm isrc isnk vdd 0 holt_ota
+
+* DIFFERENTIAL BREAK AT THE OTA INPUTS
+vbrp ota_inp inp dc 0 ac 0
+vbrn ota_inn inn dc 0 ac 0
+ibrp 0 inp dc 0 ac 0
+ibrn 0 inn dc 0 ac 0
+
+* COMMON-MODE BREAK AT THE SENSE WIRES
+vbcp senp outp dc 0 ac 0
+vbcn senn outn dc 0 ac 0
+ibcp 0 outp dc 0 ac 0
+ibcn 0 outn dc 0 ac 0
+
+* GAIN STAGE
+* In autozero during the reset loads and in amplify during the others.
+vaz az_src 0 0
+vazb azb_src 0 0
+vamp amp_src 0 0
+vampb ampb_src 0 0
+xraz az_src az 0 rppd w=2u l=7.5u
+xrazb azb_src az_b 0 rppd w=2u l=7.5u
+xramp amp_src amp 0 rppd w=2u l=7.5u
+xrampb ampb_src amp_b 0 rppd w=2u l=7.5u
+xgain outp outn vout vcm isrc_amp az az_b amp amp_b vdd 0 holt_gain_stage
+cload vout 0 5p
+
+* DC PATHS FOR FLOATING NODES
+* In the amplify loads the OTA inputs are held by capacitors only. A 10 Gohm resistor
+* across each feedback capacitor sets their operating point at the reset level, and
+* 10 Gohm to ground does the same for floating plates. 1 Tohm conducts no more than
+* the solver gmin, which moved the inputs by 0.1 V and stalled the operating point.
+rdcp inp outn 10g
+rdcn inn outp 10g
+rflp exp 0 10g
+rfln exn 0 10g
+rflrp refp 0 10g
+rflrn refn 0 10g
+rdcvp xgain.vp vcm 10g
+rdcvn xgain.vn vout 10g
+
+
+.control
+setplot const
+let pm_diff_worst = 1000
+let pm_cm_worst = 1000
+let misses_diff = 0
+let misses_cm = 0
+let gain_reset = 0
+let vddv = 0
+op
+let const.vddv = v(vdd)
+
+* LOADS
+* 0 reset, plates driven (exl)   1 reset, plates floating
+* 2 amplify, plates floating     3 amplify, plates driven (exh)
+foreach state 0 1 2 3
+  let rstv = 0
+  let exhv = 0
+  let exlv = 0
+  if $state = 0
+    let rstv = const.vddv
+    let exlv = const.vddv
+  end
+  if $state = 1
+    let rstv = const.vddv
+  end
+  if $state = 3
+    let exhv = const.vddv
+  end
+  alter vrst dc = $&rstv
+  alter vrstb dc = $&const.vddv - $&rstv
+  alter vexh dc = $&exhv
+  alter vexhb dc = $&const.vddv - $&exhv
+  alter vexl dc = $&exlv
+  alter vexlb dc = $&const.vddv - $&exlv
+  let azv = rstv
+  alter vaz dc = $&azv
+  alter vazb dc = $&const.vddv - $&azv
+  alter vamp dc = $&const.vddv - $&azv
+  alter vampb dc = $&azv
+
+* TIAN DOUBLE INJECTION
+* Loop 0 is differential (antisymmetric injection), loop 1 is common mode (symmetric).
+  foreach loop 0 1
+    if $loop = 0
+      alter @vbrp[acmag] = 1
+      alter @vbrn[acmag] = 1
+      alter @vbrn[acphase] = 180
+    else
+      alter @vbcp[acmag] = 1
+      alter @vbcn[acmag] = 1
+    end
+    ac dec 20 10 10g
+    if $loop = 0
+      let tv = -(v(inp) - v(inn))/(v(ota_inp) - v(ota_inn))
+    else
+      let tv = -(v(outp) + v(outn))/(v(senp) + v(senn))
+    end
+    set vplot = $curplot
+    alter @vbrp[acmag] = 0
+    alter @vbrn[acmag] = 0
+    alter @vbcp[acmag] = 0
+    alter @vbcn[acmag] = 0
+
+    if $loop = 0
+      alter @ibrp[acmag] = 1
+      alter @ibrn[acmag] = 1
+      alter @ibrn[acphase] = 180
+    else
+      alter @ibcp[acmag] = 1
+      alter @ibcn[acmag] = 1
+    end
+    ac dec 20 10 10g
+    if $loop = 0
+      let iforward = -(i(vbrp) - i(vbrn))
+    else
+      let iforward = -(i(vbcp) + i(vbcn))
+    end
+    alter @ibrp[acmag] = 0
+    alter @ibrn[acmag] = 0
+    alter @ibcp[acmag] = 0
+    alter @ibcn[acmag] = 0
+
+    let ti = (2 - iforward)/iforward
+    let tv = {$vplot}.tv
+    let tloop = (tv*ti - 1)/(tv + ti + 2)
+
+* UNITY-GAIN CROSSING
+* The phase starts at 0 for negative feedback; a loop that starts near 180 degrees is
+* positive feedback and is moved to -180, so its margin comes out negative.
+    let tmag = mag(tloop)
+    let tphase = 180/pi*cph(tloop)
+    if tphase[0] > 90
+      let tphase = tphase - 360
+    end
+    let freq = real(frequency)
+    let npoints = length(tmag)
+    let nlast = npoints - 2
+    let below = tmag[0,nlast]
+    let above = tmag[1,nlast+1]
+    let index = vector(nlast+1)
+    let crossing = (below ge 1) and (above lt 1)
+    let marked = crossing*index + crossing - 1
+    let k = vecmax(marked)
+    let tlow = tmag[0]
+    if (k ge 0) and (tlow > 1)
+      let m0 = log10(tmag[k])
+      let m1 = log10(tmag[k+1])
+      let x = m0/(m0 - m1)
+      let fu = 10^(log10(freq[k]) + x*(log10(freq[k+1]) - log10(freq[k])))
+      let pm = 180 + tphase[k] + x*(tphase[k+1] - tphase[k])
+      echo load $state loop $loop: low-frequency gain $&tlow, crossing $&fu Hz, margin $&pm deg
+      if $loop = 0
+        if $state = 0
+          let const.gain_reset = tlow
+        end
+        if pm < const.pm_diff_worst
+          let const.pm_diff_worst = pm
+        end
+      else
+        if pm < const.pm_cm_worst
+          let const.pm_cm_worst = pm
+        end
+      end
+    else
+      echo load $state loop $loop: no unity-gain crossing, low-frequency gain $&tlow
+      if $loop = 0
+        let const.misses_diff = const.misses_diff + 1
+      else
+        let const.misses_cm = const.misses_cm + 1
+      end
+    end
+  end
+end
+
+* FIGURES
+* A loop without a crossing leaves its figure unprinted, which fails its row.
+* dc_gain_db is the differential loop gain at 10 Hz in load 0, where the reset
+* switches close unity feedback, so it equals the OTA gain under its real load.
+setplot const
+if misses_diff = 0
+  let dc_gain = 20*log10(gain_reset)
+  echo "pm_deg = $&pm_diff_worst"
+  echo "dc_gain_db = $&dc_gain"
+else
+  echo differential loop: $&misses_diff loads without a crossing, pm_deg not printed
+end
+if misses_cm = 0
+  echo "pm_cm_deg = $&pm_cm_worst"
+else
+  echo common-mode loop: $&misses_cm loads without a crossing, pm_cm_deg not printed
+end
+.endc
+
+.end

@@ -1,0 +1,18 @@
+* Bench sensor
+* The plates see 2 pF + dC and 2 pF - dC. The fixed parts are plain
+* capacitors, and dC enters as its charge dC (v(exp) - v(exn)) on a 1 pF
+* capacitor whose far side follows sen, so it adds no load to sen. The control
+* node dc carries dC in pF. A capacitor given by an expression did the same
+* but slowed the transient about tenfold.
+
+.subckt holt_sensor exp exn sen dc vss
+csense_p exp sen 2p
+csense_n exn sen 2p
+bdelta drive vss v='v(sen) + (v(exp) - v(exn)) * v(dc)'
+cdelta drive sen 1p
+
+* pad and wiring
+cpad_exp exp vss 1p
+cpad_exn exn vss 1p
+cpad_sen sen vss 1p
+.ends holt_sensor

@@ -1,0 +1,69 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+SCRIPT = os.path.join(ROOT, "tools", "channel_figures.py")
+TAU = 100e-9
+
+
+def run(figures, case):
+    result = subprocess.run([sys.executable, SCRIPT, figures, os.path.join(HERE, "cases", case)],
+                            capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return result.returncode, values, result.stderr
+
+
+def channel(case):
+    code, values, errors = run("channel", case)
+    assert code == 0, errors
+    return values
+
+
+def test_linear_ramp():
+    values = channel("ramp.txt")
+    assert values["gain_mv_ff"] == pytest.approx(2.0, abs=1e-4)
+    assert values["inl_pct"] < 1e-4
+    assert values["function_error_pct"] < 1e-4
+    assert values["settle_us"] == pytest.approx(TAU * math.log(2000) * 1e6, abs=0.05)
+    assert values["power_mw"] == pytest.approx(3.3 * 0.5 + 1.2 * 0.1, rel=1e-3)
+
+
+def test_sign_swapped_sensor():
+    values = channel("swapped.txt")
+    assert values["gain_mv_ff"] == pytest.approx(-2.0, abs=1e-4)
+    assert values["function_error_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["bow_a.txt", "bow_b.txt"])
+def test_inl_takes_the_worst_deviation(case):
+    values = channel(case)
+    assert values["inl_pct"] == pytest.approx(0.25, abs=1e-3)
+    assert values["gain_mv_ff"] == pytest.approx(2.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["settle_a.txt", "settle_b.txt"])
+def test_settling_takes_the_slowest_frame(case):
+    values = channel(case)
+    assert values["settle_us"] == pytest.approx(150e-9 * math.log(2000) * 1e6, abs=0.05)
+
+
+def test_offset_through_the_measured_gain():
+    code, values, errors = run("offset", "offset.txt")
+    assert code == 0, errors
+    assert values["offset_ff"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["truncated.txt", "garbled.txt", "absent.txt"])
+def test_bad_waveform_prints_no_figure(case):
+    code, values, errors = run("channel", case)
+    assert code != 0
+    assert values == {}
+    assert errors.startswith("error:")
