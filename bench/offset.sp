@@ -6,8 +6,10 @@ HOLT channel offset at dC = 0, referred through the gain of the same run
 .include $ROOT/bench/sequencer.sp
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+* The run starts from zero with the supplies ramping in 200 ns (uic), because
+* the operating point of the whole channel failed in some mismatch samples.
+vdd vdd 0 pwl(0 0 200n {vdd})
+vddd vddd 0 pwl(0 0 200n {vddd})
 
 * REFERENCES THROUGH 1 KOHM OF RPPD
 vex_source vex_source 0 1.65
@@ -38,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(dc) v(vcm)
-tran 2n 25u 0 5n
+tran 2n 25u 0 5n uic
 wrdata offset.txt v(vout) v(valid) v(dc) v(vcm)
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * BIAS AND TAIL
 xmb isrc isrc vss vss sg13_hv_nmos w=10u l=2u ng=2     $ 10 uA reference diode, 5 um fingers shared by every mirror
-xmt tail isrc vss vss sg13_hv_nmos w=25u l=2u ng=5     $ 25 uA tail, slew 14 V/us or more into 5 pF
+xmt tail isrc vss vss sg13_hv_nmos w=40u l=2u ng=8     $ 40 uA tail, slew 13 V/us with Cc
 
 * INPUT PAIR
 xm1 d1 vn tail vss sg13_hv_nmos w=40u l=2u ng=4        $ near weak inversion, gm 0.17 mS for the GBW with Cc
@@ -13,12 +13,12 @@ xm3 d1 d1 vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4       $ same length and finger 
 xm4 n1 d1 vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4
 
 * OUTPUT STAGE
-xm6 vout n1 vdd vdd sg13_hv_pmos w=180u l=0.5u ng=36   $ 9x the mirror, 113 uA, gm 1.3 mS for the second pole
-xm7 vout isrc vss vss sg13_hv_nmos w=110u l=2u ng=22   $ 11x the diode, 0.2 V saturation keeps the gain at 0.4 V
+xm6 vout n1 vdd vdd sg13_hv_pmos w=180u l=0.5u ng=36   $ 9x the mirror, 180 uA, gm for the second pole
+xm7 vout isrc vss vss sg13_hv_nmos w=180u l=2u ng=36   $ 18x the diode, 0.2 V saturation keeps the gain at 0.4 V
 
 * MILLER COMPENSATION
 xrz n1 nc vss rppd w=1u l=18u                          $ 4.7 kohm, puts the zero in the left half plane near the second pole
-xcc nc vout cap_cmim w=31.6u l=31.6u                   $ 1.5 pF, GBW with the input pair
+xcc nc vout cap_cmim w=44.7u l=44.7u                   $ 3 pF, trades GBW for output noise bandwidth
 
 * WIRING
 xwn1 n1 vss cparasitic c=20f                           $ Miller node route

@@ -1,21 +1,35 @@
 .subckt holt_gain_network outp outn vp vn vout vcm az az_b amp amp_b vdd vss
 
-* C1, FOUR UNITS A SIDE
+* C1, EIGHT UNITS A SIDE
 * Units are 0.5 pF (18.2 um square), with the top plate (PLUS) on the amplifier input and the bottom plate on the driven node.
+* C1 = 4 pF and C2 = 2 pF rather than 2 pF and 1 pF, because the charge sampled when autozero opens adds
+* 3 kT / C2 at the output and took half of the noise budget at 1 pF.
 xc1n1 vn outn cap_cmim w=18.2u l=18.2u
 xc1n2 vn outn cap_cmim w=18.2u l=18.2u
 xc1n3 vn outn cap_cmim w=18.2u l=18.2u
 xc1n4 vn outn cap_cmim w=18.2u l=18.2u
+xc1n5 vn outn cap_cmim w=18.2u l=18.2u
+xc1n6 vn outn cap_cmim w=18.2u l=18.2u
+xc1n7 vn outn cap_cmim w=18.2u l=18.2u
+xc1n8 vn outn cap_cmim w=18.2u l=18.2u
 xc1p1 vp outp cap_cmim w=18.2u l=18.2u
 xc1p2 vp outp cap_cmim w=18.2u l=18.2u
 xc1p3 vp outp cap_cmim w=18.2u l=18.2u
 xc1p4 vp outp cap_cmim w=18.2u l=18.2u
+xc1p5 vp outp cap_cmim w=18.2u l=18.2u
+xc1p6 vp outp cap_cmim w=18.2u l=18.2u
+xc1p7 vp outp cap_cmim w=18.2u l=18.2u
+xc1p8 vp outp cap_cmim w=18.2u l=18.2u
 
-* C2, TWO UNITS A SIDE
+* C2, FOUR UNITS A SIDE
 xc2n1 vn fa cap_cmim w=18.2u l=18.2u
 xc2n2 vn fa cap_cmim w=18.2u l=18.2u
+xc2n3 vn fa cap_cmim w=18.2u l=18.2u
+xc2n4 vn fa cap_cmim w=18.2u l=18.2u
 xc2p1 vp fb cap_cmim w=18.2u l=18.2u
 xc2p2 vp fb cap_cmim w=18.2u l=18.2u
+xc2p3 vp fb cap_cmim w=18.2u l=18.2u
+xc2p4 vp fb cap_cmim w=18.2u l=18.2u
 
 * AUTOZERO SWITCHES ON THE INPUTS
 * Small gates, the PMOS three times as wide as the NMOS. The charge they leave on vn and vp then gives at most 2 mV of
