@@ -18,7 +18,7 @@ xm7 vout isrc vss vss sg13_hv_nmos w=180u l=2u ng=36   $ 18x the diode, 0.2 V sa
 
 * MILLER COMPENSATION
 xrz n1 nc vss rppd w=1u l=18u                          $ 4.7 kohm, puts the zero in the left half plane near the second pole
-xcc nc vout cap_cmim w=44.7u l=44.7u                   $ 3 pF, trades GBW for output noise bandwidth
+xcc nc vout cap_cmim w=54.8u l=54.8u                   $ 4.5 pF, trades GBW for output noise bandwidth
 
 * WIRING
 xwn1 n1 vss cparasitic c=20f                           $ Miller node route
