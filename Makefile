@@ -5,7 +5,7 @@ RTL = rtl/holt_sequencer.sv
 COSIM = build/rtl/holt_sequencer.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test cases channel signoff check clean
+.PHONY: all rtl test cases channel pad signoff check clean
 
 all: rtl
 
@@ -23,6 +23,9 @@ cases:
 
 channel: rtl
 	signoff sim signoff/holt.toml channel --corner $(CORNER)
+
+pad: rtl
+	signoff sim signoff/holt.toml channel --corner typical --at sen_pad=1.2p --out build/pad
 
 signoff: rtl
 	@echo "== open items (signoff/pending)"

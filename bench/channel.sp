@@ -26,12 +26,15 @@ vreset rst_n 0 pwl(0 0 100n 0 102n {vddd})
 xsequencer clk clk_frame rst_n rst az amp exh exl valid vddd 0 holt_sequencer_cosim
 
 * SENSOR
+* sen_pad is the pad and wiring capacitance on sen, which the balance
+* capacitor on inn matches at 1 pF.
+.param sen_pad=1p
 * Two warm-up frames at dC = 0, then -500 fF to +500 fF in steps of 100 fF.
 * Each step is made in slot 6, while the plates rest and the integrator is reset.
 vdc dc 0 pwl(0 0 9.60u 0 9.70u -0.5 13.60u -0.5 13.70u -0.4 17.60u -0.4 17.70u -0.3
 + 21.60u -0.3 21.70u -0.2 25.60u -0.2 25.70u -0.1 29.60u -0.1 29.70u 0 33.60u 0 33.70u 0.1
 + 37.60u 0.1 37.70u 0.2 41.60u 0.2 41.70u 0.3 45.60u 0.3 45.70u 0.4 49.60u 0.4 49.70u 0.5)
-xsensor exp exn sen dc 0 holt_sensor
+xsensor exp exn sen dc 0 holt_sensor pad_sen={sen_pad}
 
 * CHANNEL
 xchannel vdd vddd 0 rst az amp exh exl vcm vex exp exn sen vout holt_channel

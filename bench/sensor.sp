@@ -5,7 +5,7 @@
 * node dc carries dC in pF. A capacitor given by an expression did the same
 * but slowed the transient about tenfold.
 
-.subckt holt_sensor exp exn sen dc vss
+.subckt holt_sensor exp exn sen dc vss pad_sen=1p
 csense_p exp sen 2p
 csense_n exn sen 2p
 bdelta drive vss v='v(sen) + (v(exp) - v(exn)) * v(dc)'
@@ -14,5 +14,5 @@ cdelta drive sen 1p
 * pad and wiring
 cpad_exp exp vss 1p
 cpad_exn exn vss 1p
-cpad_sen sen vss 1p
+cpad_sen sen vss {pad_sen}
 .ends holt_sensor
