@@ -29,8 +29,8 @@ xnet outp outn vp vn y vcm az az_b amp amp_b vdd 0 holt_gain_network
 cload y 0 5p
 
 * vn and vp float in amplify, so these only set the operating point
-rdcn y vn 1t
-rdcp vcm vp 1t
+rdcn y vn 10g
+rdcp vcm vp 10g
 .ends probe_copy
 
 * SUPPLY AND STATIC PHASES

@@ -32,11 +32,16 @@ cload vout 0 5p
 
 * DC PATHS FOR THE HELD NODES
 * In the amplify phase the OTA inputs and the amplifier inputs hold charge
-* only. 1 TOhm gives them an operating point and adds noise below 1 Hz only.
-rhold_sen sen vcm 1T
-rhold_inn xchannel.inn vcm 1T
-rhold_vp xchannel.xgain.vp vcm 1T
-rhold_vn xchannel.xgain.vn vcm 1T
+* only. 10 GOhm across each feedback capacitor, from vp to vcm and from vn to
+* vout gives them an operating point, and its noise lies mostly below the band
+* that the double sampling passes. Junction leakage at 125 C still lifts the
+* held nodes by about 0.4 V through these resistors. With 1 TOhm to vcm
+* instead, the operating point needed ngspice's transient fallback and the
+* estimate moved by less than 1 %.
+rhold_p sen xchannel.outn 10G
+rhold_n xchannel.inn xchannel.outp 10G
+rhold_vp xchannel.xgain.vp vcm 10G
+rhold_vn xchannel.xgain.vn vout 10G
 
 * THERMOMETER
 btemperature celsius 0 v=temper

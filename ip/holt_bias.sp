@@ -5,41 +5,41 @@
 * mn_ref runs close to its zero-temperature-coefficient point, so the current falls
 * by only about 7% from -40 to 125 C. The slow and fast corners move that voltage
 * and the rppd sheet resistance in the same direction, and the two largely cancel.
-xmp_master  drain_master gate_p vdd vdd sg13_hv_pmos w=2u l=5u m=3      $ 3 uA, 1 uA a unit
-xmpc_master gate_p casc_p drain_master vdd sg13_hv_pmos w=4u l=1u m=3  $ cascode, wide for headroom
-xmn_follow  gate_p loop ref vss sg13_hv_nmos w=10u l=1u m=2             $ wide, low gate voltage for headroom
+xmp_master  drain_master gate_p vdd vdd sg13_hv_pmos w=6u l=5u ng=3      $ 3 uA, 1 uA a unit
+xmpc_master gate_p casc_p drain_master vdd sg13_hv_pmos w=12u l=1u ng=3  $ cascode, wide for headroom
+xmn_follow  gate_p loop ref vss sg13_hv_nmos w=20u l=1u ng=2             $ wide, low gate voltage for headroom
 xr_ref      ref vss vss rppd w=0.5e-6 l=700e-6                          $ 1.08 V / 3 uA
 
-xmp_mirror  drain_mirror gate_p vdd vdd sg13_hv_pmos w=2u l=5u m=3
-xmpc_mirror loop casc_p drain_mirror vdd sg13_hv_pmos w=4u l=1u m=3
-xmnc_ref    loop casc_n drain_ref vss sg13_hv_nmos w=4u l=1u m=3        $ holds mn_ref at the drain voltage of mn_sink
-xmn_ref     drain_ref ref vss vss sg13_hv_nmos w=1u l=10u m=3           $ 1 uA a unit, near zero TC
+xmp_mirror  drain_mirror gate_p vdd vdd sg13_hv_pmos w=6u l=5u ng=3
+xmpc_mirror loop casc_p drain_mirror vdd sg13_hv_pmos w=12u l=1u ng=3
+xmnc_ref    loop casc_n drain_ref vss sg13_hv_nmos w=12u l=1u ng=3        $ holds mn_ref at the drain voltage of mn_sink
+xmn_ref     drain_ref ref vss vss sg13_hv_nmos w=3u l=10u ng=3           $ 1 uA a unit, near zero TC
 
 * CASCODE BIAS
-xmp_cn      drain_cn gate_p vdd vdd sg13_hv_pmos w=2u l=5u m=1
-xmpc_cn     casc_n casc_p drain_cn vdd sg13_hv_pmos w=4u l=1u m=1
-xmn_cn      casc_n casc_n vss vss sg13_hv_nmos w=1u l=30u m=1           $ puts NMOS mirror drains at about 0.6 V
+xmp_cn      drain_cn gate_p vdd vdd sg13_hv_pmos w=2u l=5u
+xmpc_cn     casc_n casc_p drain_cn vdd sg13_hv_pmos w=4u l=1u
+xmn_cn      casc_n casc_n vss vss sg13_hv_nmos w=1u l=30u           $ puts NMOS mirror drains at about 0.6 V
 
-xmn_cp      drain_cp ref vss vss sg13_hv_nmos w=1u l=10u m=1
-xmnc_cp     casc_p casc_n drain_cp vss sg13_hv_nmos w=4u l=1u m=1
-xmp_cp      casc_p casc_p vdd vdd sg13_hv_pmos w=1u l=12u m=1           $ puts PMOS mirror drains about 0.6 V below vdd
+xmn_cp      drain_cp ref vss vss sg13_hv_nmos w=1u l=10u
+xmnc_cp     casc_p casc_n drain_cp vss sg13_hv_nmos w=4u l=1u
+xmp_cp      casc_p casc_p vdd vdd sg13_hv_pmos w=1u l=12u           $ puts PMOS mirror drains about 0.6 V below vdd
 
 * START-UP
 * With ref low, the long pull-up holds start high at any point of a supply ramp.
 * mn_kick then draws the master current into ref and mn_kickc pulls the cascode
 * gates down. Once ref is up, mn_sense holds start near vss and both are off.
-xmp_pull    start vss vdd vdd sg13_hv_pmos w=0.3u l=50u m=1             $ 0.6 uA, always on
-xmn_sense   start ref vss vss sg13_hv_nmos w=4u l=1u m=1
-xmn_kick    gate_p start ref vss sg13_hv_nmos w=1u l=2u m=1
-xmn_kickc   casc_p start vss vss sg13_hv_nmos w=1u l=2u m=1
+xmp_pull    start vss vdd vdd sg13_hv_pmos w=0.3u l=50u             $ 0.6 uA, always on
+xmn_sense   start ref vss vss sg13_hv_nmos w=4u l=1u
+xmn_kick    gate_p start ref vss sg13_hv_nmos w=1u l=2u
+xmn_kickc   casc_p start vss vss sg13_hv_nmos w=1u l=2u
 
 * OUTPUTS
-xmp_ota     drain_ota gate_p vdd vdd sg13_hv_pmos w=2u l=5u m=10        $ 10 uA sourced
-xmpc_ota    isrc_ota casc_p drain_ota vdd sg13_hv_pmos w=4u l=1u m=10
-xmp_amp     drain_amp gate_p vdd vdd sg13_hv_pmos w=2u l=5u m=10        $ 10 uA sourced
-xmpc_amp    isrc_amp casc_p drain_amp vdd sg13_hv_pmos w=4u l=1u m=10
-xmn_sink    drain_sink ref vss vss sg13_hv_nmos w=1u l=10u m=10         $ 10 uA sunk
-xmnc_sink   isnk_ota casc_n drain_sink vss sg13_hv_nmos w=4u l=1u m=10
+xmp_ota     drain_ota gate_p vdd vdd sg13_hv_pmos w=20u l=5u ng=10        $ 10 uA sourced
+xmpc_ota    isrc_ota casc_p drain_ota vdd sg13_hv_pmos w=40u l=1u ng=10
+xmp_amp     drain_amp gate_p vdd vdd sg13_hv_pmos w=20u l=5u ng=10        $ 10 uA sourced
+xmpc_amp    isrc_amp casc_p drain_amp vdd sg13_hv_pmos w=40u l=1u ng=10
+xmn_sink    drain_sink ref vss vss sg13_hv_nmos w=10u l=10u ng=10         $ 10 uA sunk
+xmnc_sink   isnk_ota casc_n drain_sink vss sg13_hv_nmos w=40u l=1u ng=10
 
 * WIRING
 xc_ref      ref vss cparasitic c=20f                                    $ long resistor routing
