@@ -4,36 +4,13 @@ HOLT channel offset at dC = 0, referred through the gain of the same run
 .include $ROOT/ip/holt_channel.sp
 .include $ROOT/bench/sensor.sp
 .include $ROOT/bench/sequencer.sp
-
-* SUPPLIES
-* The run starts from zero with the supplies ramping in 200 ns (uic), because
-* the operating point of the whole channel failed in some mismatch samples.
-vdd vdd 0 pwl(0 0 200n {vdd})
-vddd vddd 0 pwl(0 0 200n {vddd})
-
-* REFERENCES THROUGH 1 KOHM OF RPPD
-vex_source vex_source 0 1.65
-xr_vex vex_source vex 0 rppd w=1u l=3.6u
-vcm_source vcm_source 0 1.5
-xr_vcm vcm_source vcm 0 rppd w=1u l=3.6u
-
-* CLOCKS AND RESET
-* Frame edges at 0.5 us + 4 us k. The first edge comes after the reset is
-* released, and slot 0 follows each edge by three slot-clock edges.
-vclk clk 0 pwl(0 0 60n 0 62n {vddd} 122.5n {vddd} 124.5n 0 125n 0) r=0
-vframe clk_frame 0 pwl(0 0 498n 0 500n {vddd} 2498n {vddd} 2500n 0 4498n 0) r=498n
-vreset rst_n 0 pwl(0 0 100n 0 102n {vddd})
-xsequencer clk clk_frame rst_n rst az amp exh exl valid vddd 0 holt_sequencer_cosim
+.include $ROOT/bench/frame.sp
 
 * SENSOR
 * Two warm-up frames and two frames at dC = 0, then +500 fF and -500 fF for the gain.
 * Each step is made in slot 6, while the plates rest and the integrator is reset.
 vdc dc 0 pwl(0 0 17.60u 0 17.70u 0.5 21.60u 0.5 21.70u -0.5)
 xsensor exp exn sen dc 0 holt_sensor
-
-* CHANNEL
-xchannel vdd vddd 0 rst az amp exh exl vcm vex exp exn sen vout holt_channel
-cload vout 0 5p
 
 .control
 set num_threads=1

@@ -64,3 +64,32 @@ each fault, the change it made to the plan and the run that now covers it.
        edges.
      - The channel bench runs with both clocks, one frame per ``clk_frame``
        period.
+
+Sensitivity to the capacitance on sen
+-------------------------------------
+
+The balance capacitor matches 1 pF on ``sen``. We ran the channel once at the
+typical corner with 1.2 pF there instead (``make pad``, that is
+``signoff sim signoff/holt.toml channel --corner typical --at sen_pad=1.2p``,
+on 2026-12-22, transistor schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance on ``sen``
+     - Gain (mV/fF)
+     - Function error (% of span)
+     - INL (% of span)
+   * - 1.0 pF
+     - 1.9991
+     - 0.105
+     - 0.0006
+   * - 1.2 pF
+     - 1.9762
+     - 0.672
+     - 0.0055
+
+The extra 0.2 pF costs 1.1 % of gain, in line with the 0.6 % for each 0.1 pF
+that the common-mode term predicts. The 1.0 pF row is the channel bench at
+typical on the same day.
+

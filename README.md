@@ -17,6 +17,36 @@ The sensor's outer plates are driven in opposite phase by 1.65 V steps, so only 
        holt_bias --+   +--- holt_shifter x5 --+--- sg13g2_buf_2 x5 --- holt_sequencer (rtl/)
 ```
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 3.0 V to 3.6 V | analog supply |
+| vddd | supply | 1.08 V to 1.32 V | sequencer and phase buffers |
+| vss | ground | 0 V | |
+| clk | input | vddd | 8 MHz slot clock |
+| clk_frame | input | vddd | 250 kHz frame clock, from the same source as `clk` |
+| rst_n | input | vddd | reset, active low |
+| vcm | input | 1.5 V | common-mode and output reference |
+| vex | input | 1.65 V | excitation level |
+| exp, exn | output | 0 V or 1.65 V | sensor plate drive, opposite phase |
+| sen | input | about 1.5 V | sensor common electrode, to carry 1.0 pF of pad and wiring |
+| vout | output | 0.5 V to 2.5 V | channel output, valid at the falling edge of `valid` |
+| valid | output | vddd | sample strobe |
+
+A frame is 32 slots of 125 ns and starts on each rising edge of `clk_frame`. The excitation edge comes in slot 15 (1.875 us) and `vout` is sampled at the end of slot 31 (3.875 us).
+
+| Phase | High in slots | Function |
+|---|---|---|
+| `rst` | 1 to 11 | integrator reset |
+| `az` | 1 to 12 | gain-stage autozero |
+| `exl` | 3 to 13 | plates at rest |
+| `amp` | 14 to 31 | gain stage amplifies |
+| `exh` | 15 to 31 and 0 to 1 | plates excited |
+| `valid` | 30 | output valid |
+
+While `rst_n` is low, `rst` is high and every other phase is low.
+
 ## Results
 
 The table holds the figures of `signoff run signoff/holt.toml` (CI, 2026-12-22) on the transistor schematics of every block, with the sequencer running in Icarus through `d_cosim`. The OTA is not drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet.
@@ -32,7 +62,7 @@ make channel     # the whole channel at the typical corner
 make check       # unit tests, then signoff run on every configuration
 ```
 
-`make check` is the test command of this project and the one that CI (`.ci/run`) runs. `make pad` repeats the channel run with 1.2 pF instead of 1 pF on `sen`.
+`make check` is the test command of this project and the one that CI (`.ci/run`) runs. `make pad` repeats the channel run with 1.2 pF instead of 1 pF on `sen`. The on-chip balance capacitor matches 1.0 pF, and each 0.1 pF more on `sen` lowers the gain by about 0.55 % (`doc/design_review.rst`).
 
 ## Tools
 
