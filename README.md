@@ -49,9 +49,23 @@ While `rst_n` is low, `rst` is high and every other phase is low.
 
 ## Results
 
-The table holds the figures of `signoff run signoff/holt.toml` (CI, 2026-12-22) on the transistor schematics of every block, with the sequencer running in Icarus through `d_cosim`. The OTA is not drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet.
+The table holds the figures of `signoff run signoff/holt.toml`, run by `.ci/run` in a clean clone on 2026-12-22 (verdict SIGNOFF OPEN). Every figure comes from the transistor schematics of the blocks, with the sequencer running in Icarus through `d_cosim`. None comes from an extracted layout or from the model, because neither exists yet.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold | Met |
+|---|---|---|---|---|---|---|
+| Function error (% of span) | 3 at typical, 10 at every corner | 0.105 | 3.40 | 3.36 | 3.98 | yes |
+| Gain (mV/fF) | 1.94 to 2.06 at typical | 1.9991 | | | | yes |
+| INL (% of span) | 0.1 | 0.0006 | 0.026 | 0.004 | 0.047 | yes, on the schematic |
+| Offset, mean and 3 sigma of 10 samples (fF) | ±10 | -2.21 to 0.32 | -1.93 to 0.71 | -2.00 to 0.64 | -2.66 to -0.25 | yes |
+| Output noise at 125 C, estimate (uV rms) | 400 | 369 | 369 | 369 | 383 | yes |
+| Settling to 0.05 % (us) | 1.5 | 0.65 | 0.87 | 0.68 | 0.52 | yes, on the schematic |
+| Integrator OTA phase margin, worst of four loads (deg) | 60 | 92.0 | 93.4 | 91.7 | 91.5 | yes |
+| Common-mode loop phase margin, worst of four loads (deg) | 50 | 84.1 | 84.4 | 84.9 | 83.5 | yes |
+| Gain-stage amplifier phase margin (deg) | 50 | 100.7 | 93.2 | 106.3 | 103.9 | yes |
+| Power at 3.3 V, 27 C (mW) | 2.6 | 1.84 | | | | yes |
+| Bias start-up after a 1 us ramp (us) | 20 | 0.41 | 0.57 | 0.46 | 0.42 | yes |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench weights the `.noise` spectrum at `vout` in the amplify phase by the double sampling and adds the charge sampled when autozero opens. The noise row is run at 125 C at each corner, so slow_hot and slow_cold give the same figure. The gain moves with the MIM capacitance at the other corners (1.867 mV/fF at slow_hot, 1.868 mV/fF at slow_cold and 2.152 mV/fF at fast_cold, channel bench in the same run), which the function row allows. The INL and settling rows ask for the extracted core. The OTA is not drawn yet, so these two are met only on the schematic. The rows of the model, the sequencer bench, its reset test and its flow have no bench yet and stay open.
 
 Open items, including every row that is not met or not built, are listed in `signoff/pending`, which CI prints.
 
