@@ -2,10 +2,10 @@
 
 * BIAS AND TAIL
 xmb isrc isrc vss vss sg13_hv_nmos w=10u l=2u ng=2     $ 10 uA reference diode, 5 um fingers shared by every mirror
-xmt tail isrc vss vss sg13_hv_nmos w=40u l=2u ng=8     $ 40 uA tail, slew 13 V/us with Cc
+xmt tail isrc vss vss sg13_hv_nmos w=40u l=2u ng=8     $ 40 uA tail, slew about 9 V/us into Cc
 
 * INPUT PAIR
-xm1 d1 vn tail vss sg13_hv_nmos w=40u l=2u ng=4        $ near weak inversion, gm 0.17 mS for the GBW with Cc
+xm1 d1 vn tail vss sg13_hv_nmos w=40u l=2u ng=4        $ near weak inversion, gm sets the GBW with Cc
 xm2 n1 vp tail vss sg13_hv_nmos w=40u l=2u ng=4
 
 * MIRROR LOAD
