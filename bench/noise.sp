@@ -56,8 +56,10 @@ noise v(vout) vcm_source dec 40 10 10g
 * CDS AND SAMPLED NOISE
 * The two samples are 18 slots apart (2.25 us), so the continuous-time noise
 * at vout is weighted by 4 sin^2(pi f Td), which also removes the flicker
-* noise. The charge sampled when autozero opens adds kT (C1 + C2) / C2^2 on
-* each amplifier input, with C1 = 4 pF and C2 = 2 pF.
+* noise. The weighting also doubles the amplifier's own white noise, which
+* reaches the output sample only once, so the estimate is high. The charge
+* sampled when autozero opens adds kT (C1 + C2) / C2^2 on each amplifier
+* input, with C1 = 4 pF and C2 = 2 pF.
 setplot noise1
 let weighted = onoise_spectrum^2 * 4 * sin(pi * frequency * 2.25u)^2
 let cds = integ(weighted)

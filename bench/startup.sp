@@ -5,21 +5,25 @@ vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsupply supply vdd 10
 vramp ramp_length 0 dc {ramp_us}                 $ carries the ramp length into the control block
 
-xbias vdd 0 isrc_ota isnk_ota isrc_amp holt_bias
+vmeter_bias vdd vdd_bias dc 0
+xbias vdd_bias 0 isrc_ota isnk_ota isrc_amp holt_bias
 
-* INPUT DIODES OF THE OTA AND THE AMPLIFIER
+* LOADS: THE OTA AND THE AMPLIFIER
+* Their inputs sit at vcm, so only their bias inputs matter here.
+vcm_source vcm_source 0 1.5
+xr_vcm vcm_source vcm 0 rppd w=1u l=3.6u
 vmeter_ota isrc_ota load_ota dc 0
-xload_ota load_ota load_ota 0 0 sg13_hv_nmos w=10u l=2u ng=1
-vmeter_amp isrc_amp load_amp dc 0
-xload_amp load_amp load_amp 0 0 sg13_hv_nmos w=10u l=2u ng=2
 vmeter_sink load_sink isnk_ota dc 0
-xload_sink load_sink load_sink vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xota vcm vcm outp outn outp outn vcm load_ota load_sink vdd 0 holt_ota
+vmeter_amp isrc_amp load_amp dc 0
+xamp vcm vcm vout load_amp vdd 0 holt_amp
+cload vout 0 5p
 
 .tran 20n {ramp_us*1u + 40u}
 
 .control
 set num_threads=1
-save i(vmeter_ota) i(vmeter_amp) i(vmeter_sink) i(vsupply) v(ramp_length)
+save i(vmeter_ota) i(vmeter_amp) i(vmeter_sink) i(vmeter_bias) v(ramp_length)
 run
 
 let ramp_end = v(ramp_length)[0] * 1e-6
@@ -50,7 +54,7 @@ end
 let isrc_ota_ua = 1e6 * mean(i(vmeter_ota) * tail) / mean(tail)
 let isrc_amp_ua = 1e6 * mean(i(vmeter_amp) * tail) / mean(tail)
 let isnk_ota_ua = 1e6 * mean(i(vmeter_sink) * tail) / mean(tail)
-let ibias_ua = -1e6 * mean(i(vsupply) * tail) / mean(tail)
+let ibias_ua = 1e6 * mean(i(vmeter_bias) * tail) / mean(tail)
 echo "isrc_ota_ua = $&isrc_ota_ua"
 echo "isrc_amp_ua = $&isrc_amp_ua"
 echo "isnk_ota_ua = $&isnk_ota_ua"

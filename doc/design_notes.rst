@@ -3,8 +3,10 @@ Design notes
 
 These notes keep each design failure met while the first transistor-level
 channel was brought up, with its cause and the fix now in the design. Figures
-come from ``signoff sim signoff/holt.toml BENCH --corner CORNER`` runs of
-2026-12-22 unless a note says otherwise.
+of the present design come from ``signoff sim signoff/holt.toml BENCH --corner
+CORNER`` runs of 2026-12-22. Figures of a failed first cut, and those marked
+(scratch), come from plain ngspice runs of the block in a scratch folder on
+the same day, whose decks were not kept.
 
 Changes to the plan
 -------------------
@@ -24,20 +26,20 @@ Changes to the plan
   common-mode feedback. ``holt_integrator`` ties them to the outputs. They
   let ``ota_loop`` open the common-mode loop at a wire.
 - The noise target of the OTA sets its input pair, so its GBW is 27 to 39 MHz
-  into 5 pF, well above the 15 MHz of the plan.
+  into 5 pF (scratch), well above the 15 MHz of the plan.
 - ``holt_bias`` is a cascoded reference that puts a gate-source voltage
   across an rppd resistor, not a beta multiplier. It moves by about 7 % from
   -40 C to 125 C, and the process and resistor corners largely cancel. At
   crossings that the four corners do not cover the outputs reached 12.6 uA
   (ss with low resistance at -40 C) and 7.8 uA (ff with high resistance at
-  125 C), so the 25 % band holds only for the correlated corners.
+  125 C) (scratch), so the 25 % band holds only for the correlated corners.
 
 Failures and fixes
 ------------------
 
 Sensor model
    A capacitor given by an expression (``c='2p + v(dc)*1p'``) slowed the
-   channel transient about tenfold (155 s against 11 s for 5 us). The sensor
+   channel transient about tenfold (155 s against 11 s for 5 us, scratch). The sensor
    now has fixed 2 pF capacitors and adds dC as the charge
    dC (v(exp) - v(exn)) on a 1 pF capacitor whose far side follows ``sen``.
    The first version of that source was referred to ``sen`` instead of
@@ -70,22 +72,31 @@ OTA output common mode
    The first OTA put its outputs at 1.87 V, because the folding-source
    mirrors gave 134 uA instead of 120 uA and the weak feedback pairs could not
    absorb it. Longer mirrors, stronger pairs (4/1) and trimmed sources put the
-   common mode at 1.47 V to 1.51 V at the four corners.
+   common mode at 1.47 V to 1.51 V at the four corners (scratch).
 
 OTA common-mode loop gain
    The loop gain was only 16 to 40, because the hv NMOS tail conducts 18 uS
    and in reset the inputs follow the outputs. A 2 um tail and longer sinks
-   raised it to 28 to 90.
+   raised it to 28 to 90 (scratch).
 
 OTA noise
    The folding sources added as much noise as the input pair (13.4 nV/rtHz at
    slow_hot). They now run at a large overdrive (46/2) and the pair is wider,
-   which gives 8.1 nV/rtHz.
+   which gives 8.1 nV/rtHz (scratch).
 
 Operating point of held nodes
    A 1 TOhm resistor conducts about as much as the solver's gmin, so the
-   operating point of the OTA inputs stalled and moved by 0.1 V. The loop
-   benches use 10 GOhm.
+   operating point of the OTA inputs stalled and moved by 0.1 V. In the noise
+   and amp_loop benches the operating point needed ngspice's transient
+   fallback, and in the noise bench it left the amplifier inputs at 1.06 V.
+   Every bench now holds such nodes with 10 GOhm, and each operating point
+   converges by gmin stepping or directly.
+
+Bench frame timing
+   The first frame edge of the channel bench came while the sequencer's reset
+   synchroniser was still releasing, so the sequencer rightly waited for the
+   next edge and the first frame was lost. The frame edges now come at
+   0.5 us + 4 us k, after the release.
 
 Gain-stage amplifier margin
    With a 1.6 kOhm nulling resistor and Cc = 2 pF the margin was 60 deg and
@@ -109,9 +120,9 @@ Bias start-up
 Level shifter
    Taking ``out`` and ``out_b`` from the two latch nodes gave 1.2 ns of skew,
    since each pairs a fast NMOS edge with a slow PMOS one. Both outputs now
-   come from one latch node, the second through a small inverter (0.16 ns).
+   come from one latch node, the second through a small inverter (0.17 ns at typical in the shifter bench).
    Input NMOS of 4 um gave 22.6 ns of delay at vddd 0.95 V, and 8 um gives
-   7.4 ns.
+   7.4 ns (scratch).
 
 Bench measurements
    ``meas`` prints ``name = value`` lines, which sign-off reads as figures.
