@@ -63,7 +63,7 @@ The table holds the figures of `signoff run signoff/holt.toml`, run by `.ci/run`
 | Common-mode loop phase margin, worst of four loads (deg) | 50 | 84.1 | 84.4 | 84.9 | 83.5 | yes |
 | Gain-stage amplifier phase margin (deg) | 50 | 100.7 | 93.2 | 106.3 | 103.9 | yes |
 | Power at 3.3 V, 27 C (mW) | 2.6 | 1.84 | | | | yes |
-| Bias start-up after a 1 us ramp (us) | 20 | 0.41 | 0.57 | 0.46 | 0.42 | yes |
+| Bias start-up after a 1 us ramp (us) | 20 | 0.39 | 0.57 | 0.41 | 0.36 | yes |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench weights the `.noise` spectrum at `vout` in the amplify phase by the double sampling and adds the charge sampled when autozero opens. The noise row is run at 125 C at each corner, so slow_hot and slow_cold give the same figure. The gain moves with the MIM capacitance at the other corners (1.867 mV/fF at slow_hot, 1.868 mV/fF at slow_cold and 2.152 mV/fF at fast_cold, channel bench in the same run), which the function row allows. The INL and settling rows ask for the extracted core. The OTA is not drawn yet, so these two are met only on the schematic. The rows of the model, the sequencer bench, its reset test and its flow have no bench yet and stay open.
 
