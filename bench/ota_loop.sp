@@ -1,4 +1,10 @@
 HOLT integrator OTA, differential and common-mode loop gain in the four frame loads
+.include $ROOT/ip/holt_bias.sp
+.include $ROOT/ip/holt_switches.sp
+.include $ROOT/ip/holt_caps.sp
+.include $ROOT/ip/holt_ota.sp
+.include $ROOT/ip/holt_gain_network.sp
+.include $ROOT/ip/holt_amp.sp
 .include $ROOT/ip/holt_gain_stage.sp
 
 .param dcap=0
@@ -169,7 +175,9 @@ foreach state 0 1 2 3
 
 * UNITY-GAIN CROSSING
 * The phase starts at 0 for negative feedback; a loop that starts near 180 degrees is
-* positive feedback and is moved to -180, so its margin comes out negative.
+* positive feedback and is moved to -180, so its margin comes out negative. A loop
+* whose gain is below one at 10 Hz does not regulate. Positive feedback that has
+* latched the outputs against a rail looks like that, so it gets a margin of -180 deg.
     let tmag = mag(tloop)
     let tphase = 180/pi*cph(tloop)
     if tphase[0] > 90
@@ -205,18 +213,33 @@ foreach state 0 1 2 3
         end
       end
     else
-      echo load $state loop $loop: no unity-gain crossing, low-frequency gain $&tlow
-      if $loop = 0
-        let const.misses_diff = const.misses_diff + 1
+      if tlow < 1
+        let pm = -180
+        echo load $state loop $loop: low-frequency gain $&tlow, below one, the loop does not regulate, margin $&pm deg
+        if $loop = 0
+          if pm < const.pm_diff_worst
+            let const.pm_diff_worst = pm
+          end
+        else
+          if pm < const.pm_cm_worst
+            let const.pm_cm_worst = pm
+          end
+        end
       else
-        let const.misses_cm = const.misses_cm + 1
+        echo load $state loop $loop: no unity-gain crossing up to 10 GHz, low-frequency gain $&tlow
+        if $loop = 0
+          let const.misses_diff = const.misses_diff + 1
+        else
+          let const.misses_cm = const.misses_cm + 1
+        end
       end
     end
   end
 end
 
 * FIGURES
-* A loop without a crossing leaves its figure unprinted, which fails its row.
+* A loop whose gain stays above one up to 10 GHz leaves its figure unprinted, which
+* fails its row.
 * dc_gain_db is the differential loop gain at 10 Hz in load 0, where the reset
 * switches close unity feedback, so it equals the OTA gain under its real load.
 setplot const
