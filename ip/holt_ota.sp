@@ -40,12 +40,4 @@ xcsn csense senn ctn vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for range 
 xcrn vcmfb vcm ctn vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for range at full swing
 xdcm vcmfb vcmfb vss vss sg13_hv_nmos w=2.5u l=2u ng=1 $ quarter of a sink
 xdcs csense csense vss vss sg13_hv_nmos w=2.5u l=2u ng=1 $ dummy load, keeps the pairs balanced
-
-* WIRE LOADS
-xwop outp vss cparasitic c=30f $ output route to caps, switches and gain stage
-xwon outn vss cparasitic c=30f
-xwip inp vss cparasitic c=15f $ input route from the common-centroid pair
-xwin inn vss cparasitic c=15f
-xwfp foldp vss cparasitic c=10f
-xwfn foldn vss cparasitic c=10f
 .ends holt_ota
