@@ -1,4 +1,4 @@
-HOLT output noise, estimated from .noise in the amplify phase plus sampled kT/C
+HOLT output noise, an estimate from .noise in the amplify and autozero phases
 .include $ROOT/ip/holt_integrator.sp
 .include $ROOT/ip/holt_gain_stage.sp
 .include $ROOT/ip/holt_channel.sp
@@ -43,6 +43,43 @@ rhold_n xchannel.inn xchannel.outp 10G
 rhold_vp xchannel.xgain.vp vcm 10G
 rhold_vn xchannel.xgain.vn vout 10G
 
+* GAIN STAGE ALONE
+* Two copies of the gain stage, each with its own bias and vcm resistor, fed from
+* quiet integrator outputs at 1.5 V. One is held in amplify and gives the
+* amplifier's own noise at vout. The other is held in autozero and gives the
+* noise on vn and vp that is stored when autozero opens.
+.subckt stage_alone vout vdd az az_b amp amp_b
+xbias vdd 0 isrc_ota isnk_ota isrc holt_bias
+xdiode_src isrc_ota isrc_ota 0 0 sg13_hv_nmos w=10u l=2u $ OTA diode sizes
+xdiode_snk isnk_ota isnk_ota vdd vdd sg13_hv_pmos w=10u l=1u
+vcm_source vcm_source 0 1.5 ac 0
+xr_vcm vcm_source vcm 0 rppd w=1u l=3.6u
+vint int 0 1.5
+xstage int int vout vcm isrc az az_b amp amp_b vdd 0 holt_gain_stage
+cload vout 0 5p
+.ends stage_alone
+
+vlow low 0 0
+xalone_amp vout_amp vdd low vdd vdd low stage_alone
+xalone_az vout_az vdd vdd low low vdd stage_alone
+rhold_amp_vp xalone_amp.xstage.vp xalone_amp.vcm 10G
+rhold_amp_vn xalone_amp.xstage.vn vout_amp 10G
+
+* C1 AND C2 OF THE NETWORK
+* One network in amplify with vp held at 1.5 V. An AC volt on outp draws
+* j w C1 through the holding source, and one on vcm draws j w C2 through fb.
+.subckt network_probe drive_c1 drive_c2 vdd low
+vquiet quiet 0 1.5
+vhold hold 0 1.5
+xnetwork drive_c1 quiet hold quiet quiet drive_c2 low vdd vdd low vdd 0 holt_gain_network
+.ends network_probe
+vdrive_c1 drive_c1 0 dc 1.5 ac 0
+vdrive_c2 drive_c2 0 dc 1.5 ac 0
+xprobe_c1 drive_c1 quiet_c1 vdd low network_probe
+xprobe_c2 quiet_c2 drive_c2 vdd low network_probe
+vquiet_c1 quiet_c1 0 1.5
+vquiet_c2 quiet_c2 0 1.5
+
 * THERMOMETER
 btemperature celsius 0 v=temper
 rtemperature celsius 0 1G
@@ -50,23 +87,46 @@ rtemperature celsius 0 1G
 .control
 set num_threads=1
 op
-let sampled = 2 * 1.380649e-23 * (v(celsius) + 273.15) * (4p + 2p) / (2p * 2p)
-noise v(vout) vcm_source dec 40 10 10g
 
-* CDS AND SAMPLED NOISE
-* The two samples are 18 slots apart (2.25 us), so the continuous-time noise
-* at vout is weighted by 4 sin^2(pi f Td), which also removes the flicker
-* noise. The weighting also doubles the amplifier's own white noise, which
-* reaches the output sample only once, so the estimate is high. The charge
-* sampled when autozero opens adds kT (C1 + C2) / C2^2 on each amplifier
-* input, with C1 = 4 pF and C2 = 2 pF.
+* CAPACITORS
+alter vdrive_c1 acmag = 1
+alter vdrive_c2 acmag = 1
+ac lin 1 100k 100k
+let c1 = mag(i(v.xprobe_c1.vhold)) / (2 * pi * 100k)
+let c2 = mag(i(v.xprobe_c2.vhold)) / (2 * pi * 100k)
+alter vdrive_c1 acmag = 0
+alter vdrive_c2 acmag = 0
+
+* SPECTRA
+* Channel at vout, gain stage alone at its vout, and the stored difference of vn and vp.
+noise v(vout) vcm_source dec 40 10 10g
+noise v(vout_amp) v.xalone_amp.vcm_source dec 40 10 10g
+noise v(xalone_az.xstage.vn, xalone_az.xstage.vp) v.xalone_az.vcm_source dec 40 10 10g
+
+* DOUBLE SAMPLING
+* The samples are 18 slots apart (2.25 us), from the opening of autozero to the end of
+* slot 31. The integrator is in both samples through one transfer, so its noise is weighted
+* by 4 sin^2(pi f Td), which also removes its flicker noise. The amplifier's noise reaches
+* the output sample through the amplify loop and the stored sample through the wider
+* autozero loop. Each is weighted by 2 sin^2(pi f Td), which counts white noise once and
+* cancels what is common to both samples at low frequency. The stored sample also holds
+* the thermal noise of the autozero switches and is referred to vout by (C1 + C2) / C2.
 setplot noise1
-let weighted = onoise_spectrum^2 * 4 * sin(pi * frequency * 2.25u)^2
-let cds = integ(weighted)
-let total = cds[length(cds) - 1] + op1.sampled
-let noise_cds_uv = sqrt(cds[length(cds) - 1]) * 1e6
-let noise_sampled_uv = sqrt(op1.sampled) * 1e6
-let noise_uv = sqrt(total) * 1e6
-print noise_cds_uv noise_sampled_uv noise_uv
+let double = 4 * sin(pi * frequency * 2.25u)^2
+let single = 2 * sin(pi * frequency * 2.25u)^2
+let integrator = integ((noise1.onoise_spectrum^2 - noise3.onoise_spectrum^2) * double)
+let amplifier = integ(noise3.onoise_spectrum^2 * single)
+let stored = integ(noise5.onoise_spectrum^2 * single)
+let last = length(frequency) - 1
+let referral = (ac1.c1 + ac1.c2) / ac1.c2
+let noise_integrator_uv = sqrt(integrator[last]) * 1e6
+let noise_amplifier_uv = sqrt(amplifier[last]) * 1e6
+let noise_sampled_uv = referral * sqrt(stored[last]) * 1e6
+let noise_uv = sqrt(integrator[last] + amplifier[last] + referral^2 * stored[last]) * 1e6
+let c1_pf = ac1.c1 * 1e12
+let c2_pf = ac1.c2 * 1e12
+let kelvin = op1.v(celsius) + 273.15
+let ktc_uv = sqrt(2 * 1.380649e-23 * kelvin * (ac1.c1 + ac1.c2)) / ac1.c2 * 1e6
+print c1_pf c2_pf noise_integrator_uv noise_amplifier_uv noise_sampled_uv ktc_uv noise_uv
 .endc
 .end
