@@ -18,7 +18,7 @@ $(COSIM): $(RTL) bench/holt_sequencer_cosim.sv
 
 layout: build/gds/holt_ota.gds
 
-build/gds/holt_ota.gds: layout/holt_ota.py
+build/gds/holt_ota.gds: layout/holt_ota.py ip/holt_ota.sp
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/holt_ota.py $@
 

@@ -111,6 +111,9 @@ noise v(xalone_az.xstage.vn, xalone_az.xstage.vp) v.xalone_az.vcm_source dec 40 
 * autozero loop. Each is weighted by 2 sin^2(pi f Td), which counts white noise once and
 * cancels what is common to both samples at low frequency. The stored sample also holds
 * the thermal noise of the autozero switches and is referred to vout by (C1 + C2) / C2.
+* No term is a bound. The integrator term is the channel less the gain stage fed from
+* quiet sources, and the other two drop the correlation of the two samples where the
+* autozero and amplify transfers differ. ktc_uv is the switch part alone, for comparison.
 setplot noise1
 let double = 4 * sin(pi * frequency * 2.25u)^2
 let single = 2 * sin(pi * frequency * 2.25u)^2
