@@ -6,7 +6,7 @@ RTL = rtl/holt_sequencer.sv
 COSIM = build/rtl/holt_sequencer.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout test cases channel pad crossings signoff check clean
+.PHONY: all rtl layout layout-png test cases channel pad crossings signoff check clean
 
 all: rtl
 
