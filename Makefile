@@ -39,6 +39,21 @@ channel: rtl layout
 pad: rtl layout
 	signoff sim signoff/holt.toml channel --corner typical --at sen_pad=1.2p --out build/pad
 
+CROSSINGS = slow_cold_fast_passives fast_hot_slow_passives slow_hot_fast_passives
+CROSSING_BENCHES = shifter ota_loop amp_loop gain_stage channel
+
+# The noise row is held at 125 C and the startup row at both ramps, so these take --at.
+crossings: rtl layout
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/holt_crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench || exit 1; \
+	  done; \
+	  signoff sim crossings/holt_crossings.toml noise --corner $$corner --at temp=125 --out build/crossings/$$corner/noise || exit 1; \
+	  for ramp in 1 100; do \
+	    signoff sim crossings/holt_crossings.toml startup --corner $$corner --at ramp_us=$$ramp --out build/crossings/$$corner/startup_ramp$$ramp || exit 1; \
+	  done; \
+	done
+
 signoff: rtl layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
