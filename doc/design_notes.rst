@@ -1,12 +1,13 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first transistor-level
-channel was brought up, with its cause and the fix now in the design. Figures
-of the present design come from ``signoff sim signoff/holt.toml BENCH --corner
-CORNER`` runs of 2026-12-22. Figures of a failed first cut, and those marked
-(scratch), come from plain ngspice runs of the block in a scratch folder on
-the same day, whose decks were not kept.
+These notes keep each design failure met while the channel was brought up at
+transistor level and its integrator OTA was drawn, with its cause and the fix
+now in the design. Figures of the present design come from ``signoff sim
+signoff/holt.toml BENCH --corner CORNER`` or ``signoff run`` runs of
+2026-12-22 and 2026-12-23, named where they are given. Figures of a failed
+first cut, and those marked (scratch), come from plain ngspice runs or scratch
+copies of the project, whose decks were not kept.
 
 Changes to the plan
 -------------------
@@ -15,24 +16,29 @@ Changes to the plan
   charge sampled when autozero opens leaves 3 kT/C2 at the output, which was
   182 uV rms at 125 C with C2 = 1 pF and 128 uV with 2 pF. The ratio, and so
   the gain, is unchanged.
-- The gain-stage amplifier trades bandwidth for noise. With Cc = 1.5 pF the
-  noise bench gave 436 uV rms at typical and 125 C (row limit 400). Cc is now
-  4.5 pF, the tail 40 uA and the output stage 180 uA, so the amplifier draws
-  about 230 uA instead of the planned 150 uA. Its loop crossing in autozero
-  is 8.7 MHz at typical and its slew rate about 9 V/us, both under the plan's
-  10 MHz and 10 V/us. Settling of the channel is 0.87 us at slow_hot, within
-  the 1.5 us row.
+- The gain-stage amplifier is sized for the noise that autozero stores on its
+  inputs. It has a 160 uA tail, an 18 pF Cc and 180 uA in its output stage,
+  so it draws about 340 uA instead of the planned 150 uA. Its autozero loop
+  crosses at 9.0 MHz at typical and 5.3 MHz at slow_hot, and its slew rate is
+  about 9 V/us, against the plan's 10 MHz and 10 V/us. Channel settling is
+  0.92 us at slow_hot, within the 1.5 us row (scratch copy of the project,
+  2026-12-23).
 - ``holt_ota`` has two more ports, ``senp`` and ``senn``, the inputs of its
   common-mode feedback. ``holt_integrator`` ties them to the outputs. They
   let ``ota_loop`` open the common-mode loop at a wire.
 - The noise target of the OTA sets its input pair, so its GBW is 27 to 39 MHz
   into 5 pF (scratch), well above the 15 MHz of the plan.
 - ``holt_bias`` is a cascoded reference that puts a gate-source voltage
-  across an rppd resistor, not a beta multiplier. It moves by about 7 % from
-  -40 C to 125 C, and the process and resistor corners largely cancel. At
-  crossings that the four corners do not cover the outputs reached 12.6 uA
-  (ss with low resistance at -40 C) and 7.8 uA (ff with high resistance at
-  125 C) (scratch), so the 25 % band holds only for the correlated corners.
+  across an rppd resistor, not a beta multiplier. The MOS and resistor
+  corners cancel only where they move together, so its mirror was lengthened
+  and its nominal centred for the crossings of the two (``doc/crossings.rst``).
+  Its outputs stay between 7.77 uA and 12.08 uA at the four corners and the
+  three crossings.
+- ``holt_ota`` is drawn (``layout/holt_ota.py``), with its input pair as four
+  units a side in the order ABBAABBA and dummies at both ends. Its wire loads
+  left the schematic, and every channel bench simulates the extracted OTA.
+  The extraction holds 512 fF of wiring against the 110 fF that the
+  schematic had estimated, most of it on the folding nodes and the tail.
 
 Failures and fixes
 ------------------
@@ -100,8 +106,9 @@ Bench frame timing
 
 Gain-stage amplifier margin
    With a 1.6 kOhm nulling resistor and Cc = 2 pF the margin was 60 deg and
-   the crossover at slow_hot 8 MHz. A 4.7 kOhm resistor moves the zero into
-   the left half plane near the second pole.
+   the crossover at slow_hot 8 MHz. A 4.7 kOhm resistor moved the zero into
+   the left half plane near the second pole. That resistor later proved too
+   large (see the noise estimate below).
 
 Gain-stage charge injection
    Equal autozero switches of 8/16 um gave -13.7 mV of output offset at
@@ -128,3 +135,108 @@ Bench measurements
    ``meas`` prints ``name = value`` lines, which sign-off reads as figures.
    The block benches find crossings and averages with vector arithmetic
    instead, and print a figure only when its event was found.
+
+Noise estimate and autozero
+   The first noise bench weighted the channel's amplify-phase spectrum by the
+   double sampling and added 2kT(C1 + C2)/C2^2 for the autozero switches. It
+   left out the amplifier's own noise, which the autozero loop holds on ``vn``
+   when it opens and which reaches ``vout`` times (C1 + C2)/C2. The bench now
+   runs ``.noise`` on a copy of the gain stage in autozero as well, and the
+   first result was 468 uV at typical and 125 C, of which 383 uV came from
+   that stored sample. With the 4.7 kOhm resistor the zero sat under the
+   crossing and lifted the autozero loop's bandwidth, so the stored noise was
+   wide. Doubling Cc and the pair alone gave 411 uV, and a smaller resistor
+   alone lowered the margin and raised the noise (scratch copies, 2026-12-22).
+   Four times the pair current and Cc with a 1.65 kOhm resistor gave 342 uV at
+   typical and 359 uV at fast_cold, and the quieter bias below brought these
+   to 263 uV and 280 uV.
+
+Bias reference at the crossings
+   Slow transistors with fast passives at -40 C gave 12.59 uA, outside the
+   25 % band, because the gate-source voltage and the rppd resistance no
+   longer move together. A 15 um NMOS mirror halves the temperature drift and
+   a 790 um resistor sets 9.8 uA at typical, which centres the crossings.
+
+Bias loop margin
+   The reference loop had 13 to 32 deg of margin (scratch AC runs with the
+   loop broken at the follower gate), and with the 15 um mirror it oscillated
+   near 1.6 MHz. A 1.35 pF capacitor on the loop node gives 64 to 71 deg, and
+   start-up after a 1 us ramp stays under 3 us. The ringing loop had also
+   carried its own noise into every bias current, and the noise row fell by
+   18 % to 24 % at every corner once it was damped.
+
+Common-mode fault seen as a missing figure
+   With the common-mode correction reversed, the outputs latch at 3.1 V and
+   the loop gain at 10 Hz is 2e-8, so ``ota_loop`` found no crossing and
+   printed no ``pm_cm_deg``. A loop whose gain is below one at 10 Hz now gets
+   a margin of -180 deg. Once the OTA was drawn the channel benches simulate
+   its extraction, which a schematic-only patch no longer reaches, so the
+   fault patches the schematic and the layout script alike.
+
+Layout of the OTA
+   - A gate track that served one device was 0.6 um long, so its pin label
+     fell off the metal and LVS reported ``senp`` and ``senn`` open. Every
+     track is now at least 2 um long, which also cleared Pin.f on Metal3.
+   - The Metal2 and Metal3 pads in a one-via ``via_stack`` are 0.058 um^2,
+     under M2.d and M3.d. Each gate stack now has 0.4 um square pads.
+   - The pmosHV PCell draws ThickGateOx 0.62 um beyond its active, past a
+     0.6 um row margin, which left slivers (TGO.e). The margin is 0.8 um.
+   - The PCell's pSD reaches 0.4 um beyond the active in y, past a 0.3 um
+     group margin, which left notches (pSD.b). The margin is 0.5 um.
+   - The script stops when a planned track carries no connection, and it
+     caught an unused ``tail`` track in the first floor plan.
+
+
+Before and after extraction
+---------------------------
+
+The channel benches were run twice at commit a0835a6 on 2026-12-23, once
+with the OTA's schematic (without its estimated wire loads, ``signoff run
+signoff/holt.toml --only spec`` on a scratch copy whose configuration has no
+``layout`` key for ``holt_ota``) and once with its extracted layout
+(``signoff run signoff/holt.toml``, 00:45 to 01:01). Each cell gives the
+schematic figure, then the extracted one. Offset is the 3 sigma range of ten
+mismatch samples in fF, noise is at 125 C in uV rms, settling in us and
+margins in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Offset
+     - -2.12 to 0.37 / -2.10 to 0.36
+     - -1.82 to 0.76 / -1.80 to 0.75
+     - -1.89 to 0.69 / -1.87 to 0.69
+     - -2.59 to -0.20 / -2.57 to -0.21
+   * - INL (% of span)
+     - 0.0013 / 0.0012
+     - 0.0263 / 0.0261
+     - 0.0064 / 0.0063
+     - 0.0555 / 0.0555
+   * - Settling
+     - 0.712 / 0.712
+     - 0.929 / 0.929
+     - 0.759 / 0.759
+     - 0.577 / 0.577
+   * - Noise
+     - 263.7 / 263.1
+     - 256.0 / 255.4
+     - 256.0 / 255.4
+     - 280.5 / 279.9
+   * - pm_ota
+     - 91.6 / 90.8
+     - 93.2 / 92.4
+     - 91.0 / 90.3
+     - 91.0 / 90.2
+   * - pm_cmfb
+     - 83.8 / 81.6
+     - 84.2 / 81.9
+     - 84.7 / 82.6
+     - 83.1 / 81.0
+
+The extra 400 fF of wiring costs about 1 deg of differential margin and 2 deg
+of common-mode margin, and leaves the channel figures where they were.

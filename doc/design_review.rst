@@ -4,8 +4,10 @@ Design review
 The channel plan was reviewed before any circuit was drawn. The reviewers
 worked concrete cases through the plan (headroom, range, stability, start-up,
 the sequencer's transitions and the CPU time of the longest bench) and
-reported only faults that they could show with a failing case. The table keeps
-each fault, the change it made to the plan and the run that now covers it.
+reported only faults that they could show with a failing case. The first
+transistor-level channel was reviewed the same way, from its netlists,
+waveforms and a clean-clone sign-off run, which gave R6 to R8. The table keeps
+each fault, the change it made to the design and the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +66,44 @@ each fault, the change it made to the plan and the run that now covers it.
        edges.
      - The channel bench runs with both clocks, one frame per ``clk_frame``
        period.
+   * - R6
+     - The four corners tie the MOS corner to the passive corner. Slow MOS
+       with low-resistance rppd at -40 C gave 12.6 uA from ``holt_bias``, and
+       fast MOS with high-resistance rppd at 125 C 7.8 uA, while every block
+       was sized for 10 uA within 25 %. The shifter, gain-stage and start-up
+       benches had not been run at these crossings.
+     - minor
+     - The NMOS mirror of ``holt_bias`` is 15 um long, which halves its
+       temperature drift, and its resistor centres the crossings in the band.
+       A 1.35 pF capacitor on the loop node gives the reference loop the
+       margin that it lacked. The outputs now stay between 7.77 uA and
+       12.08 uA at the four corners and three crossings.
+     - ``make crossings``, which runs every block bench and the channel at
+       the three crossings (``doc/crossings.rst``).
+   * - R7
+     - With the common-mode correction reversed, ``ota_loop`` found no unity
+       crossing and printed no ``pm_cm_deg``, so the fault was caught only as
+       a missing figure.
+     - minor
+     - A loop whose gain is below one at 10 Hz does not regulate and gets a
+       margin of -180 deg. The reversed loop latches its outputs at 3.1 V,
+       where its gain is 2e-8, and now prints -180 deg.
+     - The ``cmfb_reversed`` fault, which now patches the schematic and the
+       layout script alike, so that it reaches the extracted OTA.
+   * - R8
+     - Noise was 383 uV against 400 uV at fast_cold, and the estimate
+       doubled the amplifier's white noise in the amplify phase while it
+       counted only the switches' kT/C when autozero opens.
+     - minor
+     - The noise bench prints its terms apart and also runs ``.noise`` in the
+       autozero phase, which showed that the amplifier's own noise held at
+       the opening of autozero had been left out (468 uV at typical and
+       125 C). The amplifier was resized for it, and the bias loop no longer
+       rings. No term is a bound, as the deck says.
+     - Row ``noise``, with the terms ``noise_integrator_uv``,
+       ``noise_amplifier_uv`` and ``noise_sampled_uv`` beside the total
+       (280 uV at fast_cold in ``signoff run signoff/holt.toml`` at commit
+       a0835a6).
 
 Sensitivity to the capacitance on sen
 -------------------------------------
