@@ -47,7 +47,9 @@ rhold_vn xchannel.xgain.vn vout 10G
 * Two copies of the gain stage, each with its own bias and vcm resistor, fed from
 * quiet integrator outputs at 1.5 V. One is held in amplify and gives the
 * amplifier's own noise at vout. The other is held in autozero and gives the
-* noise on vn and vp that is stored when autozero opens.
+* noise on vn and vp that is stored when autozero opens. The quiet outputs are ideal
+* sources on purpose, because a source resistor would add its own noise to the
+* amplifier's term and take it out of the integrator's.
 .subckt stage_alone vout vdd az az_b amp amp_b
 xbias vdd 0 isrc_ota isnk_ota isrc holt_bias
 xdiode_src isrc_ota isrc_ota 0 0 sg13_hv_nmos w=10u l=2u $ OTA diode sizes

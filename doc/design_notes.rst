@@ -19,10 +19,10 @@ Changes to the plan
 - The gain-stage amplifier is sized for the noise that autozero stores on its
   inputs. It has a 160 uA tail, an 18 pF Cc and 180 uA in its output stage,
   so it draws about 340 uA instead of the planned 150 uA. Its autozero loop
-  crosses at 9.0 MHz at typical and 5.3 MHz at slow_hot, and its slew rate is
-  about 9 V/us, against the plan's 10 MHz and 10 V/us. Channel settling is
-  0.92 us at slow_hot, within the 1.5 us row (scratch copy of the project,
-  2026-12-23).
+  crosses at 8.7 MHz at typical and 5.2 MHz at slow_hot, and its slew rate is
+  about 9 V/us (160 uA into 18 pF), against the plan's 10 MHz and 10 V/us.
+  Channel settling is 0.93 us at slow_hot, within the 1.5 us row (both from
+  ``signoff run signoff/holt.toml`` at commit a0835a6).
 - ``holt_ota`` has two more ports, ``senp`` and ``senn``, the inputs of its
   common-mode feedback. ``holt_integrator`` ties them to the outputs. They
   let ``ota_loop`` open the common-mode loop at a wire.
@@ -37,7 +37,8 @@ Changes to the plan
 - ``holt_ota`` is drawn (``layout/holt_ota.py``), with its input pair as four
   units a side in the order ABBAABBA and dummies at both ends. Its wire loads
   left the schematic, and every channel bench simulates the extracted OTA.
-  The extraction holds 512 fF of wiring against the 110 fF that the
+  The extraction holds 512 fF of wiring (``signoff run
+  signoff/holt_ota.toml`` at commit a0835a6) against the 110 fF that the
   schematic had estimated, most of it on the folding nodes and the tail.
 
 Failures and fixes
@@ -148,11 +149,13 @@ Noise estimate and autozero
    wide. Doubling Cc and the pair alone gave 411 uV, and a smaller resistor
    alone lowered the margin and raised the noise (scratch copies, 2026-12-22).
    Four times the pair current and Cc with a 1.65 kOhm resistor gave 342 uV at
-   typical and 359 uV at fast_cold, and the quieter bias below brought these
-   to 263 uV and 280 uV.
+   typical and 359 uV at fast_cold (scratch copies), and the quieter bias
+   below brought these to 263 uV and 280 uV (``signoff run
+   signoff/holt.toml`` at commit a0835a6).
 
 Bias reference at the crossings
-   Slow transistors with fast passives at -40 C gave 12.59 uA, outside the
+   In the crossing runs of ``doc/crossings.rst``, slow transistors with fast
+   passives at -40 C gave 12.59 uA, outside the
    25 % band, because the gate-source voltage and the rppd resistance no
    longer move together. A 15 um NMOS mirror halves the temperature drift and
    a 790 um resistor sets 9.8 uA at typical, which centres the crossings.
@@ -167,7 +170,7 @@ Bias loop margin
 
 Common-mode fault seen as a missing figure
    With the common-mode correction reversed, the outputs latch at 3.1 V and
-   the loop gain at 10 Hz is 2e-8, so ``ota_loop`` found no crossing and
+   the loop gain at 10 Hz is 2e-8 (scratch run of a patched copy), so ``ota_loop`` found no crossing and
    printed no ``pm_cm_deg``. A loop whose gain is below one at 10 Hz now gets
    a margin of -180 deg. Once the OTA was drawn the channel benches simulate
    its extraction, which a schematic-only patch no longer reaches, so the

@@ -87,7 +87,8 @@ each fault, the change it made to the design and the run that now covers it.
      - minor
      - A loop whose gain is below one at 10 Hz does not regulate and gets a
        margin of -180 deg. The reversed loop latches its outputs at 3.1 V,
-       where its gain is 2e-8, and now prints -180 deg.
+       where its gain is 2e-8 (scratch run of a patched copy), and now
+       prints -180 deg.
      - The ``cmfb_reversed`` fault, which now patches the schematic and the
        layout script alike, so that it reaches the extracted OTA.
    * - R8
@@ -108,10 +109,12 @@ each fault, the change it made to the design and the run that now covers it.
 Sensitivity to the capacitance on sen
 -------------------------------------
 
-The balance capacitor matches 1 pF on ``sen``. We ran the channel once at the
+The balance capacitor matches 1 pF on ``sen``. We ran the channel at the
 typical corner with 1.2 pF there instead (``make pad``, that is
 ``signoff sim signoff/holt.toml channel --corner typical --at sen_pad=1.2p``,
-on 2026-12-22, transistor schematics):
+at commit 4285536 on 2026-12-23, with the extracted OTA). The 1.0 pF row is
+the channel bench of ``signoff run signoff/holt.toml`` at commit a0835a6 on
+the same day, whose circuit is the same.
 
 .. list-table::
    :header-rows: 1
@@ -121,15 +124,13 @@ on 2026-12-22, transistor schematics):
      - Function error (% of span)
      - INL (% of span)
    * - 1.0 pF
-     - 1.9991
-     - 0.105
-     - 0.0006
+     - 1.9986
+     - 0.119
+     - 0.0012
    * - 1.2 pF
-     - 1.9762
-     - 0.672
-     - 0.0055
+     - 1.9756
+     - 0.687
+     - 0.0050
 
-The extra 0.2 pF costs 1.1 % of gain, in line with the 0.6 % for each 0.1 pF
-that the common-mode term predicts. The 1.0 pF row is the channel bench at
-typical on the same day.
-
+The extra 0.2 pF costs 1.15 % of gain, in line with the 0.6 % for each
+0.1 pF that the common-mode term predicts.

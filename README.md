@@ -82,7 +82,7 @@ make crossings   # every block bench at the three corner crossings, outside CI
 make check       # unit tests, then signoff run on every configuration
 ```
 
-`make check` is the test command of this project and the one that CI (`.ci/run`) runs. It builds the OTA's GDS first, because both configurations simulate its extraction. `make layout-png` redraws `doc/holt_ota_layout.png` from the GDS. `make pad` repeats the channel run with 1.2 pF instead of 1 pF on `sen`. The on-chip balance capacitor matches 1.0 pF, and each 0.1 pF more on `sen` lowers the gain by about 0.55 % (`doc/design_review.rst`).
+`make check` is the test command of this project and the one that CI (`.ci/run`) runs. It builds the OTA's GDS first, because both configurations simulate its extraction. `make layout-png` redraws `doc/holt_ota_layout.png` from the GDS. `make pad` repeats the channel run with 1.2 pF instead of 1 pF on `sen`. The on-chip balance capacitor matches 1.0 pF, and each 0.1 pF more on `sen` lowers the gain by about 0.6 % (`doc/design_review.rst`).
 
 ## Tools
 
