@@ -49,7 +49,7 @@ While `rst_n` is low, `rst` is high and every other phase is low.
 
 ## Results
 
-The table holds the figures of `signoff run signoff/holt.toml` (verdict SIGNOFF OPEN) and `signoff run signoff/holt_ota.toml` (verdict SIGNOFF PASS), run at commit a0835a6 on 2026-12-23. `.ci/run` repeated both in a clean clone at commit b93af1d with the same figures, in 8 minutes on 8 cores. Every figure comes from transistors, with the sequencer running in Icarus through `d_cosim`. The integrator OTA `holt_ota` is its extracted layout in every bench, and the other blocks are schematics. No figure comes from the model, which does not exist yet.
+The table holds the figures of `signoff run signoff/holt.toml` (verdict SIGNOFF OPEN) and `signoff run signoff/holt_ota.toml` (verdict SIGNOFF PASS), run at commit a0835a6 on 2026-12-23. `.ci/run` repeated both in a clean clone at commit 42cea62 with the same figures, in 8 minutes on 8 cores. Every figure comes from transistors, with the sequencer running in Icarus through `d_cosim`. The integrator OTA `holt_ota` is its extracted layout in every bench, and the other blocks are schematics. No figure comes from the model, which does not exist yet.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Met |
 |---|---|---|---|---|---|---|
