@@ -6,7 +6,7 @@ RTL = rtl/holt_sequencer.sv
 COSIM = build/rtl/holt_sequencer.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png test cases channel pad crossings signoff check clean
+.PHONY: all rtl layout layout-png test cases channel crossings datasheet-runs datasheet signoff check clean
 
 all: rtl
 
@@ -36,9 +36,6 @@ cases:
 channel: rtl layout
 	signoff sim signoff/holt.toml channel --corner $(CORNER)
 
-pad: rtl layout
-	signoff sim signoff/holt.toml channel --corner typical --at sen_pad=1.2p --out build/pad
-
 CROSSINGS = slow_cold_fast_passives fast_hot_slow_passives slow_hot_fast_passives
 CROSSING_BENCHES = shifter ota_loop amp_loop gain_stage channel
 
@@ -53,6 +50,16 @@ crossings: rtl layout
 	    signoff sim crossings/holt_crossings.toml startup --corner $$corner --at ramp_us=$$ramp --out build/crossings/$$corner/startup_ramp$$ramp || exit 1; \
 	  done; \
 	done
+
+# Gain against temperature, supply and the capacitance on sen, at the typical corner.
+datasheet-runs: rtl layout
+	signoff sim signoff/holt.toml channel --corner typical --at temp=-40,125 --out build/datasheet/temp
+	signoff sim signoff/holt.toml channel --corner typical --at vdd=3.0,3.6 --out build/datasheet/vdd
+	signoff sim signoff/holt.toml channel --corner typical --at sen_pad=0.8p,1.2p --out build/datasheet/pad
+
+# Reads the results of make signoff and make datasheet-runs.
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/holt build/datasheet doc
 
 signoff: rtl layout
 	@echo "== open items (signoff/pending)"

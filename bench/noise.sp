@@ -133,5 +133,13 @@ let c2_pf = ac1.c2 * 1e12
 let kelvin = op1.v(celsius) + 273.15
 let ktc_uv = sqrt(2 * 1.380649e-23 * kelvin * (ac1.c1 + ac1.c2)) / ac1.c2 * 1e6
 print c1_pf c2_pf noise_integrator_uv noise_amplifier_uv noise_sampled_uv ktc_uv noise_uv
+
+* SPECTRA FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+let channel_density = noise1.onoise_spectrum
+let amplifier_density = noise3.onoise_spectrum
+let stored_density = noise5.onoise_spectrum
+wrdata noise.txt channel_density amplifier_density stored_density
 .endc
 .end
