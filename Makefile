@@ -6,7 +6,7 @@ RTL = rtl/holt_sequencer.sv
 COSIM = build/rtl/holt_sequencer.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png test cases channel pad crossings signoff check clean
+.PHONY: all rtl layout layout-png test cases channel pad crossings sequencer-bench sequencer-reset signoff check clean
 
 all: rtl
 
@@ -15,6 +15,19 @@ rtl: $(COSIM)
 $(COSIM): $(RTL) bench/holt_sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s holt_sequencer_cosim -o $@ $^
+
+# Icarus benches of the sequencer; sign-off points SIM_DIR at its run folder.
+SIM_DIR ?= build/sim
+
+sequencer-bench:
+	mkdir -p $(SIM_DIR)
+	iverilog -g2012 -Wall -s sequencer_tb -o $(SIM_DIR)/sequencer_tb.vvp $(RTL) model/holt_channel_model.sv bench/sequencer_tb.sv
+	vvp -n $(SIM_DIR)/sequencer_tb.vvp
+
+sequencer-reset:
+	mkdir -p $(SIM_DIR)
+	iverilog -g2012 -Wall -s sequencer_reset_tb -o $(SIM_DIR)/sequencer_reset_tb.vvp $(RTL) bench/sequencer_reset_tb.sv
+	vvp -n $(SIM_DIR)/sequencer_reset_tb.vvp
 
 layout: build/gds/holt_ota.gds
 
