@@ -12,7 +12,8 @@ module sequencer_tb;
   localparam int  FirstFrameTick  = 7;      // first frame edge at 498.5 ns
   localparam int  Slots           = 32;
   localparam int  StartEdges      = 3;      // two synchroniser stages, then the phase registers
-  localparam int  Frames          = 70;
+  localparam int  ReleaseEdges    = 3;      // two reset synchroniser stages, then clk_frame sampled low
+  localparam int  Frames          = 74;
   localparam real EdgeNs          = 2.0;    // phase edge time in the channel bench
   localparam real SettleNs        = 0.001;
 
@@ -134,13 +135,15 @@ module sequencer_tb;
 
   bench_state_t state = PowerUp;
   real reset_time = -1.0e9;
-  real release_time = -1.0e9;
   real last_clock_rise = -1.0e9;
-  real last_frame_edge = -1.0e9;
   bit  first_frame = 1'b0;
   bit  frame_whole = 1'b0;
   bit  reached_slot_one = 1'b0;
   bit  period_open = 1'b0;
+  bit  edge_after_release = 1'b0;
+  bit  restart_edge = 1'b0;
+  bit  may_wait = 1'b0;
+  int  rises_since_release = 0;
   int  frame_edges = 0;
   int  edges_since_frame = 0;
   int  az_rises = 0;
@@ -157,8 +160,10 @@ module sequencer_tb;
 
   always @(posedge rst_n) begin
     if (state == InReset) begin
-      state        = Waiting;
-      release_time = $realtime;
+      state               = Waiting;
+      rises_since_release = 0;
+      edge_after_release  = 1'b0;
+      restart_edge        = 1'b0;
     end
   end
 
@@ -173,21 +178,29 @@ module sequencer_tb;
     period_open     = 1'b1;
     frame_edges++;
     edges_since_frame = 0;
-    last_frame_edge = $realtime;
+    if (state == Waiting) begin
+      edge_after_release = 1'b1;
+      if (rises_since_release >= ReleaseEdges) restart_edge = 1'b1;
+    end
   end
 
   // FRAME START
   // Slot 0 begins on the third slot-clock edge after a frame edge. After a
-  // release the sequencer must wait for the first frame edge that follows it.
+  // release the sequencer restarts on the next frame edge. One that comes
+  // within three slot-clock edges of the release may be missed, because the
+  // reset synchroniser and one sample of clk_frame low come first. The
+  // sequencer must then hold its reset state and restart on the edge after.
   always @(posedge clk) begin
     last_clock_rise = $realtime;
+    if (state == Waiting) rises_since_release++;
     edges_since_frame++;
     if (frame_edges > 0 && edges_since_frame == StartEdges) begin
       plan_frame = frame_edges - 1;
       plan_slot  = 0;
-      if (state == Waiting && last_frame_edge > release_time) begin
+      if (state == Waiting && edge_after_release) begin
         state       = Running;
         first_frame = 1'b1;
+        may_wait    = !restart_edge;
       end else begin
         first_frame = 1'b0;
       end
@@ -202,6 +215,14 @@ module sequencer_tb;
   logic [5:0] expected;
 
   always @(negedge clk) begin
+    if (state == Running && may_wait && plan_slot == 1) begin
+      may_wait = 1'b0;
+      if (phases === ResetState) begin
+        state       = Waiting;
+        frame_whole = 1'b0;
+      end
+    end
+
     if (state == Running) begin
       expected = expected_phases(plan_slot, first_frame);
       if (phases !== expected)
@@ -321,9 +342,10 @@ module sequencer_tb;
   end
 
   // RESETS
-  // Power-up reset first, then three resets in the middle of frames: in slot
+  // Power-up reset first, then four resets in the middle of frames: in slot
   // 20 with amp and exh high (released while clk_frame is high), in slot 12
-  // with az and exl high, and in slot 1 with rst, az and exh high.
+  // with az and exl high, in slot 1 with rst, az and exh high, and in slot 30
+  // with valid high, released 125 ns before a frame edge.
   task automatic wait_for_slot(input int frame, input int slot);
     do @(negedge clk); while (!(plan_frame == frame && plan_slot == slot));
   endtask
@@ -342,6 +364,7 @@ module sequencer_tb;
     reset_pulse(20, 20, 30.0, 21, 9, 20.0);
     reset_pulse(45, 12, 15.0, 45, 25, 40.0);
     reset_pulse(60, 1, 45.0, 60, 6, 10.0);
+    reset_pulse(68, 30, 20.0, 69, 28, 0.0);
   end
 
 endmodule
