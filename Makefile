@@ -16,7 +16,7 @@ $(COSIM): $(RTL) bench/holt_sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s holt_sequencer_cosim -o $@ $^
 
-# Icarus benches of the sequencer; sign-off points SIM_DIR at its run folder.
+# Icarus benches of the sequencer. Sign-off sets SIM_DIR to its run folder.
 SIM_DIR ?= build/sim
 
 sequencer-bench:
