@@ -55,8 +55,10 @@ each fault, the change it made to the design and the run that now covers it.
      - The reset state is ``rst`` high and every other phase low, reached by
        falling edges and the rise of ``rst`` alone. After release the
        sequencer waits for the next frame edge and starts at slot 0.
-     - ``rtl/holt_sequencer.sv``. The sequencer's self-checking bench with a
-       mid-frame reset is not built yet and is listed as open.
+     - Rows ``sequencer_bench`` and ``sequencer_frames``. The sequencer's
+       self-checking bench asserts ``rst_n`` in slots 20, 12, 1 and 30 and
+       checks every edge through each reset, and the ``early_exh`` fault is
+       caught by it.
    * - R5
      - A 250 kHz clock fed to the 8 MHz slot-clock input would stretch the
        frame to 128 us.
