@@ -6,7 +6,7 @@ RTL = rtl/holt_sequencer.sv
 COSIM = build/rtl/holt_sequencer.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png test cases channel pad crossings signoff check clean
+.PHONY: all rtl layout layout-png sequencer-flow sequencer-png test cases channel pad crossings signoff check clean
 
 all: rtl
 
@@ -26,6 +26,14 @@ layout-png: doc/holt_ota_layout.png
 
 doc/holt_ota_layout.png: build/gds/holt_ota.gds layout/holt_ota_png.py
 	$(LAYOUT_PYTHON) layout/holt_ota_png.py $< $@
+
+SEQUENCER_GDS = build/flow/results/ihp-sg13g2/holt_sequencer/base/6_final.gds
+
+sequencer-flow:
+	sh flow/run.sh
+
+sequencer-png: sequencer-flow
+	$(LAYOUT_PYTHON) flow/layout_png.py $(SEQUENCER_GDS) doc/holt_sequencer_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
