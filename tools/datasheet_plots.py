@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 COLOURS = {"typical": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:green"}
+CORNER_CONDITIONS = [("slow_hot", 125, 3.0), ("slow_cold", -40, 3.0), ("fast_cold", -40, 3.6)]
 SIZE = (6.4, 3.6)
 DPI = 100
 DOUBLE_SAMPLING_DELAY = 2.25e-6   # s, opening of autozero to the output sample
@@ -174,11 +175,18 @@ def gain(results, sweeps, out):
                  sweep_gain(run_folder(supply_runs, "typical_vdd_3.6"))]
 
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, sharey=True)
-    left.plot(temperatures, by_temperature, "o-", color="black")
-    left.set_xlabel("temperature (C), 3.3 V")
-    left.set_ylabel("gain (mV/fF), tt")
-    right.plot(supplies, by_supply, "o-", color="black")
-    right.set_xlabel("vdd (V), 27 C")
+    left.plot(temperatures, by_temperature, "o-", color="black", label="tt, 3.3 V")
+    left.set_xlabel("temperature (C)")
+    left.set_ylabel("gain (mV/fF)")
+    right.plot(supplies, by_supply, "o-", color="black", label="tt, 27 C")
+    right.set_xlabel("vdd (V)")
+
+    # The other corners move the MIM capacitors with the transistors.
+    for corner, temperature, supply in CORNER_CONDITIONS:
+        value = sweep_gain(run_folder(os.path.join(results, "spec", "channel"), corner))
+        left.plot(temperature, value, "s", color=COLOURS[corner], label=corner)
+        right.plot(supply, value, "s", color=COLOURS[corner], label=corner)
+    left.legend(fontsize=7)
     for axes in (left, right):
         axes.axhline(1.94, color="grey", linestyle="--", linewidth=0.8)
         axes.axhline(2.06, color="grey", linestyle="--", linewidth=0.8)
