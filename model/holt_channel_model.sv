@@ -1,0 +1,143 @@
+// Real-number model of the HOLT channel, following the charge from phase edge to phase edge.
+`timescale 1ns / 1ps
+
+module holt_channel_model #(
+    // INTEGRATOR
+    parameter real ExcitationV        = 1.65,     // plate step, vex
+    parameter real FeedbackPf         = 3.3,      // Cf
+    parameter real InputPlusPf        = 5.15,     // Cx_p, inp to driven nodes and ground
+    parameter real InputMinusPf       = 5.15,     // Cx_n, inn to driven nodes and ground
+    parameter real IntegratorResetV   = 0.0,      // differential output held in reset
+    parameter real IntegratorReleaseV = 0.0,      // step when the reset switch opens
+    parameter real IntegratorResidueV = 0.0,      // step with the plates at dC = 0
+    parameter real IntegratorTauNs    = 30.0,
+
+    // GAIN STAGE
+    parameter real StageRatio         = 2.0,      // C1 / C2
+    parameter real InverseLoopGain    = 0.0,      // 1 / T at vout = vcm
+    parameter real InverseLoopSlope   = 0.0,      // d(1/T)/dvout, per V
+    parameter real InverseLoopCurve   = 0.0,      // d2(1/T)/dvout2 / 2, per V^2
+    parameter real AutozeroOffsetV    = 0.0,      // vout - vcm in autozero
+    parameter real StageOffsetV       = 0.0,      // vout - vcm at dC = 0 in amplify
+    parameter real StageTauNs         = 55.0,
+    parameter real SlewVPerUs         = 10.0,
+    parameter real ClipLowV           = 0.1,
+    parameter real ClipHighV          = 3.1,
+    parameter real CommonModeV        = 1.5,
+
+    // NOISE AND TIME STEP
+    parameter real NoiseUv            = 263.0,    // output rms of one frame
+    parameter int  NoiseSeed          = 1,
+    parameter real StepNs             = 1.0
+) (
+    input  logic rst, az, amp, exh, exl,   // phases from holt_sequencer, high = switch closed / plates excited
+    input  real  delta_c_ff,               // sensor imbalance in fF, changed only while rst is high
+    output real  vout                      // channel output in V, valid at any time it is read
+);
+
+  // CHARGE GAIN
+  // Q = 2 VEX dC enters inp alone, and the input common mode it lifts loses
+  // charge on the imbalance of the two inputs.
+  localparam real InputSumPf = InputPlusPf + InputMinusPf + 2.0 * FeedbackPf;
+  localparam real ChargeGainVPerFf =
+      2.0 * ExcitationV / (FeedbackPf * 1.0e3) * (1.0 - (InputPlusPf - InputMinusPf) / InputSumPf);
+
+  localparam real IntegratorFactor = 1.0 - $exp(-StepNs / IntegratorTauNs);
+  localparam real StageFactor      = 1.0 - $exp(-StepNs / StageTauNs);
+  localparam real SlewStepV        = SlewVPerUs * StepNs * 1.0e-3;
+
+  // INTEGRATOR STATE
+  // plate is 1 with the plates excited and 0 at rest, and it keeps its value
+  // while they float. charge is dC (plate - 1/2) in fF, so a rest-to-excited
+  // edge moves dC of it; the integrator follows it only with the reset open.
+  real plate = 0.0;
+  real charge = 0.0;
+  real charge_at_release = 0.0;
+  real plate_at_release = 0.0;
+  real integrator_target = IntegratorResetV;
+  real integrator_out = IntegratorResetV;
+
+  always @(posedge exh) plate = 1.0;
+  always @(posedge exl) plate = 0.0;
+
+  always @(rst, delta_c_ff, plate) begin
+    charge = delta_c_ff * (plate - 0.5);
+    if (rst) begin
+      charge_at_release = charge;
+      plate_at_release  = plate;
+      integrator_target = IntegratorResetV;
+    end else begin
+      integrator_target = IntegratorResetV + IntegratorReleaseV
+                        + ChargeGainVPerFf * (charge - charge_at_release)
+                        + IntegratorResidueV * (plate - plate_at_release);
+    end
+  end
+
+  // GAIN STAGE SAMPLE
+  // C1 stores the integrator output when autozero opens. The noise of the
+  // frame is drawn there, so one frame carries one draw of the output rms.
+  real stored = 0.0;
+  real noise = 0.0;
+  logic [63:0] random_state = 64'h9E3779B97F4A7C15 ^ 64'(NoiseSeed);
+
+  function automatic real uniform();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 7;
+    random_state ^= random_state << 17;
+    return (real'(random_state >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gaussian();
+    real first, second;
+    first  = uniform();
+    second = uniform();
+    return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+  endfunction
+
+  always @(negedge az) begin
+    stored = integrator_out;
+    noise  = NoiseUv * 1.0e-6 * gaussian();
+  end
+
+  // CLOSED-LOOP TRANSFER
+  // vout - vcm = (C1/C2) Vd / (1 + 1/T), where the inverse loop gain 1/T
+  // follows vout over the swing. Three passes solve it to far below 1 uV.
+  function automatic real amplify(input real difference);
+    real ideal, swing, inverse;
+    ideal = StageRatio * difference;
+    swing = ideal;
+    repeat (3) begin
+      inverse = InverseLoopGain + InverseLoopSlope * swing + InverseLoopCurve * swing * swing;
+      swing   = ideal / (1.0 + inverse);
+    end
+    return swing;
+  endfunction
+
+  // OUTPUT
+  // Autozero wins over amplify when both are closed, because vout is then tied
+  // to the amplifier input. With neither closed the output holds.
+  real stage_target = CommonModeV;
+  real output_level = CommonModeV;
+  real change;
+
+  initial vout = CommonModeV;
+
+  always #(StepNs) begin
+    integrator_out += (integrator_target - integrator_out) * IntegratorFactor;
+
+    if (az)
+      stage_target = CommonModeV + AutozeroOffsetV;
+    else if (amp)
+      stage_target = CommonModeV + StageOffsetV + noise + amplify(integrator_out - stored);
+
+    change = (stage_target - output_level) * StageFactor;
+    if (change > SlewStepV) change = SlewStepV;
+    if (change < -SlewStepV) change = -SlewStepV;
+    output_level += change;
+
+    if (output_level > ClipHighV) output_level = ClipHighV;
+    if (output_level < ClipLowV) output_level = ClipLowV;
+    vout = output_level;
+  end
+
+endmodule

@@ -1,0 +1,105 @@
+// Model records for the model bench: a fine static sweep and a full-scale sine, both behind the sequencer.
+`timescale 1ns / 1ps
+
+// The model bench writes holt_channel_model_parameters.svh with the corner's
+// extracted parameters as the macro HOLT_MODEL_PARAMETERS.
+`include "holt_channel_model_parameters.svh"
+
+module holt_channel_model_tb #(
+    parameter int  WarmupFrames = 2,
+    parameter int  SweepPoints  = 1001,         // -500 fF to +500 fF
+    parameter int  SineFrames   = 1024,
+    parameter int  SineCycles   = 31,           // prime, so every frame lands on its own phase
+    parameter real FullScaleFf  = 500.0,
+    parameter real NoiseUv      = 263.0,
+    parameter int  NoiseSeed    = 1,
+    parameter string RecordFile = "model_record.txt"
+);
+
+  // CLOCKS AND RESET
+  logic clk = 1'b0;
+  logic clk_frame = 1'b0;
+  logic rst_n = 1'b0;
+
+  always #62.5 clk = ~clk;
+  initial #500 forever #2000 clk_frame = ~clk_frame;
+  initial #100 rst_n = 1'b1;
+
+  // SEQUENCER
+  logic rst, az, amp, exh, exl, valid;
+
+  holt_sequencer sequencer (
+      .clk      (clk),
+      .clk_frame(clk_frame),
+      .rst_n    (rst_n),
+      .rst      (rst),
+      .az       (az),
+      .amp      (amp),
+      .exh      (exh),
+      .exl      (exl),
+      .valid    (valid)
+  );
+
+  // MODELS
+  // The sweep runs without noise, because INL is a static figure.
+  real sweep_ff = 0.0;
+  real sine_ff = 0.0;
+  real sweep_vout, sine_vout;
+
+  holt_channel_model #(`HOLT_MODEL_PARAMETERS, .NoiseUv(0.0)) sweep_model (
+      .rst(rst), .az(az), .amp(amp), .exh(exh), .exl(exl),
+      .delta_c_ff(sweep_ff), .vout(sweep_vout)
+  );
+
+  holt_channel_model #(`HOLT_MODEL_PARAMETERS, .NoiseUv(NoiseUv), .NoiseSeed(NoiseSeed)) sine_model (
+      .rst(rst), .az(az), .amp(amp), .exh(exh), .exl(exl),
+      .delta_c_ff(sine_ff), .vout(sine_vout)
+  );
+
+  // STIMULUS
+  // The inputs change 500 ns after rst rises, well inside the reset phase.
+  localparam int Frames = WarmupFrames + ((SweepPoints > SineFrames) ? SweepPoints : SineFrames);
+
+  int frame = 0;
+
+  function automatic real sweep_at(input int index);
+    if (index < 0) return 0.0;
+    if (index >= SweepPoints) return FullScaleFf;
+    return -FullScaleFf + 2.0 * FullScaleFf * index / (SweepPoints - 1);
+  endfunction
+
+  function automatic real sine_at(input int index);
+    if (index < 0) return 0.0;
+    return FullScaleFf * $sin(6.283185307179586 * SineCycles * index / SineFrames);
+  endfunction
+
+  always @(posedge rst) begin
+    #500;
+    sweep_ff = sweep_at(frame - WarmupFrames);
+    sine_ff  = sine_at(frame - WarmupFrames);
+  end
+
+  // RECORD
+  int record;
+
+  initial begin
+    record = $fopen(RecordFile, "w");
+    if (record == 0) begin
+      $display("ERROR: cannot open %s", RecordFile);
+      $finish;
+    end
+    $fdisplay(record, "frame sweep_ff sweep_v sine_ff sine_v");
+  end
+
+  always @(negedge valid) begin
+    if (frame >= WarmupFrames)
+      $fdisplay(record, "%0d %.6f %.9f %.6f %.9f", frame - WarmupFrames, sweep_ff, sweep_vout, sine_ff, sine_vout);
+    frame++;
+    if (frame == Frames) begin
+      $fclose(record);
+      $display("frames = %0d", frame - WarmupFrames);
+      $finish;
+    end
+  end
+
+endmodule
