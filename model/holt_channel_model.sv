@@ -3,30 +3,31 @@
 
 module holt_channel_model #(
     // INTEGRATOR
-    parameter real ExcitationV        = 1.65,     // plate step, vex
-    parameter real FeedbackPf         = 3.3,      // Cf
-    parameter real InputPlusPf        = 5.15,     // Cx_p, inp to driven nodes and ground
-    parameter real InputMinusPf       = 5.15,     // Cx_n, inn to driven nodes and ground
-    parameter real IntegratorResetV   = 0.0,      // differential output held in reset
-    parameter real IntegratorReleaseV = 0.0,      // step when the reset switch opens
-    parameter real IntegratorResidueV = 0.0,      // step with the plates at dC = 0
-    parameter real IntegratorTauNs    = 30.0,
+    parameter real ExcitationV        = 1.65,      // plate step, vex
+    parameter real FeedbackPf         = 3.301,     // Cf
+    parameter real InputPlusPf        = 5.321,     // Cx_p, inp to driven nodes and ground
+    parameter real InputMinusPf       = 5.319,     // Cx_n, inn to driven nodes and ground
+    parameter real IntegratorResetV   = 0.0,       // differential output held in reset
+    parameter real IntegratorReleaseV = 5.5e-6,    // step when the reset switch opens
+    parameter real IntegratorResidueV = 0.0,       // step with the plates at dC = 0
+    parameter real IntegratorTauNs    = 16.5,
 
     // GAIN STAGE
-    parameter real StageRatio         = 2.0,      // C1 / C2
-    parameter real InverseLoopGain    = 0.0,      // 1 / T at vout = vcm
-    parameter real InverseLoopSlope   = 0.0,      // d(1/T)/dvout, per V
-    parameter real InverseLoopCurve   = 0.0,      // d2(1/T)/dvout2 / 2, per V^2
-    parameter real AutozeroOffsetV    = 0.0,      // vout - vcm in autozero
-    parameter real StageOffsetV       = 0.0,      // vout - vcm at dC = 0 in amplify
-    parameter real StageTauNs         = 55.0,
-    parameter real SlewVPerUs         = 10.0,
-    parameter real ClipLowV           = 0.1,
-    parameter real ClipHighV          = 3.1,
+    // The inverse loop gain is a quadratic in the swing s = vout - vcm.
+    parameter real StageRatio         = 2.0,       // C1 / C2
+    parameter real InverseLoopGain    = 3.27e-4,   // 1/T at s = 0
+    parameter real InverseLoopSlope   = -1.36e-5,  // per V of s
+    parameter real InverseLoopCurve   = 3.94e-5,   // per V^2 of s
+    parameter real AutozeroOffsetV    = 2.9e-6,    // vout - vcm in autozero
+    parameter real StageOffsetV       = 5.15e-4,   // vout - vcm at dC = 0 in amplify
+    parameter real StageTauNs         = 93.3,
+    parameter real SlewVPerUs         = 12.0,
+    parameter real ClipLowV           = 0.0,
+    parameter real ClipHighV          = 3.292,
     parameter real CommonModeV        = 1.5,
 
     // NOISE AND TIME STEP
-    parameter real NoiseUv            = 263.0,    // output rms of one frame
+    parameter real NoiseUv            = 234.7,     // output rms of one frame
     parameter int  NoiseSeed          = 1,
     parameter real StepNs             = 1.0
 ) (
@@ -100,8 +101,7 @@ module holt_channel_model #(
   end
 
   // CLOSED-LOOP TRANSFER
-  // vout - vcm = (C1/C2) Vd / (1 + 1/T), where the inverse loop gain 1/T
-  // follows vout over the swing. Three passes solve it to far below 1 uV.
+  // s = (C1/C2) Vd / (1 + 1/T(s)). Three passes solve it to far below 1 uV.
   function automatic real amplify(input real difference);
     real ideal, swing, inverse;
     ideal = StageRatio * difference;

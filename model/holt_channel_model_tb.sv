@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 // The model bench writes holt_channel_model_parameters.svh with the corner's
-// extracted parameters as the macro HOLT_MODEL_PARAMETERS.
+// parameters (HOLT_MODEL_PARAMETERS), its output noise and the run's seed.
 `include "holt_channel_model_parameters.svh"
 
 module holt_channel_model_tb #(
@@ -11,8 +11,8 @@ module holt_channel_model_tb #(
     parameter int  SineFrames   = 1024,
     parameter int  SineCycles   = 31,           // prime, so every frame lands on its own phase
     parameter real FullScaleFf  = 500.0,
-    parameter real NoiseUv      = 263.0,
-    parameter int  NoiseSeed    = 1,
+    parameter real NoiseUv      = `HOLT_MODEL_NOISE_UV,
+    parameter int  NoiseSeed    = `HOLT_MODEL_SEED,
     parameter string RecordFile = "model_record.txt"
 );
 

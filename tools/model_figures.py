@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Figures of the model bench: model records against the transistor channel's endpoints."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from channel_figures import FULL_SCALE_FF, SPAN, WaveformError, gain_mv_ff, read_waveform, samples  # noqa: E402
+
+RECORD_COLUMNS = ["frame", "sweep_ff", "sweep_v", "sine_ff", "sine_v"]
+ENDPOINT_COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)"]
+WARMUP_FRAMES = 2
+
+
+def read_record(path):
+    """Columns of the model testbench's record as arrays."""
+    if not os.path.isfile(path):
+        raise WaveformError(f"{path}: no such record")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != RECORD_COLUMNS:
+        raise WaveformError(f"{path}: the header is not {' '.join(RECORD_COLUMNS)}")
+    rows = lines[1:]
+    if len(rows) < 3:
+        raise WaveformError(f"{path}: fewer than three frames")
+    try:
+        data = np.array([[float(field) for field in row] for row in rows])
+    except ValueError:
+        raise WaveformError(f"{path}: a row is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != len(RECORD_COLUMNS):
+        raise WaveformError(f"{path}: a row has the wrong number of fields")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: non-finite values")
+    return {name: data[:, index] for index, name in enumerate(RECORD_COLUMNS)}
+
+
+def sweep_figures(delta, outputs):
+    """Endpoint gain in mV/fF and INL in % of span of a static sweep.
+
+    The sweep steps by as little as 1 fF, so an endpoint is the frame at exactly
+    -500 fF or +500 fF, and repeated frames there are averaged.
+    """
+    low = np.nonzero(delta == -FULL_SCALE_FF)[0]
+    high = np.nonzero(delta == FULL_SCALE_FF)[0]
+    if len(low) == 0 or len(high) == 0:
+        raise WaveformError("the sweep does not reach both -500 fF and +500 fF")
+    low_v, high_v = float(np.mean(outputs[low])), float(np.mean(outputs[high]))
+    line = low_v + (high_v - low_v) * (delta + FULL_SCALE_FF) / (2 * FULL_SCALE_FF)
+    gain = (high_v - low_v) / (2 * FULL_SCALE_FF) * 1e3
+    return gain, float(np.max(np.abs(outputs - line))) / SPAN * 100
+
+
+def dr_db(delta, outputs):
+    """Full-scale sine over noise: the output is fitted to a straight line in the input,
+    the line's share is the signal and the residue is the noise (distortion included)."""
+    if np.ptp(delta) < FULL_SCALE_FF:
+        raise WaveformError("the sine does not span full scale")
+    design = np.column_stack([np.ones_like(delta), delta])
+    (offset, gain), *_ = np.linalg.lstsq(design, outputs, rcond=None)
+    residue = outputs - (offset + gain * delta)
+    signal_rms = abs(gain) * float(np.std(delta))
+    noise_rms = float(np.sqrt(np.mean(residue ** 2)))
+    if noise_rms == 0:
+        raise WaveformError("the record carries no noise")
+    return 20 * math.log10(signal_rms / noise_rms), noise_rms
+
+
+def gain_error_pct(model_gain, transistor_gain):
+    if transistor_gain == 0:
+        raise WaveformError("the transistor channel has zero gain")
+    return abs(model_gain - transistor_gain) / abs(transistor_gain) * 100
+
+
+def figures(record_path, endpoints_path):
+    record = read_record(record_path)
+    model_gain, model_inl = sweep_figures(record["sweep_ff"], record["sweep_v"])
+    dynamic_range, noise_rms = dr_db(record["sine_ff"], record["sine_v"])
+
+    wave = read_waveform(endpoints_path, ENDPOINT_COLUMNS)
+    _, delta, outputs = samples(wave, WARMUP_FRAMES)
+    transistor_gain = gain_mv_ff(delta, outputs)
+
+    return {
+        "gain_error_pct": gain_error_pct(model_gain, transistor_gain),
+        "inl_pct": model_inl,
+        "dr_db": dynamic_range,
+        "gain_model_mv_ff": model_gain,
+        "gain_transistor_mv_ff": transistor_gain,
+        "noise_model_uv": noise_rms * 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", help="record of holt_channel_model_tb")
+    parser.add_argument("endpoints", help="wrdata file of the transistor channel at -500 and +500 fF")
+    args = parser.parse_args(argv)
+    try:
+        values = figures(args.record, args.endpoints)
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
