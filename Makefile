@@ -32,6 +32,7 @@ test:
 
 cases:
 	$(PYTHON) tests/make_cases.py
+	$(PYTHON) tests/make_model_cases.py
 
 channel: rtl layout
 	signoff sim signoff/holt.toml channel --corner $(CORNER)

@@ -78,7 +78,7 @@ def settle_tau(time, signal, start, stop):
             raise ExtractionError(f"the response has not settled to {level:.2g} of its step")
         exits.append(instants[last])
     slope, _ = np.polyfit(np.log(SETTLE_LEVELS), np.array(exits), 1)
-    tau = -slope
+    tau = -float(slope)
     if not tau > 0:
         raise ExtractionError("the settling band does not shrink with time")
     return tau

@@ -1,0 +1,202 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+from channel_figures import WaveformError, read_waveform  # noqa: E402
+from model_figures import figures, read_record  # noqa: E402
+from model_parameters import (INTEGRATOR_COLUMNS, STAGE_COLUMNS, ExtractionError,  # noqa: E402
+                              charge_gain_v_per_ff, gain_stage_parameters, integrator_parameters,
+                              log_figure, parameter_include)
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# INTEGRATOR
+
+def test_integrator_gives_back_its_capacitors():
+    values = integrator_parameters(read_waveform(case("model_integrator.txt"), INTEGRATOR_COLUMNS))
+    assert values["FeedbackPf"] == pytest.approx(3.3, rel=1e-6)
+    assert values["InputPlusPf"] == pytest.approx(5.5, rel=1e-6)
+    assert values["InputMinusPf"] == pytest.approx(5.0, rel=1e-6)
+    assert values["ExcitationV"] == pytest.approx(1.65, rel=1e-9)
+    assert values["IntegratorResetV"] == pytest.approx(2e-3, abs=1e-9)
+    assert values["IntegratorReleaseV"] == pytest.approx(1e-3, abs=1e-9)
+    assert values["IntegratorResidueV"] == pytest.approx(-0.5e-3, abs=1e-8)
+    assert values["IntegratorTauNs"] == pytest.approx(20.0, rel=0.01)
+
+
+def test_charge_gain_carries_the_common_mode_term():
+    values = {"ExcitationV": 1.65, "FeedbackPf": 3.3, "InputPlusPf": 5.5, "InputMinusPf": 5.0}
+    ideal = 2 * 1.65 / 3.3e3
+    assert charge_gain_v_per_ff(values) == pytest.approx(ideal * (1 - 0.5 / 17.1), rel=1e-12)
+    swapped = dict(values, InputPlusPf=5.0, InputMinusPf=5.5)
+    assert charge_gain_v_per_ff(swapped) == pytest.approx(ideal * (1 + 0.5 / 17.1), rel=1e-12)
+
+
+def test_integrator_with_swapped_outputs_fails():
+    wave = read_waveform(case("model_integrator_swapped.txt"), INTEGRATOR_COLUMNS)
+    with pytest.raises(ExtractionError, match="falls"):
+        integrator_parameters(wave)
+
+
+def test_integrator_with_other_frames_fails():
+    wave = read_waveform(case("model_integrator.txt"), INTEGRATOR_COLUMNS)
+    wave["v(dc)"] = -wave["v(dc)"]
+    with pytest.raises(ExtractionError, match="dC of frame 1"):
+        integrator_parameters(wave)
+
+
+def test_integrator_cut_short_fails():
+    wave = read_waveform(case("model_integrator.txt"), INTEGRATOR_COLUMNS)
+    keep = wave["time"] < 12e-6
+    with pytest.raises(ExtractionError, match="not recorded"):
+        integrator_parameters({name: values[keep] for name, values in wave.items()})
+
+
+# GAIN STAGE
+
+@pytest.mark.parametrize("name", ["model_stage_a.txt", "model_stage_b.txt"])
+def test_gain_stage_takes_the_slower_step_of_either_sign(name):
+    values = gain_stage_parameters(read_waveform(case(name), STAGE_COLUMNS), 4.0, 2.0)
+    assert values["StageRatio"] == pytest.approx(2.0)
+    assert values["InverseLoopGain"] == pytest.approx(4e-4, rel=1e-3)
+    assert values["InverseLoopSlope"] == pytest.approx(-2e-5, rel=1e-2)
+    assert values["InverseLoopCurve"] == pytest.approx(5e-5, rel=1e-2)
+    assert values["AutozeroOffsetV"] == pytest.approx(0.2e-3, abs=1e-9)
+    assert values["StageOffsetV"] == pytest.approx(0.8e-3, abs=1e-9)
+    assert values["ClipLowV"] == pytest.approx(0.05, abs=1e-6)
+    assert values["ClipHighV"] == pytest.approx(3.25, abs=1e-6)
+    assert values["StageTauNs"] == pytest.approx(100.0, rel=0.01)
+    assert values["SlewVPerUs"] == pytest.approx(8.0, rel=0.01)
+
+
+def test_gain_stage_with_crossed_inputs_fails():
+    wave = read_waveform(case("model_stage_a.txt"), STAGE_COLUMNS)
+    wave["v(outp)"], wave["v(outn)"] = wave["v(outn)"], wave["v(outp)"]
+    with pytest.raises(ExtractionError, match="input difference"):
+        gain_stage_parameters(wave, 4.0, 2.0)
+
+
+def test_gain_stage_without_its_capacitors_fails():
+    wave = read_waveform(case("model_stage_a.txt"), STAGE_COLUMNS)
+    with pytest.raises(ExtractionError):
+        gain_stage_parameters(wave, 4.0, 0.0)
+
+
+# LOGS AND THE INCLUDE
+
+def test_log_figure_reads_one_value():
+    assert log_figure("c1_pf = 3.9981760000e+00\nnoise_uv = 2.3e+02\n", "noise_uv") == pytest.approx(230.0)
+
+
+@pytest.mark.parametrize("text", ["", "noise_uv = 1\nnoise_uv = 2\n", "noise_uv = nan\n", "noise_uv = abc\n"])
+def test_log_figure_rejects_a_missing_or_garbled_value(text):
+    with pytest.raises(ExtractionError):
+        log_figure(text, "noise_uv")
+
+
+def test_include_rejects_a_value_that_is_not_finite():
+    with pytest.raises(ExtractionError):
+        parameter_include({"FeedbackPf": math.nan}, 250.0, 1)
+    with pytest.raises(ExtractionError):
+        parameter_include({"FeedbackPf": 3.3}, -1.0, 1)
+
+
+# FIGURES
+
+def test_figures_of_a_known_record():
+    values = figures(case("model_record.txt"), case("model_endpoints.txt"))
+    assert values["gain_model_mv_ff"] == pytest.approx(2.0, abs=1e-6)
+    assert values["gain_transistor_mv_ff"] == pytest.approx(1.9, abs=1e-6)
+    assert values["gain_error_pct"] == pytest.approx(100 * 0.1 / 1.9, abs=1e-4)
+    assert values["inl_pct"] == pytest.approx(0.05, abs=1e-6)
+    assert values["noise_model_uv"] == pytest.approx(300.0, rel=1e-3)
+    assert values["dr_db"] == pytest.approx(20 * math.log10(1.0 / math.sqrt(2) / 300e-6), abs=0.01)
+
+
+def test_reversed_transistor_channel_fails_the_gain():
+    values = figures(case("model_record.txt"), case("model_endpoints_reversed.txt"))
+    assert values["gain_transistor_mv_ff"] == pytest.approx(-2.0, abs=1e-6)
+    assert values["gain_error_pct"] == pytest.approx(200.0, abs=1e-3)
+
+
+def test_garbled_record_fails(tmp_path):
+    with open(case("model_record.txt")) as handle:
+        lines = handle.readlines()
+    garbled = tmp_path / "record.txt"
+    garbled.write_text("".join(lines[:500]) + "500 0.0 1.5 x 1.5\n" + "".join(lines[501:]))
+    with pytest.raises(WaveformError, match="not numeric"):
+        read_record(str(garbled))
+    headless = tmp_path / "headless.txt"
+    headless.write_text("".join(lines[1:]))
+    with pytest.raises(WaveformError, match="header"):
+        read_record(str(headless))
+    with pytest.raises(WaveformError):
+        read_record(str(tmp_path / "absent.txt"))
+
+
+# BENCH COMMAND
+
+def test_bench_outside_signoff_prints_no_figure():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "model_bench.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert result.stderr.startswith("error:")
+
+
+# MODEL IN ICARUS
+
+def run_model(tmp_path, include, **overrides):
+    """The record testbench of the model with a short sweep and sine; returns its record."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed"
+    (tmp_path / "holt_channel_model_parameters.svh").write_text(include)
+    sources = [os.path.join(ROOT, path) for path in
+               ("rtl/holt_sequencer.sv", "model/holt_channel_model.sv", "model/holt_channel_model_tb.sv")]
+    settings = {"SweepPoints": 11, "SineFrames": 16, "SineCycles": 3}
+    settings.update(overrides)
+    command = ["iverilog", "-g2012", "-I", str(tmp_path), "-s", "holt_channel_model_tb", "-o",
+               str(tmp_path / "tb.vvp")] + [f"-Pholt_channel_model_tb.{name}={value}"
+                                           for name, value in settings.items()] + sources
+    subprocess.run(command, check=True, capture_output=True)
+    subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], cwd=tmp_path, check=True, capture_output=True)
+    return read_record(str(tmp_path / "model_record.txt"))
+
+
+DEFAULTS = "`define HOLT_MODEL_PARAMETERS .StepNs(1.0)\n`define HOLT_MODEL_NOISE_UV 0\n`define HOLT_MODEL_SEED 1\n"
+
+
+def test_model_gain_follows_its_equations(tmp_path):
+    record = run_model(tmp_path, DEFAULTS)
+    low, high = record["sweep_v"][0], record["sweep_v"][10]
+    assert record["sweep_ff"][0] == -500.0 and record["sweep_ff"][10] == 500.0
+    integrator = charge_gain_v_per_ff({"ExcitationV": 1.65, "FeedbackPf": 3.301,
+                                       "InputPlusPf": 5.321, "InputMinusPf": 5.319})
+    assert integrator * 1e3 == pytest.approx(0.99958, abs=1e-5)
+    gain = (high - low) / 1000 * 1e3
+    assert gain == pytest.approx(2 * integrator * 1e3 / (1 + 3.27e-4), rel=2e-4)
+    assert high > 1.5 > low
+
+
+def test_model_noise_has_its_rms(tmp_path):
+    include = DEFAULTS.replace("NOISE_UV 0", "NOISE_UV 1000")
+    noisy_folder, quiet_folder = tmp_path / "noisy", tmp_path / "quiet"
+    noisy_folder.mkdir()
+    quiet_folder.mkdir()
+    record = run_model(noisy_folder, include, SweepPoints=3, SineFrames=400, SineCycles=7)
+    quiet = run_model(quiet_folder, DEFAULTS, SweepPoints=3, SineFrames=400, SineCycles=7)
+    noise = record["sine_v"] - quiet["sine_v"]
+    assert np.sqrt(np.mean(noise ** 2)) == pytest.approx(1e-3, rel=0.15)
