@@ -79,6 +79,24 @@ module holt_channel_model_tb #(
     sine_ff  = sine_at(frame - WarmupFrames);
   end
 
+  // SETTLING OF THE SWEEP
+  // The sweep output is traced every nanosecond from the rise of exh, and the
+  // last point outside 0.5 mV (0.05 % of the full-scale step) of the sample
+  // gives the frame's settling time.
+  localparam real SettleToleranceV = 0.5e-3;
+
+  real trace[$];
+
+  always @(posedge exh) trace.delete();
+  always #1 if (exh) trace.push_back(sweep_vout);
+
+  function automatic real settle_ns(input real sample);
+    for (int index = trace.size() - 1; index >= 0; index--)
+      if (trace[index] > sample + SettleToleranceV || trace[index] < sample - SettleToleranceV)
+        return index + 1.0;
+    return 0.0;
+  endfunction
+
   // RECORD
   int record;
 
@@ -88,12 +106,13 @@ module holt_channel_model_tb #(
       $display("ERROR: cannot open %s", RecordFile);
       $finish;
     end
-    $fdisplay(record, "frame sweep_ff sweep_v sine_ff sine_v");
+    $fdisplay(record, "frame sweep_ff sweep_v sweep_settle_ns sine_ff sine_v");
   end
 
   always @(negedge valid) begin
     if (frame >= WarmupFrames)
-      $fdisplay(record, "%0d %.6f %.9f %.6f %.9f", frame - WarmupFrames, sweep_ff, sweep_vout, sine_ff, sine_vout);
+      $fdisplay(record, "%0d %.6f %.9f %.1f %.6f %.9f", frame - WarmupFrames, sweep_ff, sweep_vout,
+                settle_ns(sweep_vout), sine_ff, sine_vout);
     frame++;
     if (frame == Frames) begin
       $fclose(record);

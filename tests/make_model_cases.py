@@ -139,18 +139,19 @@ def gain_stage(positive, negative, name):
 
 # MODEL RECORD AND CHANNEL ENDPOINTS
 
-def record(name, gain_v_ff, bow_v, noise_v):
-    """Sweep of 1 fF steps with a parabolic bow, and a sine of 31 cycles in 1024 frames
-    whose noise alternates in sign, so its rms is exactly noise_v."""
+def record(name, gain_v_ff, bow_v, noise_v, settle_ns):
+    """Sweep of 1 fF steps with a parabolic bow and a settling time that peaks at full scale,
+    and a sine of 31 cycles in 1024 frames whose noise alternates in sign, so its rms is exactly noise_v."""
     sweep = np.concatenate([np.arange(-500.0, 501.0, 1.0), np.full(23, 500.0)])
     bow = bow_v * (1 - (sweep / 500.0) ** 2)
     frames = np.arange(len(sweep))
     sine = 500.0 * np.sin(2 * np.pi * 31 * frames / 1024)
     noise = noise_v * np.where(frames % 2 == 0, 1.0, -1.0)
     with open(os.path.join(CASES, name), "w") as handle:
-        handle.write("frame sweep_ff sweep_v sine_ff sine_v\n")
+        handle.write("frame sweep_ff sweep_v sweep_settle_ns sine_ff sine_v\n")
         for index in frames:
-            handle.write(f"{index} {sweep[index]:.6f} {VCM + gain_v_ff * sweep[index] + bow[index]:.9f} "
+            settle = settle_ns * abs(sweep[index]) / 500.0
+            handle.write(f"{index} {sweep[index]:.6f} {VCM + gain_v_ff * sweep[index] + bow[index]:.9f} {settle:.1f} "
                          f"{sine[index]:.6f} {VCM + gain_v_ff * sine[index] + noise[index]:.9f}\n")
 
 
@@ -170,7 +171,7 @@ def main():
     integrator(swapped=True)
     gain_stage(FAST, SLOW, "model_stage_a.txt")
     gain_stage(SLOW, FAST, "model_stage_b.txt")
-    record("model_record.txt", 2.0e-3, 1.0e-3, 300e-6)
+    record("model_record.txt", 2.0e-3, 1.0e-3, 300e-6, 700.0)
     endpoints("model_endpoints.txt", 1.9e-3)
     endpoints("model_endpoints_reversed.txt", -2.0e-3)
 

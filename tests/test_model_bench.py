@@ -122,6 +122,7 @@ def test_figures_of_a_known_record():
     assert values["gain_transistor_mv_ff"] == pytest.approx(1.9, abs=1e-6)
     assert values["gain_error_pct"] == pytest.approx(100 * 0.1 / 1.9, abs=1e-4)
     assert values["inl_pct"] == pytest.approx(0.05, abs=1e-6)
+    assert values["settle_model_us"] == pytest.approx(0.7, abs=1e-6)
     assert values["noise_model_uv"] == pytest.approx(300.0, rel=1e-3)
     assert values["dr_db"] == pytest.approx(20 * math.log10(1.0 / math.sqrt(2) / 300e-6), abs=0.01)
 
@@ -136,7 +137,7 @@ def test_garbled_record_fails(tmp_path):
     with open(case("model_record.txt")) as handle:
         lines = handle.readlines()
     garbled = tmp_path / "record.txt"
-    garbled.write_text("".join(lines[:500]) + "500 0.0 1.5 x 1.5\n" + "".join(lines[501:]))
+    garbled.write_text("".join(lines[:500]) + "500 0.0 1.5 700.0 x 1.5\n" + "".join(lines[501:]))
     with pytest.raises(WaveformError, match="not numeric"):
         read_record(str(garbled))
     headless = tmp_path / "headless.txt"
@@ -189,6 +190,7 @@ def test_model_gain_follows_its_equations(tmp_path):
     gain = (high - low) / 1000 * 1e3
     assert gain == pytest.approx(2 * integrator * 1e3 / (1 + 3.27e-4), rel=2e-4)
     assert high > 1.5 > low
+    assert 0.5 < max(record["sweep_settle_ns"]) * 1e-3 < 1.0
 
 
 def test_model_noise_has_its_rms(tmp_path):

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from channel_figures import FULL_SCALE_FF, SPAN, WaveformError, gain_mv_ff, read_waveform, samples  # noqa: E402
 
-RECORD_COLUMNS = ["frame", "sweep_ff", "sweep_v", "sine_ff", "sine_v"]
+RECORD_COLUMNS = ["frame", "sweep_ff", "sweep_v", "sweep_settle_ns", "sine_ff", "sine_v"]
 ENDPOINT_COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)"]
 WARMUP_FRAMES = 2
 
@@ -88,6 +88,7 @@ def figures(record_path, endpoints_path):
         "gain_error_pct": gain_error_pct(model_gain, transistor_gain),
         "inl_pct": model_inl,
         "dr_db": dynamic_range,
+        "settle_model_us": float(np.max(record["sweep_settle_ns"])) * 1e-3,
         "gain_model_mv_ff": model_gain,
         "gain_transistor_mv_ff": transistor_gain,
         "noise_model_uv": noise_rms * 1e6,
