@@ -10,6 +10,9 @@ module holt_channel_model #(
     parameter real IntegratorResetV   = 0.0,       // differential output held in reset
     parameter real IntegratorReleaseV = 5.5e-6,    // step when the reset switch opens
     parameter real IntegratorResidueV = 0.0,       // step with the plates at dC = 0
+    parameter real IntegratorSquareV  = 0.0,       // bend of the charge transfer, see below
+    parameter real IntegratorCubeV    = 0.0,
+    parameter real IntegratorFourthV  = 0.0,
     parameter real IntegratorTauNs    = 16.5,
 
     // GAIN STAGE
@@ -43,6 +46,8 @@ module holt_channel_model #(
   localparam real ChargeGainVPerFf =
       2.0 * ExcitationV / (FeedbackPf * 1.0e3) * (1.0 - (InputPlusPf - InputMinusPf) / InputSumPf);
 
+  localparam real FullScaleFf = 500.0;
+
   localparam real IntegratorFactor = 1.0 - $exp(-StepNs / IntegratorTauNs);
   localparam real StageFactor      = 1.0 - $exp(-StepNs / StageTauNs);
   localparam real SlewStepV        = SlewVPerUs * StepNs * 1.0e-3;
@@ -58,6 +63,21 @@ module holt_channel_model #(
   real integrator_target = IntegratorResetV;
   real integrator_out = IntegratorResetV;
 
+  // BEND OF THE CHARGE TRANSFER
+  // The input common mode moves with the charge, and the OTA and the switches
+  // follow it, so Vod departs from the line through its full-scale points. In
+  // u = charge / 500 fF the departure is S u^2 + C (u^3 - u) + F (u^4 - u^2),
+  // which is zero at u = 0 and leaves the full-scale slope alone. Beyond full
+  // scale it is held at its full-scale value rather than extrapolated.
+  function automatic real bend(input real moved_ff);
+    real u;
+    u = moved_ff / FullScaleFf;
+    if (u > 1.0) u = 1.0;
+    if (u < -1.0) u = -1.0;
+    return IntegratorSquareV * u * u + IntegratorCubeV * (u * u * u - u)
+         + IntegratorFourthV * (u * u * u * u - u * u);
+  endfunction
+
   always @(posedge exh) plate = 1.0;
   always @(posedge exl) plate = 0.0;
 
@@ -70,6 +90,7 @@ module holt_channel_model #(
     end else begin
       integrator_target = IntegratorResetV + IntegratorReleaseV
                         + ChargeGainVPerFf * (charge - charge_at_release)
+                        + bend(charge - charge_at_release)
                         + IntegratorResidueV * (plate - plate_at_release);
     end
   end

@@ -1,4 +1,4 @@
-Integrator with the bench sensor and the gain-stage input capacitors, four frames for the model
+Integrator with the bench sensor and the gain-stage input capacitors, six frames for the model
 .include $ROOT/ip/holt_integrator.sp
 .include $ROOT/bench/sensor.sp
 
@@ -37,12 +37,14 @@ xbias vdd 0 isrc_ota isnk_ota isrc_amp holt_bias
 xdiode_amp isrc_amp isrc_amp 0 0 sg13_hv_nmos w=10u l=2u ng=2
 
 * SENSOR
-* Frames at 0, +500 fF, -500 fF and 0, each set in slot 6 while the integrator is reset.
-vdc dc 0 pwl(0 0 4.05u 0 4.06u 0.5 8.05u 0.5 8.06u -0.5 12.05u -0.5 12.06u 0)
+* Frames at 0, +500 fF, -500 fF, 0, +250 fF and -250 fF, each set in slot 6 while the
+* integrator is reset.
+vdc dc 0 pwl(0 0 4.05u 0 4.06u 0.5 8.05u 0.5 8.06u -0.5 12.05u -0.5 12.06u 0
++ 16.05u 0 16.06u 0.25 20.05u 0.25 20.06u -0.25)
 xsensor exp exn sen dc 0 holt_sensor pad_sen=1p
 
 * TEST CHARGE
-* 1.65 pC into inn in slot 20 of the last frame, as much charge as full scale brings to inp.
+* 1.65 pC into inn in slot 20 of the fourth frame, as much charge as full scale brings to inp.
 * A current source adds no capacitance to the node.
 itest 0 inn pulse(0 16.5u 13.75u 1n 1n 99n 100u)
 
@@ -62,7 +64,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sen) v(inn) v(exp) v(exn) v(dc)
-tran 1n 16u
+tran 1n 24u
 wrdata integrator.txt v(outp) v(outn) v(sen) v(inn) v(exp) v(exn) v(dc)
 .endc
 .end

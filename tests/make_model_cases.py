@@ -24,6 +24,7 @@ RESET_V = 2e-3
 RELEASE_V = 1e-3
 RESIDUE_V = -0.5e-3
 INTEGRATOR_TAU = 20e-9
+BEND_V = (-0.5e-3, 0.1e-3, 0.2e-3)   # square, cube, fourth in u = dC / 500 fF
 
 # GAIN-STAGE ANSWERS
 RATIO = 2.0
@@ -78,7 +79,9 @@ def integrator(swapped=False):
         excited_any |= excited
         charge = pf * 1e-12 * 2 * VEX
         settle = rising(time, slot_time(k, 15), INTEGRATOR_TAU)
-        vod[released] += RELEASE_V + ((RESIDUE_V + plus * charge) * settle)[released]
+        u = pf / 0.5
+        bend = BEND_V[0] * u ** 2 + BEND_V[1] * (u ** 3 - u) + BEND_V[2] * (u ** 4 - u ** 2)
+        vod[released] += RELEASE_V + ((RESIDUE_V + plus * charge + bend) * settle)[released]
         common[released] += (charge / total * settle)[released]
         if k == 3:
             test = rising(time, slot_time(k, TEST_SLOT), INTEGRATOR_TAU)
@@ -141,12 +144,13 @@ def gain_stage(positive, negative, name):
 
 def record(name, gain_v_ff, bow_v, noise_v, settle_ns):
     """Sweep of 1 fF steps with a parabolic bow and a settling time that peaks at full scale,
-    and a sine of 31 cycles in 1024 frames whose noise alternates in sign, so its rms is exactly noise_v."""
+    and a sine of 31 cycles in 1024 frames with the same bow and a noise that alternates in
+    sign, so its rms is exactly noise_v."""
     sweep = np.concatenate([np.arange(-500.0, 501.0, 1.0), np.full(23, 500.0)])
     bow = bow_v * (1 - (sweep / 500.0) ** 2)
     frames = np.arange(len(sweep))
     sine = 500.0 * np.sin(2 * np.pi * 31 * frames / 1024)
-    noise = noise_v * np.where(frames % 2 == 0, 1.0, -1.0)
+    noise = noise_v * np.where(frames % 2 == 0, 1.0, -1.0) + bow_v * (1 - (sine / 500.0) ** 2)
     with open(os.path.join(CASES, name), "w") as handle:
         handle.write("frame sweep_ff sweep_v sweep_settle_ns sine_ff sine_v\n")
         for index in frames:

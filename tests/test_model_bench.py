@@ -35,6 +35,9 @@ def test_integrator_gives_back_its_capacitors():
     assert values["IntegratorReleaseV"] == pytest.approx(1e-3, abs=1e-9)
     assert values["IntegratorResidueV"] == pytest.approx(-0.5e-3, abs=1e-8)
     assert values["IntegratorTauNs"] == pytest.approx(20.0, rel=0.01)
+    assert values["IntegratorSquareV"] == pytest.approx(-0.5e-3, abs=1e-8)
+    assert values["IntegratorCubeV"] == pytest.approx(0.1e-3, abs=1e-8)
+    assert values["IntegratorFourthV"] == pytest.approx(0.2e-3, abs=1e-8)
 
 
 def test_charge_gain_carries_the_common_mode_term():
@@ -60,7 +63,7 @@ def test_integrator_with_other_frames_fails():
 
 def test_integrator_cut_short_fails():
     wave = read_waveform(case("model_integrator.txt"), INTEGRATOR_COLUMNS)
-    keep = wave["time"] < 12e-6
+    keep = wave["time"] < 20e-6
     with pytest.raises(ExtractionError, match="not recorded"):
         integrator_parameters({name: values[keep] for name, values in wave.items()})
 
@@ -202,3 +205,11 @@ def test_model_noise_has_its_rms(tmp_path):
     quiet = run_model(quiet_folder, DEFAULTS, SweepPoints=3, SineFrames=400, SineCycles=7)
     noise = record["sine_v"] - quiet["sine_v"]
     assert np.sqrt(np.mean(noise ** 2)) == pytest.approx(1e-3, rel=0.15)
+
+
+def test_model_bend_shows_as_inl(tmp_path):
+    include = DEFAULTS.replace(".StepNs(1.0)", ".StepNs(1.0), .IntegratorSquareV(-0.5e-3)")
+    record = run_model(tmp_path, include)
+    bowed = record["sweep_v"][5] - 0.5 * (record["sweep_v"][0] + record["sweep_v"][10])
+    assert record["sweep_ff"][5] == 0.0
+    assert bowed == pytest.approx(2 * 0.5e-3, rel=0.02)

@@ -14,6 +14,7 @@ from channel_figures import FULL_SCALE_FF, SPAN, WaveformError, gain_mv_ff, read
 RECORD_COLUMNS = ["frame", "sweep_ff", "sweep_v", "sweep_settle_ns", "sine_ff", "sine_v"]
 ENDPOINT_COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)"]
 WARMUP_FRAMES = 2
+SINE_FIT_DEGREE = 7
 
 
 def read_record(path):
@@ -55,15 +56,15 @@ def sweep_figures(delta, outputs):
 
 
 def dr_db(delta, outputs):
-    """Full-scale sine over noise: the output is fitted to a straight line in the input,
-    the line's share is the signal and the residue is the noise (distortion included)."""
+    """Full-scale sine over noise. The output is fitted by a polynomial in the input, so the
+    harmonics of the static transfer fall into the fit; the fit's swing is the signal and the
+    residue is the noise."""
     if np.ptp(delta) < FULL_SCALE_FF:
         raise WaveformError("the sine does not span full scale")
-    design = np.column_stack([np.ones_like(delta), delta])
-    (offset, gain), *_ = np.linalg.lstsq(design, outputs, rcond=None)
-    residue = outputs - (offset + gain * delta)
-    signal_rms = abs(gain) * float(np.std(delta))
-    noise_rms = float(np.sqrt(np.mean(residue ** 2)))
+    fit = np.polynomial.Polynomial.fit(delta / FULL_SCALE_FF, outputs, SINE_FIT_DEGREE)
+    deterministic = fit(delta / FULL_SCALE_FF)
+    signal_rms = float(np.std(deterministic))
+    noise_rms = float(np.sqrt(np.mean((outputs - deterministic) ** 2)))
     if noise_rms == 0:
         raise WaveformError("the record carries no noise")
     return 20 * math.log10(signal_rms / noise_rms), noise_rms

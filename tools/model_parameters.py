@@ -17,8 +17,8 @@ FRAME = 4e-6
 FIRST_SLOT = 6          # the block decks start in slot 6 of frame 0
 
 INTEGRATOR_COLUMNS = ["time", "v(outp)", "v(outn)", "v(sen)", "v(inn)", "v(exp)", "v(exn)", "v(dc)"]
-INTEGRATOR_FRAMES_PF = [0.0, 0.5, -0.5, 0.0]    # dC of each frame, in pF as on the dc node
-TEST_CHARGE = 1.65e-12                           # C into inn in slot 20 of the last frame
+INTEGRATOR_FRAMES_PF = [0.0, 0.5, -0.5, 0.0, 0.25, -0.25]    # dC of each frame, in pF as on the dc node
+TEST_CHARGE = 1.65e-12                           # C into inn in slot 20 of frame 3
 TEST_SLOT = 20
 
 STAGE_COLUMNS = ["time", "v(vout)", "v(outp)", "v(outn)", "v(vcm)"]
@@ -147,6 +147,15 @@ def integrator_parameters(wave):
     input_minus = plus * feedback * total / 2.0 - feedback
     input_plus = total - 2.0 * feedback - input_minus
 
+    # Bend of the transfer against the line through full scale, in u = dC / 500 fF,
+    # from the half-scale frames (see holt_channel_model)
+    residue = change("vod", 0)
+    slope = (change("vod", 1) - change("vod", 2)) / 2.0
+    departure = {u: change("vod", k) - residue - slope * u for u, k in ((1.0, 1), (-1.0, 2), (0.5, 4), (-0.5, 5))}
+    square = 0.5 * (departure[1.0] + departure[-1.0])
+    cube = (departure[-0.5] - departure[0.5]) / 0.75
+    fourth = (0.25 * square - 0.5 * (departure[0.5] + departure[-0.5])) / 0.1875
+
     excitation = 0.5 * 0.5 * (change("plates", 1) + change("plates", 2))
     tau = settle_tau(wave["time"], wave["vod"], slot_time(1, 15), sampled[1])
     tau = max(tau, settle_tau(wave["time"], wave["vod"], slot_time(2, 15), sampled[2]))
@@ -158,7 +167,10 @@ def integrator_parameters(wave):
         "InputMinusPf": input_minus * 1e12,
         "IntegratorResetV": at(wave, "vod", slot_time(0, 11.6)),
         "IntegratorReleaseV": at(wave, "vod", stored[0]) - at(wave, "vod", slot_time(0, 11.6)),
-        "IntegratorResidueV": change("vod", 0),
+        "IntegratorResidueV": residue,
+        "IntegratorSquareV": square,
+        "IntegratorCubeV": cube,
+        "IntegratorFourthV": fourth,
         "IntegratorTauNs": tau * 1e9,
     }
     if not 1.0 < parameters["FeedbackPf"] < 10.0:
