@@ -65,10 +65,10 @@ module holt_channel_model #(
 
   // BEND OF THE CHARGE TRANSFER
   // The input common mode moves with the charge, and the OTA and the switches
-  // follow it, so Vod departs from the line through its full-scale points. In
-  // u = charge / 500 fF the departure is S u^2 + C (u^3 - u) + F (u^4 - u^2),
-  // which is zero at u = 0 and leaves the full-scale slope alone. Beyond full
-  // scale it is held at its full-scale value rather than extrapolated.
+  // follow it, so Vod departs from the line through its full-scale points. With
+  // u = charge / 500 fF the departure is Square u^2 + Cube (u^3 - u) + Fourth
+  // (u^4 - u^2), which is zero at u = 0 and leaves the full-scale slope alone.
+  // Beyond full scale it is held at its full-scale value, not extrapolated.
   function automatic real bend(input real moved_ff);
     real u;
     u = moved_ff / FullScaleFf;
