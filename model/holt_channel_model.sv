@@ -10,9 +10,9 @@ module holt_channel_model #(
     parameter real IntegratorResetV   = 0.0,       // differential output held in reset
     parameter real IntegratorReleaseV = 5.5e-6,    // step when the reset switch opens
     parameter real IntegratorResidueV = 0.0,       // step with the plates at dC = 0
-    parameter real IntegratorSquareV  = 0.0,       // bend of the charge transfer, see below
-    parameter real IntegratorCubeV    = 0.0,
-    parameter real IntegratorFourthV  = 0.0,
+    parameter real IntegratorSquareV  = 1.5e-6,    // bend of the charge transfer, see below
+    parameter real IntegratorCubeV    = 3.5e-6,
+    parameter real IntegratorFourthV  = 1.5e-6,
     parameter real IntegratorTauNs    = 16.5,
 
     // GAIN STAGE
