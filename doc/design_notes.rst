@@ -41,6 +41,21 @@ Changes to the plan
   signoff/holt_ota.toml`` at commit a0835a6) against the 110 fF that the
   schematic had estimated, most of it on the folding nodes and the tail.
 
+- The plan's settling budget gave the integrator a 30 ns time constant and
+  the gain stage 55 ns. The model bench extracts 16.5 ns and 93 ns at
+  typical and 37 ns and 124 ns at slow_hot (RUNREF), so the gain stage sets
+  the settling. The channel still settles in 0.93 us at most against 1.5 us.
+- ``rst`` and ``exh`` are both high in slot 1, because ``exh`` must fall while
+  the integrator is reset. The phases that must never overlap are ``exh``
+  with ``exl`` and ``az`` with ``amp``, and the sequencer bench checks that
+  ``exh`` rises only with ``rst`` low and falls only with ``rst`` high.
+- After ``rst_n`` is released the sequencer needs three ``clk`` edges (two
+  reset synchroniser stages and one sample of ``clk_frame`` low) before it can
+  take a frame edge. A release less than 2.5 slots ahead of a frame edge
+  therefore starts the first frame one period later. That frame is whole and
+  in order, and the sequencer bench releases a reset 125 ns before an edge to
+  cover the case.
+
 Failures and fixes
 ------------------
 
@@ -175,6 +190,32 @@ Common-mode fault seen as a missing figure
    a margin of -180 deg. Once the OTA was drawn the channel benches simulate
    its extraction, which a schematic-only patch no longer reaches, so the
    fault patches the schematic and the layout script alike.
+
+INL missing from the model
+   The first model took its nonlinearity from the gain stage's loop gain
+   alone and gave 0.003 % at fast_cold (scratch), where the channel has 0.056 %. Frames
+   at half scale in the model bench's integrator run showed Vod bending by
+   0.55 mV against its full-scale line there, from the input common-mode
+   shift that the signal charge makes. The model now carries that bend as
+   second, third and fourth-order terms fitted to the frames at 0, +-250 and
+   +-500 fF, and its INL follows the channel's at the four corners.
+
+Distortion counted as noise
+   With the bend in the model, a straight-line fit of the full-scale sine
+   left the distortion in the residue and gave 64.7 dB of dynamic range at
+   fast_cold (scratch). The residue is now taken against a polynomial of the input, so
+   ``dr_db`` counts the noise alone, as its row defines it.
+
+Sequencer core in the flow
+   The flow moved the first core's lower edge up to the row grid and left
+   26 rows (98.28 um), short of the 100 um that the power ring needs. The
+   core edges now lie on the grid, with 27 rows.
+
+Untimed synchroniser input
+   A ``set_max_delay`` alone on ``clk_frame`` left the first synchroniser
+   stage unconstrained in ``check_setup``. An input delay of zero against
+   ``clk`` on both asynchronous inputs, with hold cut from them, times that
+   path within one slot.
 
 Layout of the OTA
    - A gate track that served one device was 0.6 um long, so its pin label

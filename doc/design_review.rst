@@ -37,8 +37,8 @@ each fault, the change it made to the design and the run that now covers it.
      - major
      - The model takes its parameters from block benches that it runs itself,
        never from the channel bench.
-     - Row ``model_gain`` and the planted fault with crossed gain-stage
-       inputs. Neither is built yet; both are listed as open.
+     - Row ``model_gain`` at the four corners and the planted fault with
+       crossed gain-stage inputs, which the model bench catches.
    * - R3
      - In slot 2 (reset, plates floating) and slot 14 (amplify, plates
        floating) the plates lighten the load on the OTA and raise its feedback
