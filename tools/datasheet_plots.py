@@ -198,6 +198,19 @@ def gain(results, sweeps, out):
     save(figure, os.path.join(out, "datasheet_gain.png"), f"{results} and {sweeps}")
 
 
+# CAPACITANCE ON SEN
+
+def pad(results, sweeps):
+    runs = os.path.join(sweeps, "pad", "spec", "channel")
+    gains = {0.8: sweep_gain(run_folder(runs, "typical_sen_pad_0.8p")),
+             1.0: sweep_gain(run_folder(os.path.join(results, "spec", "channel"), "typical")),
+             1.2: sweep_gain(run_folder(runs, "typical_sen_pad_1.2p"))}
+    for picofarad, value in gains.items():
+        print(f"gain with {picofarad} pF on sen = {value:.4f} mV/fF")
+    slope = (gains[1.2] - gains[0.8]) / gains[1.0] / 4 * 100
+    print(f"gain sensitivity = {slope:.2f} % per 0.1 pF on sen")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("results", help="out folder of signoff run signoff/holt.toml")
@@ -209,6 +222,7 @@ def main(argv=None):
         settling(args.results, args.out)
         noise(args.results, args.out)
         gain(args.results, args.sweeps, args.out)
+        pad(args.results, args.sweeps)
     except figures.WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Performance tables of the HOLT datasheet, as reStructuredText, from the results of a sign-off run."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+
+CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
+EXTRACTED = "transistors, extracted OTA"
+SCHEMATIC = "transistors, schematic"
+MODEL = "model"
+
+# ANALOG ROWS
+# figure: (label, limit, source, digits); a figure is ROW from values.csv or BENCH.NAME from a run log.
+ANALOG = [
+    ("channel.gain_mv_ff", "Gain (mV/fF)", "1.94 to 2.06 at typical", EXTRACTED, 4),
+    ("function", "Function error (% of span)", "3 at typical, 10 elsewhere", EXTRACTED, 3),
+    ("inl", "INL (% of span)", "0.1", EXTRACTED, 4),
+    ("offset", "Offset, 3 sigma of 10 samples (fF)", "-10 to 10", EXTRACTED, 2),
+    ("noise", "Output noise at 125 C, estimate (uV rms)", "400", EXTRACTED, 1),
+    ("settling", "Settling to 0.05 % (us)", "1.5", EXTRACTED, 3),
+    ("power", "Power at 3.3 V and 27 C (mW)", "2.6 at typical", EXTRACTED, 3),
+    ("pm_ota", "Integrator OTA phase margin (deg)", "60", EXTRACTED, 1),
+    ("pm_cmfb", "Common-mode loop phase margin (deg)", "50", EXTRACTED, 1),
+    ("pm_amp", "Gain-stage amplifier phase margin (deg)", "50", SCHEMATIC, 1),
+    ("startup", "Bias start-up after a 1 us ramp (us)", "20", SCHEMATIC, 2),
+    ("holt_ota:pm_ota_drawn", "Drawn OTA phase margin (deg)", "60", "extracted OTA alone", 1),
+    ("model.gain_transistor_mv_ff", "Gain at the endpoints, model bench (mV/fF)", "", EXTRACTED, 4),
+    ("model.gain_model_mv_ff", "Gain of the model (mV/fF)", "", MODEL, 4),
+    ("model_gain", "Model gain against transistors (%)", "1", MODEL, 4),
+    ("inl_model", "INL of the model (% of span)", "0.05, stretch", MODEL, 4),
+    ("dynamic_range", "Dynamic range (dB)", "66, stretch", MODEL, 1),
+    ("model.settle_model_us", "Settling of the model (us)", "", MODEL, 3),
+]
+
+# LOGIC ROWS, one run each
+LOGIC = [
+    ("sequencer_bench", "Failed checks of the sequencer bench", "0", "RTL and model in Icarus"),
+    ("sequencer_frames", "Frames checked whole", "at least 64", "RTL and model in Icarus"),
+    ("sequencer_reset", "Unknown output bits after reset", "0", "RTL in Icarus"),
+    ("setup_slack_slow", "Setup slack, slow corner (ns)", "at least 0", "routed netlist, OpenSTA"),
+    ("hold_slack_slow", "Hold slack, slow corner (ns)", "at least 0", "routed netlist, OpenSTA"),
+    ("setup_slack_fast", "Setup slack, fast corner (ns)", "at least 0", "routed netlist, OpenSTA"),
+    ("hold_slack_fast", "Hold slack, fast corner (ns)", "at least 0", "routed netlist, OpenSTA"),
+    ("route_violations", "Detailed-route violations", "0", "routed layout"),
+]
+
+
+class ResultError(Exception):
+    pass
+
+
+# READING
+
+def read_values(folder):
+    """Rows of values.csv as {row: [(where, value)]}."""
+    path = os.path.join(folder, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise ResultError(f"{path}: no such file")
+    rows = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                rows.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+            except (KeyError, ValueError):
+                raise ResultError(f"{path}: unreadable record {record}") from None
+    return rows
+
+
+def logged(folder, bench, corner, name):
+    """A figure printed as 'name = number' in the post or command log of one run."""
+    for log in ("post.log", "command.log"):
+        path = os.path.join(folder, "spec", bench, corner, log)
+        if not os.path.isfile(path):
+            continue
+        with open(path) as handle:
+            found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", handle.read(), flags=re.MULTILINE)
+        if len(found) != 1:
+            raise ResultError(f"{path}: {len(found)} lines for {name}")
+        return float(found[0])
+    raise ResultError(f"{folder}: no log of bench {bench} at {corner}")
+
+
+def corner_cells(values, row, corner, digits):
+    """The row's figures at one corner, ignoring the --at points other than the first ramp."""
+    found = [value for where, value in values.get(row, [])
+             if where.split(",")[0].split(" ")[0] == corner and "ramp_us=100" not in where]
+    if not found:
+        return ""
+    if len(found) == 2:
+        low, high = sorted(found)
+        return f"{low:.{digits}f} to {high:.{digits}f}"
+    if len(found) != 1:
+        raise ResultError(f"row {row}: {len(found)} figures at {corner}")
+    return f"{found[0]:.{digits}f}"
+
+
+# TABLES
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return "\n".join(lines)
+
+
+def analog_table(channel, drawn):
+    values = read_values(channel)
+    drawn_values = read_values(drawn)
+    rows = []
+    for figure, label, limit, source, digits in ANALOG:
+        cells = []
+        for corner in CORNERS:
+            if figure.startswith("holt_ota:"):
+                cells.append(corner_cells(drawn_values, figure.split(":")[1], corner, digits))
+            elif "." in figure:
+                bench, name = figure.split(".")
+                cells.append(f"{logged(channel, bench, corner, name):.{digits}f}")
+            else:
+                cells.append(corner_cells(values, figure, corner, digits))
+        if not any(cells):
+            raise ResultError(f"{figure}: no figure at any corner")
+        rows.append([label, limit] + cells + [source])
+    return list_table(["Figure", "Limit", *CORNERS, "Source"], rows, [30, 14, 10, 10, 10, 10, 16])
+
+
+def logic_table(channel):
+    values = read_values(channel)
+    rows = []
+    for row, label, limit, source in LOGIC:
+        found = values.get(row, [])
+        if len(found) != 1:
+            raise ResultError(f"row {row}: {len(found)} figures")
+        value = found[0][1]
+        rows.append([label, limit, f"{value:g}", source])
+    return list_table(["Figure", "Limit", "Value", "Source"], rows, [40, 16, 12, 32])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("channel", help="out folder of signoff run signoff/holt.toml")
+    parser.add_argument("drawn", help="out folder of signoff run signoff/holt_ota.toml")
+    args = parser.parse_args(argv)
+    try:
+        print(analog_table(args.channel, args.drawn))
+        print()
+        print(logic_table(args.channel))
+    except ResultError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
