@@ -37,8 +37,8 @@ build/gds/holt_ota.gds: layout/holt_ota.py ip/holt_ota.sp
 
 layout-png: doc/holt_ota_layout.png
 
-doc/holt_ota_layout.png: build/gds/holt_ota.gds layout/holt_ota_png.py
-	$(LAYOUT_PYTHON) layout/holt_ota_png.py $< $@
+doc/holt_ota_layout.png: build/gds/holt_ota.gds layout/layout_png.py
+	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 640 820
 
 SEQUENCER_GDS = build/flow/results/ihp-sg13g2/holt_sequencer/base/6_final.gds
 
@@ -46,7 +46,7 @@ sequencer-flow:
 	sh flow/run.sh
 
 sequencer-png: sequencer-flow
-	$(LAYOUT_PYTHON) flow/layout_png.py $(SEQUENCER_GDS) doc/holt_sequencer_layout.png
+	$(LAYOUT_PYTHON) layout/layout_png.py $(SEQUENCER_GDS) doc/holt_sequencer_layout.png 600 600
 
 test:
 	$(PYTHON) -m pytest -q tests
