@@ -44,7 +44,7 @@ cpads inp 0 1p
 * INTEGRATOR
 * holt_integrator is built here from its three leaves so that both loops can be opened.
 xswitches inp inn outp outn exp exn refp refn vex vdd 0 rst rst_b exh exh_b exl exl_b holt_switches
-xcaps inp inn outp outn refp refn 0 holt_caps
+xcaps inp inn outp outn refp refn sense 0 holt_caps
 xota ota_inp ota_inn outp outn senp senn vcm isrc isnk vdd 0 holt_ota
 
 * DIFFERENTIAL BREAK AT THE OTA INPUTS
@@ -54,10 +54,10 @@ ibrp 0 inp dc 0 ac 0
 ibrn 0 inn dc 0 ac 0
 
 * COMMON-MODE BREAK AT THE SENSE WIRES
-vbcp senp outp dc 0 ac 0
-vbcn senn outn dc 0 ac 0
-ibcp 0 outp dc 0 ac 0
-ibcn 0 outn dc 0 ac 0
+vbcp senp sense dc 0 ac 0
+vbcn senn sense dc 0 ac 0
+ibcp 0 sense dc 0 ac 0
+ibcn 0 sense dc 0 ac 0
 
 * GAIN STAGE
 * In autozero during the reset loads and in amplify during the others.
@@ -142,7 +142,7 @@ foreach state 0 1 2 3
     if $loop = 0
       let tv = -(v(inp) - v(inn))/(v(ota_inp) - v(ota_inn))
     else
-      let tv = -(v(outp) + v(outn))/(v(senp) + v(senn))
+      let tv = -2*v(sense)/(v(senp) + v(senn))
     end
     set vplot = $curplot
     alter @vbrp[acmag] = 0
