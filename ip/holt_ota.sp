@@ -30,14 +30,15 @@ xsnkp sinkp vcmfb vss vss sg13_hv_nmos w=10u l=2u ng=2 $ about 40 uA, four times
 xsnkn sinkn vcmfb vss vss sg13_hv_nmos w=10u l=2u ng=2 $ about 40 uA, four times the CMFB diode
 
 * COMMON-MODE FEEDBACK
-* Each pair compares one output with vcm. The vcm-side drains feed the diode that sets the
+* Each pair compares its sense input with vcm, and holt_integrator gives both the mean of
+* the outputs from holt_caps. The vcm-side drains feed the diode that sets the
 * output sinks, so a high output common mode pulls harder on both outputs.
 xtcp ctp isnk vdd vdd sg13_hv_pmos w=10u l=1u ng=1 $ 10 uA tail
 xtcn ctn isnk vdd vdd sg13_hv_pmos w=10u l=1u ng=1 $ 10 uA tail
-xcsp csense senp ctp vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for range at full swing
-xcrp vcmfb vcm ctp vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for range at full swing
-xcsn csense senn ctn vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for range at full swing
-xcrn vcmfb vcm ctn vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for range at full swing
+xcsp csense senp ctp vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for a wide sense range
+xcrp vcmfb vcm ctp vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for a wide sense range
+xcsn csense senn ctn vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for a wide sense range
+xcrn vcmfb vcm ctn vdd sg13_hv_pmos w=4u l=1u ng=1 $ Vov near 0.3 V for a wide sense range
 xdcm vcmfb vcmfb vss vss sg13_hv_nmos w=2.5u l=2u ng=1 $ quarter of a sink
 xdcs csense csense vss vss sg13_hv_nmos w=2.5u l=2u ng=1 $ dummy load, keeps the pairs balanced
 .ends holt_ota
