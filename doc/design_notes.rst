@@ -24,8 +24,15 @@ Changes to the plan
   Channel settling is 0.93 us at slow_hot, within the 1.5 us row (both from
   ``signoff run signoff/holt.toml`` at commit a0835a6).
 - ``holt_ota`` has two more ports, ``senp`` and ``senn``, the inputs of its
-  common-mode feedback. ``holt_integrator`` ties them to the outputs. They
-  let ``ota_loop`` open the common-mode loop at a wire.
+  common-mode feedback. ``holt_integrator`` ties both to the node ``sense``
+  of ``holt_caps``, which takes the mean of the outputs through two 1 MOhm
+  rhigh resistors, each with 100 fF across it. ``ota_loop`` opens the
+  common-mode loop between ``sense`` and the two ports.
+- The sense resistors load the OTA outputs, so its DC gain in the integrator
+  is 58 dB to 64 dB instead of the 70 dB of the plan (81 dB with each pair on
+  one output). The loss is linear and lowers the channel gain by 0.2 % to
+  0.3 %, and it bought a thirtyfold lower INL at fast_cold (below, and
+  ``doc/attempts/inl_model.rst``).
 - The noise target of the OTA sets its input pair, so its GBW is 27 to 39 MHz
   into 5 pF (scratch), well above the 15 MHz of the plan.
 - ``holt_bias`` is a cascoded reference that puts a gate-source voltage
@@ -190,6 +197,19 @@ Common-mode fault seen as a missing figure
    a margin of -180 deg. Once the OTA was drawn the channel benches simulate
    its extraction, which a schematic-only patch no longer reaches, so the
    fault patches the schematic and the layout script alike.
+
+Even bend of the integrator at fast_cold
+   With each common-mode pair on one output, a pair kept only 53 % of its
+   slope at the full-scale swing of 0.27 V, so the output common mode rose by
+   8.8 mV (its even part) at both ends of the range at fast_cold. The 0.51 pF
+   by which the MIM on ``inn`` falls short of the fixed sensor side turned
+   that into a 0.56 mV bend of Vod, which is 0.056 % of span at ``vout``
+   (scratch runs of the model bench's integrator deck). Both pairs now see
+   the mean of the outputs. The channel's INL at fast_cold fell from 0.0555 %
+   to 0.0019 %, and that of the model from 0.0556 % to 0.0026 %. A 6 MOhm
+   network kept the OTA's DC gain above 70 dB but lagged the outputs within
+   the frame and raised the INL at slow_cold to 0.0103 %. The three attempts
+   and their runs are in ``doc/attempts/inl_model.rst``.
 
 INL missing from the model
    The first model took its nonlinearity from the gain stage's loop gain
