@@ -160,6 +160,33 @@ scratch operating points and loop margins come from plain ngspice decks with
 the OTA and amplifier as loads, and the noise run with only the capacitor
 added from a scratch configuration. Neither is kept in the project.
 
+Common-mode sense network
+-------------------------
+
+The integrator's common-mode feedback now senses the mean of the outputs
+through two 1 MOhm rhigh resistors in ``holt_caps`` (``doc/design_notes.rst``).
+rhigh spreads more than rppd and falls with temperature, so the benches that
+see the integrator were run again at the three crossings on commit 8327d8a,
+with ``signoff sim crossings/holt_crossings.toml BENCH --corner CORNER`` (noise
+with ``--at temp=125``) on 2026-12-23 between 03:49 and 03:53 (UTC). Every
+figure meets its row.
+
+=============================  =====================  =======================  ======================  ======================
+Figure                         Row                    slow_cold_fast_passives  fast_hot_slow_passives  slow_hot_fast_passives
+=============================  =====================  =======================  ======================  ======================
+channel.inl_pct                inl, at most 0.1       0.0025                   0.0021                  0.0049
+channel.settle_us              settling, at most 1.5  0.549                    0.982                   0.674
+channel.function_error_pct     function, at most 10   3.70                     3.54                    3.55
+channel.gain_mv_ff             gain, typical only     2.1457                   1.8609                  2.1399
+ota_loop.pm_deg                pm_ota, at least 60    89.8                     91.6                    91.9
+ota_loop.pm_cm_deg             pm_cmfb, at least 50   80.2                     78.5                    76.8
+ota_loop.dc_gain_db            no row                 61.0                     57.9                    55.5
+noise.noise_uv                 noise, at most 400     281.0                    254.7                   281.0
+=============================  =====================  =======================  ======================  ======================
+
+The shifter, amplifier, gain-stage and start-up benches do not see the
+integrator and were not run again.
+
 Open points
 -----------
 
