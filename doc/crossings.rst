@@ -166,7 +166,7 @@ Common-mode sense network
 The integrator's common-mode feedback now senses the mean of the outputs
 through two 1 MOhm rhigh resistors in ``holt_caps`` (``doc/design_notes.rst``).
 rhigh spreads more than rppd and falls with temperature, so the benches that
-see the integrator were run again at the three crossings on commit 8327d8a,
+see the integrator were run again at the three crossings on commit 3c42c1a,
 with ``signoff sim crossings/holt_crossings.toml BENCH --corner CORNER`` (noise
 with ``--at temp=125``) on 2026-12-23 between 03:49 and 03:53 (UTC). Every
 figure meets its row.
