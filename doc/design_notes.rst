@@ -29,9 +29,12 @@ Changes to the plan
   rhigh resistors, each with 100 fF across it. ``ota_loop`` opens the
   common-mode loop between ``sense`` and the two ports.
 - The sense resistors load the OTA outputs, so its DC gain in the integrator
-  is 58 dB to 64 dB instead of the 70 dB of the plan (81 dB with each pair on
-  one output). The loss is linear and lowers the channel gain by 0.2 % to
-  0.3 %, and it bought a thirtyfold lower INL at fast_cold (below, and
+  is 58 dB to 64 dB at the four corners instead of the 70 dB of the plan
+  (81 dB with each pair on one output), and 55.5 dB at the crossing of ss
+  transistors with fast passives at 125 C, where rhigh is lowest
+  (``doc/crossings.rst``). The loss is linear. It lowers the channel gain by
+  0.2 % to 0.3 % at the corners and by 0.44 % at that crossing, and it bought
+  a thirtyfold lower INL at fast_cold (below, and
   ``doc/attempts/inl_model.rst``).
 - The noise target of the OTA sets its input pair, so its GBW is 27 to 39 MHz
   into 5 pF (scratch), well above the 15 MHz of the plan.

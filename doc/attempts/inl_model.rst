@@ -242,8 +242,9 @@ Attempts 1 and 2 meet ``inl_model`` at fast_cold, and attempt 3 meets
 every row that we ran at the four corners, and it lowers the INL of the
 channel and of the model at every corner except typical, where both stay
 near 0.0015 %. Its cost is the OTA's DC gain, which falls by about 20 dB to
-58 dB to 64 dB. The lost loop gain lowers the channel's gain by 0.23 % at
-typical and is linear, so it is counted in the gain and function rows and in
+58 dB to 64 dB at the four corners, and to 55.5 dB at the crossing of ss
+transistors with fast passives at 125 C (``doc/crossings.rst``). The lost
+loop gain lowers the channel's gain by 0.23 % at typical and is linear, so it is counted in the gain and function rows and in
 the model, which takes its charge gain from the same integrator run. No row
 bounds the DC gain itself. The common-mode margin falls by up to 2.6 deg and
 the noise rises by at most 0.6 %.
