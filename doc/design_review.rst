@@ -6,7 +6,10 @@ worked concrete cases through the plan (headroom, range, stability, start-up,
 the sequencer's transitions and the CPU time of the longest bench) and
 reported only faults that they could show with a failing case. The first
 transistor-level channel was reviewed the same way, from its netlists,
-waveforms and a clean-clone sign-off run, which gave R6 to R8. The table keeps
+waveforms and a clean-clone sign-off run, which gave R6 to R8. The common-mode
+sense network that later replaced the direct sensing of the integrator's outputs
+was reviewed the same way, from its netlists, runs and a hand analysis, which
+gave R9 and R10. The table keeps
 each fault, the change it made to the design and the run that now covers it.
 
 .. list-table::
@@ -107,6 +110,25 @@ each fault, the change it made to the design and the run that now covers it.
        ``noise_amplifier_uv`` and ``noise_sampled_uv`` beside the total
        (280 uV at fast_cold in ``signoff run signoff/holt.toml`` at commit
        a0835a6).
+   * - R9
+     - The start-up bench still tied the sense inputs of its load OTA to the
+       OTA's outputs, so it no longer loaded the bias as built. Its figure
+       moved by only 0.4 % at slow_cold once wired as built (2.0638 us
+       against 2.0556 us, scratch copy).
+     - minor
+     - The load OTA gets the integrator's capacitors and sense network from
+       ``holt_caps``.
+     - Row ``startup``.
+   * - R10
+     - The design notes gave the OTA's DC gain in the integrator (58 dB to
+       64 dB) and the gain it costs (0.2 % to 0.3 %) at the four corners only.
+       With fast passives at 125 C rhigh is lowest, and the hand estimate was
+       54 dB and 0.5 %.
+     - minor
+     - The notes and the attempt record quote the crossing as well: 55.5 dB
+       and 0.44 % of gain at ss transistors with fast passives and 125 C.
+     - ``ota_loop`` and channel runs at the three crossings
+       (``doc/crossings.rst``).
 
 Sensitivity to the capacitance on sen
 -------------------------------------
