@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Performance tables of the HOLT datasheet, as reStructuredText, from the results of a sign-off run."""
+"""Performance tables of the HOLT datasheet and README, from the results of a sign-off run."""
 
 import argparse
 import csv
@@ -107,7 +107,13 @@ def list_table(header, rows, widths):
     return "\n".join(lines)
 
 
-def analog_table(channel, drawn):
+def markdown_table(header, rows, widths):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines.extend("| " + " | ".join(row) + " |" for row in rows)
+    return "\n".join(lines)
+
+
+def analog_table(channel, drawn, table=list_table):
     values = read_values(channel)
     drawn_values = read_values(drawn)
     rows = []
@@ -124,10 +130,10 @@ def analog_table(channel, drawn):
         if not any(cells):
             raise ResultError(f"{figure}: no figure at any corner")
         rows.append([label, limit] + cells + [source])
-    return list_table(["Figure", "Limit", *CORNERS, "Source"], rows, [30, 14, 10, 10, 10, 10, 16])
+    return table(["Figure", "Limit", *CORNERS, "Source"], rows, [30, 14, 10, 10, 10, 10, 16])
 
 
-def logic_table(channel):
+def logic_table(channel, table=list_table):
     values = read_values(channel)
     rows = []
     for row, label, limit, source in LOGIC:
@@ -136,18 +142,20 @@ def logic_table(channel):
             raise ResultError(f"row {row}: {len(found)} figures")
         value = found[0][1]
         rows.append([label, limit, f"{value:g}", source])
-    return list_table(["Figure", "Limit", "Value", "Source"], rows, [40, 16, 12, 32])
+    return table(["Figure", "Limit", "Value", "Source"], rows, [40, 16, 12, 32])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("channel", help="out folder of signoff run signoff/holt.toml")
     parser.add_argument("drawn", help="out folder of signoff run signoff/holt_ota.toml")
+    parser.add_argument("--markdown", action="store_true", help="tables for the README")
     args = parser.parse_args(argv)
+    table = markdown_table if args.markdown else list_table
     try:
-        print(analog_table(args.channel, args.drawn))
+        print(analog_table(args.channel, args.drawn, table))
         print()
-        print(logic_table(args.channel))
+        print(logic_table(args.channel, table))
     except ResultError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
