@@ -52,8 +52,6 @@ def transfer(results, out):
     top.set_ylabel("vout at the fall of valid (V)")
     top.grid(True, alpha=0.3)
     top.legend(fontsize=7)
-    bottom.axhline(0.1, color="grey", linestyle="--", linewidth=0.8)
-    bottom.axhline(-0.1, color="grey", linestyle="--", linewidth=0.8)
     bottom.set_xlabel("dC (fF)")
     bottom.set_ylabel("INL (% of 2 V span)")
     bottom.grid(True, alpha=0.3)

@@ -1,0 +1,478 @@
+HOLT datasheet
+==============
+
+HOLT is a correlated-double-sampling readout for a differential capacitive
+pressure sensor, delivered as hard IP on IHP SG13G2. It turns a sensor
+imbalance of -500 fF to +500 fF into 0.5 V to 2.5 V at 2.00 mV/fF, sampled
+once every 4 us, from -40 C to 125 C and from 3.0 V to 3.6 V.
+
+The sensor's outer plates are driven in opposite phase by 1.65 V steps, so only
+the imbalance puts charge on the common electrode. A fully differential charge
+integrator turns that charge into a differential voltage, and a
+switched-capacitor gain stage takes the difference of two samples of it and
+drives one single-ended output. The integrator's offset, flicker noise, reset
+noise and reset charge injection are in both samples and cancel. The gain-stage
+amplifier stores its own offset on its input capacitors while it is autozeroed.
+
+Block diagram
+-------------
+
+::
+
+               vex 1.65 V                      vcm 1.5 V
+                  |                                |
+      exp --+  +----------------+  outp  +-------------------+
+    sensor  +--| holt_switches  |------->| holt_gain_network |
+      exn --+  | holt_caps      |  outn  | C1 4 pF, C2 2 pF  |---> vout
+      sen -----| holt_ota       |------->| holt_amp          |
+               +----------------+        +-------------------+
+                holt_integrator            holt_gain_stage
+                      ^    ^                       ^
+          holt_bias --+    +--- holt_shifter x5 ---+--- sg13g2_buf_2 x5 --- holt_sequencer
+
+=====================  ==========================================================
+Block                  Contents
+=====================  ==========================================================
+``holt_switches``      CMOS transmission gates for reset and plate drive
+``holt_caps``          Cf 3.3 pF a side, reference pair 2 x 2 pF, 1 pF balance on
+                       ``inn``, common-mode sense network (1 MOhm and 100 fF
+                       from each output)
+``holt_ota``           folded-cascode OTA with continuous-time current-summing
+                       common-mode feedback, drawn (89.9 um x 116 um)
+``holt_gain_network``  C1 and C2 with their autozero and amplify switches
+``holt_amp``           two-stage Miller OTA, 160 uA tail, Cc 18 pF
+``holt_bias``          self-biased cascode reference with start-up, 10 uA outputs
+``holt_shifter``       1.2 V to 3.3 V level shifter with complementary outputs
+``holt_sequencer``     phase sequencer on sg13g2_stdcell (RTL, routed)
+=====================  ==========================================================
+
+Operating conditions
+--------------------
+
+===================================  ===================  =================
+Parameter                            Range                Note
+===================================  ===================  =================
+Analog supply ``vdd``                3.0 V to 3.6 V
+Logic supply ``vddd``                1.08 V to 1.32 V
+Temperature                          -40 C to 125 C       junction
+Common-mode reference ``vcm``        1.5 V                through 1 kOhm
+Excitation reference ``vex``         1.65 V               through 1 kOhm
+Sensor                               2 pF +- dC a side    dC within +-500 fF
+Capacitance on ``sen`` to ground     1.0 pF               pad and wiring
+Load on ``vout``                     5 pF
+Slot clock ``clk``                   8 MHz
+Frame clock ``clk_frame``            250 kHz              same source as ``clk``
+===================================  ===================  =================
+
+Ports
+-----
+
+=============  =========  ===============  ==================================================
+Port           Direction  Level            Function
+=============  =========  ===============  ==================================================
+``vdd``        supply     3.0 V to 3.6 V   analog supply
+``vddd``       supply     1.08 V to 1.32 V sequencer and phase buffers
+``vss``        ground     0 V
+``clk``        input      ``vddd``         8 MHz slot clock
+``clk_frame``  input      ``vddd``         250 kHz frame clock
+``rst_n``      input      ``vddd``         reset, active low
+``vcm``        input      1.5 V            common-mode and output reference
+``vex``        input      1.65 V           excitation level
+``exp``        output     0 V or 1.65 V    sensor plate drive, in phase with the excitation
+``exn``        output     0 V or 1.65 V    sensor plate drive, opposite phase
+``sen``        input      about 1.5 V      sensor common electrode
+``vout``       output     0.5 V to 2.5 V   channel output, valid at the fall of ``valid``
+``valid``      output     ``vddd``         sample strobe
+=============  =========  ===============  ==================================================
+
+A positive dC (more capacitance from ``exp`` to ``sen``) gives a positive
+``vout - vcm``.
+
+Timing
+------
+
+A frame is 32 slots of 125 ns. The sequencer synchronises ``clk_frame`` in two
+stages and starts slot 0 on the third rising edge of ``clk`` after each rising
+edge of ``clk_frame``, so the sample rate follows ``clk_frame``. Every phase is
+a register output, so its edges fall on slot boundaries and the non-overlap of
+the switches comes from whole slots.
+
+==========  =================  ====================================================
+Phase       High in slots      Function
+==========  =================  ====================================================
+``rst``     1 to 11            integrator reset, outputs tied to the inputs
+``az``      1 to 12            gain-stage autozero
+``exl``     3 to 13            plates at rest
+``amp``     14 to 31           C2 closes around the gain-stage amplifier
+``exh``     15 to 31, 0 to 1   plates excited
+``valid``   30                 output valid, sampled at its fall
+==========  =================  ====================================================
+
+Within a frame ``rst`` falls, then ``az`` falls, then ``exl`` falls and ``amp``
+rises, then ``exh`` rises. The excitation edge comes at 1.875 us and the output
+is sampled at 3.875 us. ``exh`` falls and ``exl`` rises only while ``rst`` is
+high, so ``rst`` and ``exh`` overlap in slot 1 by design, and the return charge
+of the plates flows through the reset switch. ``exh`` and ``exl`` never
+overlap, and neither do ``az`` and ``amp``.
+
+While ``rst_n`` is low, ``rst`` is high and every other phase is low. Assertion
+is asynchronous and reaches that state through falling edges and the rise of
+``rst`` alone. After release the sequencer waits for a rising edge of
+``clk_frame`` and starts at slot 0. The release passes through two register
+stages and one sample of ``clk_frame`` low, so a frame edge that comes less
+than three ``clk`` periods after the release is not taken and the first frame
+starts on the edge after it. In that first frame ``rst`` stays high through
+slot 0 and ``exh`` stays low until slot 15, because no excitation came before
+it.
+
+Performance
+-----------
+
+Every figure below comes from ``signoff run signoff/holt.toml`` and
+``signoff run signoff/holt_ota.toml``, run by ``.ci/run`` in a clean clone at
+commit 764ace9 on 2026-12-23, and both ended SIGNOFF PASS. The
+tables were written by ``tools/datasheet_table.py`` from the results of that
+run. The source column says what was simulated.
+
+- transistors, extracted OTA: the whole channel or the integrator at
+  transistor level, with ``holt_ota`` as its capacitance-only extraction and
+  every other block as its schematic, and the sequencer in Icarus through
+  ``d_cosim`` where the bench runs frames.
+- transistors, schematic: a bench that holds no ``holt_ota``.
+- model: the real-number model, with parameters from block runs that the
+  ``model`` bench made at the same corner.
+
+Limits hold at every corner unless they name one. The offset row gives the 3
+sigma range of ten mismatch samples about their mean. The noise is an
+estimate, because ngspice has no periodic noise analysis: ``.noise`` in the
+amplify and autozero phases, weighted by the double sampling, plus the
+sample that autozero stores. It is run at 125 C at every corner, so slow_hot
+and slow_cold give the same figure. The start-up after a 100 us supply ramp
+is zero at every corner and is left out of the table. Blank cells are rows
+that the specification binds at typical alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 10 10 10 16
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Source
+   * - Gain (mV/fF)
+     - 1.94 to 2.06 at typical
+     - 1.9940
+     - 1.8611
+     - 1.8647
+     - 2.1456
+     - transistors, extracted OTA
+   * - Function error (% of span)
+     - 3 at typical, 10 elsewhere
+     - 0.232
+     - 3.517
+     - 3.432
+     - 3.784
+     - transistors, extracted OTA
+   * - INL (% of span)
+     - 0.1
+     - 0.0014
+     - 0.0023
+     - 0.0023
+     - 0.0019
+     - transistors, extracted OTA
+   * - Offset, 3 sigma of 10 samples (fF)
+     - -10 to 10
+     - -2.13 to 0.37
+     - -1.83 to 0.76
+     - -1.90 to 0.69
+     - -2.61 to -0.20
+     - transistors, extracted OTA
+   * - Output noise at 125 C, estimate (uV rms)
+     - 400
+     - 263.0
+     - 256.3
+     - 256.3
+     - 281.4
+     - transistors, extracted OTA
+   * - Settling to 0.05 % (us)
+     - 1.5
+     - 0.712
+     - 0.939
+     - 0.779
+     - 0.559
+     - transistors, extracted OTA
+   * - Power at 3.3 V and 27 C (mW)
+     - 2.6 at typical
+     - 2.168
+     - 
+     - 
+     - 
+     - transistors, extracted OTA
+   * - Integrator OTA phase margin (deg)
+     - 60
+     - 90.6
+     - 92.1
+     - 90.1
+     - 90.1
+     - transistors, extracted OTA
+   * - Common-mode loop phase margin (deg)
+     - 50
+     - 79.8
+     - 79.3
+     - 82.0
+     - 79.3
+     - transistors, extracted OTA
+   * - Gain-stage amplifier phase margin (deg)
+     - 50
+     - 101.9
+     - 92.5
+     - 108.7
+     - 106.2
+     - transistors, schematic
+   * - Bias start-up after a 1 us ramp (us)
+     - 20
+     - 1.82
+     - 2.77
+     - 2.07
+     - 1.30
+     - transistors, schematic
+   * - Drawn OTA phase margin (deg)
+     - 60
+     - 90.6
+     - 92.1
+     - 90.1
+     - 90.1
+     - extracted OTA alone
+   * - Gain at the endpoints, model bench (mV/fF)
+     - 
+     - 1.9940
+     - 1.8611
+     - 1.8647
+     - 2.1456
+     - transistors, extracted OTA
+   * - Gain of the model (mV/fF)
+     - 
+     - 1.9940
+     - 1.8611
+     - 1.8647
+     - 2.1456
+     - model
+   * - Model gain against transistors (%)
+     - 1
+     - 0.0005
+     - 0.0010
+     - 0.0010
+     - 0.0003
+     - model
+   * - INL of the model (% of span)
+     - 0.05, stretch
+     - 0.0015
+     - 0.0023
+     - 0.0020
+     - 0.0026
+     - model
+   * - Dynamic range (dB)
+     - 66, stretch
+     - 69.3
+     - 67.9
+     - 69.7
+     - 70.2
+     - model
+   * - Settling of the model (us)
+     - 
+     - 0.726
+     - 0.946
+     - 0.789
+     - 0.584
+     - model
+
+The model's gain is compared with the transistor channel run at -500 fF and
++500 fF inside the same bench, and it never reads the channel bench. The two
+agree within 0.001 %, because the model's charge gain comes from the same
+integrator with the same load. What the comparison catches is a fault
+between the blocks, such as the crossed gain-stage inputs. Its
+INL comes from a sweep in steps of 1 fF, and its dynamic range from a
+full-scale sine of 1024 frames with the noise drawn at the corner's own
+temperature.
+
+The logic rows are run once, because no transistor corner bears on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 12 32
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - Failed checks of the sequencer bench
+     - 0
+     - 0
+     - RTL and model in Icarus
+   * - Frames checked whole
+     - at least 64
+     - 67
+     - RTL and model in Icarus
+   * - Unknown output bits after reset
+     - 0
+     - 0
+     - RTL in Icarus
+   * - Setup slack, slow corner (ns)
+     - at least 0
+     - 103.388
+     - routed netlist, OpenSTA
+   * - Hold slack, slow corner (ns)
+     - at least 0
+     - 0.3817
+     - routed netlist, OpenSTA
+   * - Setup slack, fast corner (ns)
+     - at least 0
+     - 104.267
+     - routed netlist, OpenSTA
+   * - Hold slack, fast corner (ns)
+     - at least 0
+     - 0.0998
+     - routed netlist, OpenSTA
+   * - Detailed-route violations
+     - 0
+     - 0
+     - routed layout
+
+Misses
+~~~~~~
+
+Both sign-off configurations end SIGNOFF PASS, and every locked row, the
+two stretch rows among them, is met at every corner where it applies. The
+four planted faults are caught: the early excitation edge by the sequencer
+bench (345 failed checks), the reversed common-mode feedback by ``pm_cmfb``
+(-180 deg at every corner), the crossed gain-stage inputs by ``model_gain``
+(200 % at every corner), and the open unit of the OTA's input pair by LVS.
+
+What is not met or not done:
+
+- The 6-bit offset trim and the test-charge self-test input are not built.
+- The plan's block budgets are not all kept. The integrator OTA's DC gain in
+  the channel is 58 dB to 64 dB at the four corners and 55.5 dB at the
+  hottest crossing, against 70 dB, because the common-mode sense network
+  loads its outputs. The gain-stage amplifier draws about 340 uA against
+  150 uA, crosses at 5.2 MHz to 13.4 MHz in autozero against 10 MHz, and
+  slews at about 9 V/us against 10 V/us. Every channel row is met with these
+  values, and the reasons are in ``doc/design_notes.rst``.
+- The sequencer's routed GDS was not run through DRC or LVS, its routed
+  netlist was not simulated, and its parasitics are one nominal extraction
+  used at both Liberty corners. The hold slack at the fast corner is 0.10 ns,
+  the flow's own repair margin.
+- No locked row reads the shifter and gain-stage benches, so sign-off does not
+  run them. They were run at the crossings, outside CI (``doc/crossings.rst``).
+- The margin of the reference loop in ``holt_bias`` (64 deg to 71 deg) comes
+  from AC decks that are not kept, and no bench of the project measures it.
+- The noise is an estimate. The model's noise term is drawn at the corner's
+  own temperature, so the dynamic range at typical uses 235 uV rather than the
+  263 uV of the 125 C noise row, which would give 68.6 dB.
+
+Curves
+------
+
+The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet``)
+from the waveforms of the sign-off run above and of the three commands of
+``make datasheet-runs``, run at commit d94be5d on 2026-12-23 between 04:14
+and 04:18 UTC, whose circuits and benches are those of the sign-off run.
+
+.. image:: datasheet_transfer.png
+
+Output at the fall of ``valid`` and INL against dC at the four corners, from
+the channel bench. The INL stays within 0.003 % of span, far inside the 0.1 %
+of its row.
+
+.. image:: datasheet_settling.png
+
+Distance of ``vout`` from its sampled value after the rise of ``exh``, in the
++500 fF frame at each corner. The dashed line is 0.05 % of the full-scale
+step, and the dotted line the 1.5 us limit.
+
+.. image:: datasheet_noise.png
+
+Output noise at typical and 125 C. Left, the densities from ``.noise``: the
+channel at ``vout`` in the amplify phase, the gain stage alone, and the
+sample stored when autozero opens, referred to ``vout``. Right, the estimate
+integrated up to each frequency after the weighting of the double sampling.
+
+.. image:: datasheet_gain.png
+
+Gain against temperature at 3.3 V and against supply at 27 C, with tt
+transistors and typical passives (circles), and the gain at the three other
+corners (squares). The dashed lines are the gain window that the
+specification binds at typical. The other corners move the MIM capacitors
+by about 10 %, so Cf and with it the gain.
+
+Capacitance on sen
+------------------
+
+The on-chip balance capacitor on ``inn`` matches 1.0 pF of pad and wiring
+capacitance from ``sen`` to ground. All the signal charge enters ``sen``, so the
+input common mode moves by about 0.1 V at full scale, and any difference
+between the two inputs loses part of the charge. The gain therefore depends on
+the capacitance that ``sen`` carries.
+
+===================  ===============  ==========================  =================
+Capacitance on sen   Gain (mV/fF)     Function error (% of span)  INL (% of span)
+===================  ===============  ==========================  =================
+0.8 pF               2.0176           0.523                       0.0019
+1.0 pF               1.9940           0.232                       0.0014
+1.2 pF               1.9710           0.808                       0.0011
+===================  ===============  ==========================  =================
+
+The gain falls by 0.58 % for each 0.1 pF added on ``sen``. A straight line
+through these runs leaves the gain window of 1.94 mV/fF to 2.06 mV/fF at
+about 0.45 pF and 1.45 pF, so ``sen`` must carry 1.0 pF within about
+0.4 pF at typical. The 1.0 pF row is the typical channel run of the sign-off
+run above, and the other two come from ``make
+datasheet-runs`` at commit d94be5d (2026-12-23, 04:14 to 04:18 UTC), whose
+circuits and benches are those of the sign-off run. All are at the typical
+corner with the extracted OTA.
+
+Drawn integrator OTA
+--------------------
+
+``holt_ota`` is drawn by ``layout/holt_ota.py`` with the kit's PCells. Its
+input pair is four units a side in the order ABBAABBA, with a dummy at each
+end, and the folding sources, cascodes and common-mode pairs sit in matched
+groups. The block is 89.9 um by 116 um (10,426 um^2). It passes the kit's DRC
+with no error, and LVS matches its schematic (27 devices, 11 ports). Its
+capacitance-only extraction carries 512 fF of wiring, and every bench of the
+channel simulates that extraction. The configuration of the drawn OTA holds
+the row ``pm_ota_drawn`` on it alone, listed in the performance table.
+
+.. image:: holt_ota_layout.png
+   :width: 320
+
+Sequencer
+---------
+
+``holt_sequencer`` (``rtl/holt_sequencer.sv``) runs on the 1.2 V standard cells
+sg13g2_stdcell. It is taken through the stock OpenROAD flow by
+``flow/run.sh``, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners in repair, and timed after routing at each corner alone with a
+5 % derate on cells and nets.
+
+============================  ==========================
+Item                          Value
+============================  ==========================
+Standard cells                105, of which 18 flip-flops
+Cell area                     1734.6 um^2
+Core                          100.32 um x 102.06 um
+Die                           140.64 um x 147.42 um
+Slot clock period             125 ns
+Output load, output delay     20 fF, 20 ns
+============================  ==========================
+
+The slack and route figures are in the performance table. The phases leave
+the sequencer as register outputs and reach the analog blocks through
+sg13g2_buf_2 buffers and ``holt_shifter``. The routed netlist was not
+simulated, and its GDS was not run through DRC or LVS.
+
+.. image:: holt_sequencer_layout.png
+   :width: 320
