@@ -52,9 +52,11 @@ Changes to the plan
   schematic had estimated, most of it on the folding nodes and the tail.
 
 - The plan's settling budget gave the integrator a 30 ns time constant and
-  the gain stage 55 ns. The model bench extracts 16.5 ns and 93 ns at
-  typical and 37 ns and 124 ns at slow_hot (RUNREF), so the gain stage sets
-  the settling. The channel still settles in 0.93 us at most against 1.5 us.
+  the gain stage 55 ns. The model bench extracts 11 ns to 19 ns for the
+  integrator and 73 ns to 124 ns for the gain stage at the four corners, so
+  the gain stage sets the settling. The channel still settles in 0.94 us at
+  most against 1.5 us (both from ``signoff run signoff/holt.toml`` by
+  ``.ci/run`` at commit 764ace9).
 - ``rst`` and ``exh`` are both high in slot 1, because ``exh`` must fall while
   the integrator is reset. The phases that must never overlap are ``exh``
   with ``exl`` and ``az`` with ``amp``, and the sequencer bench checks that
@@ -209,15 +211,17 @@ Even bend of the integrator at fast_cold
    that into a 0.56 mV bend of Vod, which is 0.056 % of span at ``vout``
    (scratch runs of the model bench's integrator deck). Both pairs now see
    the mean of the outputs. The channel's INL at fast_cold fell from 0.0555 %
-   to 0.0019 %, and that of the model from 0.0556 % to 0.0026 %. A 6 MOhm
+   (``signoff run`` at commit a0835a6) to 0.0019 % (``.ci/run`` at commit
+   764ace9), and that of the model from 0.0556 % to 0.0026 % (the model
+   bench before the change, then the same run). A 6 MOhm
    network kept the OTA's DC gain above 70 dB but lagged the outputs within
    the frame and raised the INL at slow_cold to 0.0103 %. The three attempts
    and their runs are in ``doc/attempts/inl_model.rst``.
 
 INL missing from the model
    The first model took its nonlinearity from the gain stage's loop gain
-   alone and gave 0.003 % at fast_cold (scratch), where the channel has 0.056 %. Frames
-   at half scale in the model bench's integrator run showed Vod bending by
+   alone and gave 0.003 % at fast_cold (scratch), where the channel had
+   0.056 %. Frames at half scale in the model bench's integrator run showed Vod bending by
    0.55 mV against its full-scale line there, from the input common-mode
    shift that the signal charge makes. The model now carries that bend as
    second, third and fourth-order terms fitted to the frames at 0, +-250 and
