@@ -358,8 +358,10 @@ What is not met or not done:
   the channel is 58 dB to 64 dB at the four corners and 55.5 dB at the
   hottest crossing, against 70 dB, because the common-mode sense network
   loads its outputs. The gain-stage amplifier draws about 340 uA against
-  150 uA, crosses at 5.2 MHz to 13.4 MHz in autozero against 10 MHz, and
-  slews at about 9 V/us against 10 V/us. Every channel row is met with these
+  150 uA, crosses at 5.2 MHz to 13.4 MHz in autozero against 10 MHz
+  (``amp_loop`` in ``signoff run signoff/holt.toml`` at commit a0835a6, with
+  the same amplifier), and slews at about 9 V/us against 10 V/us (160 uA
+  into 18 pF). Every channel row is met with these
   values, and the reasons are in ``doc/design_notes.rst``.
 - The sequencer's routed GDS was not run through DRC or LVS, its routed
   netlist was not simulated, and its parasitics are one nominal extraction
@@ -440,10 +442,11 @@ Drawn integrator OTA
 ``holt_ota`` is drawn by ``layout/holt_ota.py`` with the kit's PCells. Its
 input pair is four units a side in the order ABBAABBA, with a dummy at each
 end, and the folding sources, cascodes and common-mode pairs sit in matched
-groups. The block is 89.9 um by 116 um (10,426 um^2). It passes the kit's DRC
-with no error, and LVS matches its schematic (27 devices, 11 ports). Its
-capacitance-only extraction carries 512 fF of wiring, and every bench of the
-channel simulates that extraction. The configuration of the drawn OTA holds
+groups. The block is 89.9 um by 116 um (10,426 um^2, the area figure of the
+sign-off run above). It passes the kit's DRC with no error, and LVS matches
+its schematic (27 devices, 11 ports) in the same run. Its capacitance-only
+extraction carries 512 fF of wiring in that run too, and every bench of
+the channel simulates that extraction. The configuration of the drawn OTA holds
 the row ``pm_ota_drawn`` on it alone, listed in the performance table.
 
 .. image:: holt_ota_layout.png
@@ -469,7 +472,9 @@ Slot clock period             125 ns
 Output load, output delay     20 fF, 20 ns
 ============================  ==========================
 
-The slack and route figures are in the performance table. The phases leave
+The cell count and area come from the flow's reports of the sign-off run
+above (``build/flow/reports``), and the slack and route figures are in the
+performance table. The phases leave
 the sequencer as register outputs and reach the analog blocks through
 sg13g2_buf_2 buffers and ``holt_shifter``. The routed netlist was not
 simulated, and its GDS was not run through DRC or LVS.

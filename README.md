@@ -89,7 +89,7 @@ The model's parameters come from block runs that the `model` bench makes at the 
 
 The sequencer's bench runs the RTL and the model in Icarus over more than 64 frames, with four resets asserted in the middle of a frame. The flow is the stock OpenROAD flow on sg13g2_stdcell, timed after routing at the slow and fast Liberty corners with a 5 % derate.
 
-Every planted fault is caught: the reversed common-mode feedback by `pm_cmfb`, the crossed gain-stage inputs by `model_gain`, the early excitation edge by the sequencer bench, and the open unit of the OTA's input pair by LVS in the OTA's configuration. The drawn OTA passes DRC with no error and matches its schematic in LVS. It is 89.9 um by 116 um (10,426 um²).
+Every planted fault is caught: the reversed common-mode feedback by `pm_cmfb`, the crossed gain-stage inputs by `model_gain`, the early excitation edge by the sequencer bench, and the open unit of the OTA's input pair by LVS in the OTA's configuration. The drawn OTA passes DRC with no error and matches its schematic in LVS. It is 89.9 um by 116 um (10,426 um² in the same CI run), and its extraction carries 512 fF of wiring.
 
 The blocks that see the integrator were also run at three crossings of the MOS and passive corners that the four sign-off corners do not reach (`make crossings`, recorded in `doc/crossings.rst`), and each met its row there.
 
