@@ -30,11 +30,11 @@ Changes to the plan
   common-mode loop between ``sense`` and the two ports.
 - The sense resistors load the OTA outputs, so its DC gain in the integrator
   is 58 dB to 64 dB at the four corners instead of the 70 dB of the plan
-  (``ota_loop`` in ``.ci/run`` at commit 764ace9; 80 dB to 82 dB with each
+  (``ota_loop`` in ``.ci/run`` at commit 764ace9; 79.6 dB to 81.8 dB with each
   pair on one output, in the record of the attempts), and 55.5 dB at the
   crossing of ss transistors with fast passives at 125 C, where rhigh is
   lowest (``doc/crossings.rst``). The loss is linear. Against ``signoff run``
-  at commit a0835a6 it lowers the channel gain by 0.2 % to 0.3 % at the
+  at commit a0835a6 it lowers the channel gain by 0.1 % to 0.3 % at the
   corners (764ace9), and by 0.44 % at that crossing, and it bought
   a thirtyfold lower INL at fast_cold (below, and
   ``doc/attempts/inl_model.rst``).
