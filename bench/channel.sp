@@ -5,6 +5,7 @@ HOLT channel, dC swept from -500 fF to +500 fF in one transient
 .include $ROOT/bench/sensor.sp
 .include $ROOT/bench/sequencer.sp
 .include $ROOT/bench/frame.sp
+.include $ROOT/bench/code_zero.sp
 
 * SENSOR
 * sen_pad is the pad and wiring capacitance on sen, which the balance

@@ -18,8 +18,22 @@ xr_vcm vcm_source vcm 0 rppd w=1u l=3.6u
 vclk clk 0 pwl(0 0 60n 0 62n {vddd} 122.5n {vddd} 124.5n 0 125n 0) r=0
 vframe clk_frame 0 pwl(0 0 498n 0 500n {vddd} 2498n {vddd} 2500n 0 4498n 0) r=498n
 vreset rst_n 0 pwl(0 0 100n 0 102n {vddd})
-xsequencer clk clk_frame rst_n rst az amp exh exl valid vddd 0 holt_sequencer_cosim
+
+* TRIM AND SELF-TEST INPUTS
+* The deck drives the nodes trim0_src to trim5_src, st_src and st_neg_src.
+rtrim0 trim0_src trim0 500
+rtrim1 trim1_src trim1 500
+rtrim2 trim2_src trim2 500
+rtrim3 trim3_src trim3 500
+rtrim4 trim4_src trim4 500
+rtrim5 trim5_src trim5 500
+rtest st_src st 500
+rtest_neg st_neg_src st_neg 500
+
+xsequencer clk clk_frame rst_n trim5 trim4 trim3 trim2 trim1 trim0 st st_neg
++ rst az amp exh exl valid trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 st_p st_n vddd 0 holt_sequencer_cosim
 
 * CHANNEL
-xchannel vdd vddd 0 rst az amp exh exl vcm vex exp exn sen vout holt_channel
+xchannel vdd vddd 0 rst az amp exh exl trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5 st_p st_n
++ vcm vex exp exn sen vout holt_channel
 cload vout 0 5p

@@ -27,7 +27,7 @@ vdc dc 0 0
 xsensor exp exn sen dc 0 holt_sensor
 
 * CHANNEL
-xchannel vdd vddd 0 rst az amp exh exl vcm vex exp exn sen vout holt_channel
+xchannel vdd vddd 0 rst az amp exh exl 0 0 0 0 0 0 0 0 vcm vex exp exn sen vout holt_channel $ trim code 0, self-test off
 cload vout 0 5p
 
 * DC PATHS FOR THE HELD NODES

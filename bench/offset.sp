@@ -5,6 +5,7 @@ HOLT channel offset at dC = 0, referred through the gain of the same run
 .include $ROOT/bench/sensor.sp
 .include $ROOT/bench/sequencer.sp
 .include $ROOT/bench/frame.sp
+.include $ROOT/bench/code_zero.sp
 
 * SENSOR
 * Two warm-up frames and two frames at dC = 0, then +500 fF and -500 fF for the gain.

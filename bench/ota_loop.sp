@@ -2,6 +2,7 @@ HOLT integrator OTA, differential and common-mode loop gain in the four frame lo
 .include $ROOT/ip/holt_bias.sp
 .include $ROOT/ip/holt_switches.sp
 .include $ROOT/ip/holt_caps.sp
+.include $ROOT/ip/holt_trim.sp
 .include $ROOT/ip/holt_ota.sp
 .include $ROOT/ip/holt_gain_network.sp
 .include $ROOT/ip/holt_amp.sp
@@ -45,6 +46,7 @@ cpads inp 0 1p
 * holt_integrator is built here from its three leaves so that both loops can be opened.
 xswitches inp inn outp outn exp exn refp refn vex vdd 0 rst rst_b exh exh_b exl exl_b holt_switches
 xcaps inp inn outp outn refp refn sense 0 holt_caps
+xtrim inp refp refn 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd vdd 0 holt_trim $ code 0, self-test off
 xota ota_inp ota_inn outp outn senp senn vcm isrc isnk vdd 0 holt_ota
 
 * DIFFERENTIAL BREAK AT THE OTA INPUTS

@@ -29,6 +29,8 @@ module sequencer_reset_tb;
 
   // SEQUENCER
   logic rst, az, amp, exh, exl, valid;
+  logic [5:0] trim_q;
+  logic st_p, st_n;
   logic [5:0] outputs;
 
   assign outputs = {rst, az, amp, exh, exl, valid};
@@ -37,12 +39,18 @@ module sequencer_reset_tb;
       .clk      (clk),
       .clk_frame(clk_frame),
       .rst_n    (rst_n),
+      .trim     (6'd0),
+      .st       (1'b0),
+      .st_neg   (1'b0),
       .rst      (rst),
       .az       (az),
       .amp      (amp),
       .exh      (exh),
       .exl      (exl),
-      .valid    (valid)
+      .valid    (valid),
+      .trim_q   (trim_q),
+      .st_p     (st_p),
+      .st_n     (st_n)
   );
 
   // RESET

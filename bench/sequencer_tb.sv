@@ -50,6 +50,8 @@ module sequencer_tb;
 
   // SEQUENCER AND CHANNEL
   logic rst, az, amp, exh, exl, valid;
+  logic [5:0] trim_q;
+  logic st_p, st_n;
   logic [5:0] phases;
   real delta_c_ff = 0.0;
   real vout;
@@ -60,12 +62,18 @@ module sequencer_tb;
       .clk      (clk),
       .clk_frame(clk_frame),
       .rst_n    (rst_n),
+      .trim     (6'd0),
+      .st       (1'b0),
+      .st_neg   (1'b0),
       .rst      (rst),
       .az       (az),
       .amp      (amp),
       .exh      (exh),
       .exl      (exl),
-      .valid    (valid)
+      .valid    (valid),
+      .trim_q   (trim_q),
+      .st_p     (st_p),
+      .st_n     (st_n)
   );
 
   holt_channel_model channel (
@@ -74,6 +82,9 @@ module sequencer_tb;
       .amp       (amp),
       .exh       (exh),
       .exl       (exl),
+      .trim_q    (trim_q),
+      .st_p      (st_p),
+      .st_n      (st_n),
       .delta_c_ff(delta_c_ff),
       .vout      (vout)
   );

@@ -1,4 +1,5 @@
-.subckt holt_channel vdd vddd vss rst az amp exh exl vcm vex exp exn sen vout
+.subckt holt_channel vdd vddd vss rst az amp exh exl trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
++ st_p st_n vcm vex exp exn sen vout
 
 * PHASE BUFFERS AT VDDD
 xbuf_rst rst_buf rst vddd vss sg13g2_buf_2
@@ -14,12 +15,24 @@ xshift_amp amp_buf amp_h amp_hb vddd vdd vss holt_shifter
 xshift_exh exh_buf exh_h exh_hb vddd vdd vss holt_shifter
 xshift_exl exl_buf exl_h exl_hb vddd vdd vss holt_shifter
 
+* STATIC SHIFTERS FOR TRIM AND SELF-TEST
+* These change only in the reset phase, so they are driven from the sequencer without buffers.
+xshift_t0 trim_q0 t0 t0_b vddd vdd vss holt_shifter
+xshift_t1 trim_q1 t1 t1_b vddd vdd vss holt_shifter
+xshift_t2 trim_q2 t2 t2_b vddd vdd vss holt_shifter
+xshift_t3 trim_q3 t3 t3_b vddd vdd vss holt_shifter
+xshift_t4 trim_q4 t4 t4_b vddd vdd vss holt_shifter
+xshift_t5 trim_q5 t5 t5_b vddd vdd vss holt_shifter
+xshift_stp st_p stp stp_b vddd vdd vss holt_shifter
+xshift_stn st_n stn stn_b vddd vdd vss holt_shifter
+
 * BIAS
 xbias vdd vss isrc_ota isnk_ota isrc_amp holt_bias
 
 * INTEGRATOR
 xintegrator sen inn outp outn exp exn vex vcm isrc_ota isnk_ota vdd vss
-+ rst_h rst_hb exh_h exh_hb exl_h exl_hb holt_integrator
++ rst_h rst_hb exh_h exh_hb exl_h exl_hb
++ t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b stp stp_b stn stn_b holt_integrator
 
 * GAIN STAGE
 xgain outp outn vout vcm isrc_amp az_h az_hb amp_h amp_hb vdd vss holt_gain_stage

@@ -5,6 +5,7 @@ HOLT channel at -500 fF and +500 fF after two warm-up frames, for the model benc
 .include $ROOT/bench/sensor.sp
 .include $ROOT/bench/sequencer.sp
 .include $ROOT/bench/frame.sp
+.include $ROOT/bench/code_zero.sp
 
 * SENSOR
 * Two warm-up frames at dC = 0, then -500 fF and +500 fF, each set in slot 6 while the

@@ -15,6 +15,16 @@ module holt_channel_model #(
     parameter real IntegratorFourthV  = 1.5e-6,
     parameter real IntegratorTauNs    = 16.5,
 
+    // TRIM AND SELF-TEST
+    // Each weight is the sensor imbalance that moves as much charge, in fF.
+    parameter real TrimBit0Ff         = 2.0,
+    parameter real TrimBit1Ff         = 4.0,
+    parameter real TrimBit2Ff         = 8.0,
+    parameter real TrimBit3Ff         = 16.0,
+    parameter real TrimBit4Ff         = 32.0,
+    parameter real TrimBit5Ff         = -64.0,     // sign bit, on refn
+    parameter real SelfTestFf         = 250.0,
+
     // GAIN STAGE
     // The inverse loop gain is a quadratic in the swing s = vout - vcm.
     parameter real StageRatio         = 2.0,       // C1 / C2
@@ -35,6 +45,8 @@ module holt_channel_model #(
     parameter real StepNs             = 1.0
 ) (
     input  logic rst, az, amp, exh, exl,   // phases from holt_sequencer, high = switch closed / plates excited
+    input  logic [5:0] trim_q,             // trim code from holt_sequencer
+    input  logic st_p, st_n,               // self-test toward higher and lower vout
     input  real  delta_c_ff,               // sensor imbalance in fF, changed only while rst is high
     output real  vout                      // channel output in V, valid at any time it is read
 );
@@ -81,8 +93,19 @@ module holt_channel_model #(
   always @(posedge exh) plate = 1.0;
   always @(posedge exl) plate = 0.0;
 
-  always @(rst, delta_c_ff, plate) begin
-    charge = delta_c_ff * (plate - 0.5);
+  // TRIM AND SELF-TEST CHARGE
+  // Their capacitors' bottom plates follow the reference plates, so they add
+  // to the imbalance seen at the excitation edge.
+  real added_ff;
+
+  always @*
+    added_ff = (trim_q[0] ? TrimBit0Ff : 0.0) + (trim_q[1] ? TrimBit1Ff : 0.0)
+             + (trim_q[2] ? TrimBit2Ff : 0.0) + (trim_q[3] ? TrimBit3Ff : 0.0)
+             + (trim_q[4] ? TrimBit4Ff : 0.0) + (trim_q[5] ? TrimBit5Ff : 0.0)
+             + (st_p ? SelfTestFf : 0.0) - (st_n ? SelfTestFf : 0.0);
+
+  always @(rst, delta_c_ff, added_ff, plate) begin
+    charge = (delta_c_ff + added_ff) * (plate - 0.5);
     if (rst) begin
       charge_at_release = charge;
       plate_at_release  = plate;

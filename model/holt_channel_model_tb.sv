@@ -32,12 +32,18 @@ module holt_channel_model_tb #(
       .clk      (clk),
       .clk_frame(clk_frame),
       .rst_n    (rst_n),
+      .trim     (6'd0),
+      .st       (1'b0),
+      .st_neg   (1'b0),
       .rst      (rst),
       .az       (az),
       .amp      (amp),
       .exh      (exh),
       .exl      (exl),
-      .valid    (valid)
+      .valid    (valid),
+      .trim_q   (),
+      .st_p     (),
+      .st_n     ()
   );
 
   // MODELS
@@ -48,11 +54,13 @@ module holt_channel_model_tb #(
 
   holt_channel_model #(`HOLT_MODEL_PARAMETERS, .NoiseUv(0.0)) sweep_model (
       .rst(rst), .az(az), .amp(amp), .exh(exh), .exl(exl),
+      .trim_q(6'd0), .st_p(1'b0), .st_n(1'b0),
       .delta_c_ff(sweep_ff), .vout(sweep_vout)
   );
 
   holt_channel_model #(`HOLT_MODEL_PARAMETERS, .NoiseUv(NoiseUv), .NoiseSeed(NoiseSeed)) sine_model (
       .rst(rst), .az(az), .amp(amp), .exh(exh), .exl(exl),
+      .trim_q(6'd0), .st_p(1'b0), .st_n(1'b0),
       .delta_c_ff(sine_ff), .vout(sine_vout)
   );
 

@@ -50,7 +50,8 @@ itest 0 inn pulse(0 16.5u 13.75u 1n 1n 99n 100u)
 
 * INTEGRATOR
 xintegrator sen inn outp outn exp exn vex vcm isrc_ota isnk_ota vdd 0
-+ rst rst_b exh exh_b exl exl_b holt_integrator
++ rst rst_b exh exh_b exl exl_b
++ 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd holt_integrator $ trim code 0, self-test off
 
 * GAIN-STAGE INPUTS AS LOAD
 * The network is held in amplify with both summing nodes at a quiet 1.5 V, so each

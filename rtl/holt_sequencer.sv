@@ -5,12 +5,18 @@ module holt_sequencer (
     input  logic clk,        // 8 MHz slot clock
     input  logic clk_frame,  // 250 kHz frame clock, same source as clk
     input  logic rst_n,      // asynchronous, active low
+    input  logic [5:0] trim, // offset trim code, two's complement, static
+    input  logic st,         // self-test on, static
+    input  logic st_neg,     // self-test lowers vout, static
     output logic rst,        // integrator reset
     output logic az,         // gain-stage autozero
     output logic amp,        // gain-stage amplify
     output logic exh,        // plates excited
     output logic exl,        // plates at rest
-    output logic valid       // output valid, sampled on its fall
+    output logic valid,      // output valid, sampled on its fall
+    output logic [5:0] trim_q,  // trim code applied to the analog side
+    output logic st_p,       // self-test capacitor on refp, raises vout
+    output logic st_n        // self-test capacitor on refn, lowers vout
 );
 
   // SLOT TABLE
@@ -26,6 +32,7 @@ module holt_sequencer (
   localparam int unsigned ExhFall   = 2;
   localparam int unsigned ValidRise = 30;
   localparam int unsigned ValidFall = 31;
+  localparam int unsigned ApplySlot = 4;   // rst high and the plates at rest
 
   // RESET SYNCHRONISER
   // Assertion is asynchronous, release follows two slot-clock edges.
@@ -97,6 +104,45 @@ module holt_sequencer (
       amp   <= slot_next >= 5'(AmpRise);
       exh   <= slot_next >= 5'(ExhRise) || (slot_next < 5'(ExhFall) && primed);
       valid <= slot_next >= 5'(ValidRise) && slot_next < 5'(ValidFall);
+    end
+  end
+
+  // TRIM AND SELF-TEST
+  // The static inputs pass a two-stage synchroniser and are sampled at every
+  // frame start. A setting is taken only when two successive samples agree,
+  // so a bus caught in the middle of a write is never applied, and it reaches
+  // the analog side in ApplySlot, so each step of a capacitor's bottom plate
+  // goes through the closed reset switch.
+  logic [7:0] setting_meta;
+  logic [7:0] setting_sync;
+  logic [7:0] setting_sample;
+  logic [7:0] setting_agreed;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      setting_meta   <= 8'd0;
+      setting_sync   <= 8'd0;
+      setting_sample <= 8'd0;
+      setting_agreed <= 8'd0;
+    end else begin
+      setting_meta <= {trim, st, st_neg};
+      setting_sync <= setting_meta;
+      if (frame_start) begin
+        setting_sample <= setting_sync;
+        if (setting_sync == setting_sample) setting_agreed <= setting_sync;
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      trim_q <= 6'd0;
+      st_p   <= 1'b0;
+      st_n   <= 1'b0;
+    end else if (start_or_run && slot_next == 5'(ApplySlot)) begin
+      trim_q <= setting_agreed[7:2];
+      st_p   <= setting_agreed[1] & ~setting_agreed[0];
+      st_n   <= setting_agreed[1] & setting_agreed[0];
     end
   end
 
