@@ -6,7 +6,7 @@ Gain-stage amplifier loop gain in autozero and amplify
 
 * BIAS
 * The OTA outputs of holt_bias see the OTA's own diode sizes.
-xbias vdd 0 isrc_ota isnk_ota isrc holt_bias
+xbias vdd 0 isrc_ota isnk_ota isrc bias_loop bias_loop holt_bias
 xdiode_src isrc_ota isrc_ota 0 0 sg13_hv_nmos w=10u l=2u
 xdiode_snk isnk_ota isnk_ota vdd vdd sg13_hv_pmos w=10u l=1u
 

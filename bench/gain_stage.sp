@@ -27,7 +27,7 @@ xrref ref vcm 0 rppd w=1u l=3.8u $ about 1 kohm
 * ONE STAGE PER STEP
 * The reset levels carry 30 mV of integrator offset, which the double sampling must remove.
 .subckt step_copy vdd vcm az az_b amp amp_b vout step=0.5
-xbias vdd 0 isrc_ota isnk_ota isrc holt_bias
+xbias vdd 0 isrc_ota isnk_ota isrc bias_loop bias_loop holt_bias
 xdiode_src isrc_ota isrc_ota 0 0 sg13_hv_nmos w=10u l=2u $ OTA diode sizes
 xdiode_snk isnk_ota isnk_ota vdd vdd sg13_hv_pmos w=10u l=1u
 vintp intp 0 pwl(0 1.52 1875n 1.52 1895n {1.52 + step/2})

@@ -51,7 +51,7 @@ rhold_vn xchannel.xgain.vn vout 10G
 * sources on purpose, because a source resistor would add its own noise to the
 * amplifier's term and take it out of the integrator's.
 .subckt stage_alone vout vdd az az_b amp amp_b
-xbias vdd 0 isrc_ota isnk_ota isrc holt_bias
+xbias vdd 0 isrc_ota isnk_ota isrc bias_loop bias_loop holt_bias
 xdiode_src isrc_ota isrc_ota 0 0 sg13_hv_nmos w=10u l=2u $ OTA diode sizes
 xdiode_snk isnk_ota isnk_ota vdd vdd sg13_hv_pmos w=10u l=1u
 vcm_source vcm_source 0 1.5 ac 0

@@ -18,7 +18,7 @@ vcmsrc vcm_src 0 1.5
 xrvcm vcm_src vcm 0 rppd w=2u l=7.5u $ 1 kohm
 
 * BIAS
-xbias vdd 0 isrc isnk isrc_amp holt_bias
+xbias vdd 0 isrc isnk isrc_amp bias_loop bias_loop holt_bias
 
 * PHASE CONTROLS
 * Static levels, set for each load in the control section.

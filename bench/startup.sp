@@ -6,7 +6,7 @@ rsupply supply vdd 10
 vramp ramp_length 0 dc {ramp_us}                 $ carries the ramp length into the control block
 
 vmeter_bias vdd vdd_bias dc 0
-xbias vdd_bias 0 isrc_ota isnk_ota isrc_amp holt_bias
+xbias vdd_bias 0 isrc_ota isnk_ota isrc_amp bias_loop bias_loop holt_bias
 
 * LOADS: THE OTA WITH ITS CAPACITORS, AND THE AMPLIFIER
 * Their inputs sit at vcm, so only their bias inputs matter here.

@@ -1,4 +1,4 @@
-.subckt holt_bias vdd vss isrc_ota isnk_ota isrc_amp
+.subckt holt_bias vdd vss isrc_ota isnk_ota isrc_amp loop loop_gate
 
 * REFERENCE CORE
 * The current is the gate-source voltage of mn_ref across r_ref. The slow and fast
@@ -6,10 +6,11 @@
 * the two corners are independent, so a slow device can meet a low resistance.
 * mn_ref runs at 1 uA a unit with l = 15 um, which takes most of the temperature
 * drift out of those crossings, and the nominal is set at 9.8 uA to centre them in
-* the 25 % band.
+* the 25 % band. The loop closes in the parent, which ties loop to loop_gate, so that
+* the bias_loop bench can open it at the follower's gate.
 xmp_master  drain_master gate_p vdd vdd sg13_hv_pmos w=6u l=5u ng=3      $ 3 uA, 1 uA a unit
 xmpc_master gate_p casc_p drain_master vdd sg13_hv_pmos w=12u l=1u ng=3  $ cascode, wide for headroom
-xmn_follow  gate_p loop ref vss sg13_hv_nmos w=20u l=1u ng=2             $ wide, low gate voltage for headroom
+xmn_follow  gate_p loop_gate ref vss sg13_hv_nmos w=20u l=1u ng=2        $ wide, low gate voltage for headroom
 xr_ref      ref vss vss rppd w=0.5e-6 l=790e-6                          $ 1.18 V at 2.94 uA
 
 xmp_mirror  drain_mirror gate_p vdd vdd sg13_hv_pmos w=6u l=5u ng=3

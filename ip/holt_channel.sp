@@ -27,7 +27,7 @@ xshift_stp st_p stp stp_b vddd vdd vss holt_shifter
 xshift_stn st_n stn stn_b vddd vdd vss holt_shifter
 
 * BIAS
-xbias vdd vss isrc_ota isnk_ota isrc_amp holt_bias
+xbias vdd vss isrc_ota isnk_ota isrc_amp bias_loop bias_loop holt_bias
 
 * INTEGRATOR
 xintegrator sen inn outp outn exp exn vex vcm isrc_ota isnk_ota vdd vss

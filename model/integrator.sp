@@ -33,7 +33,7 @@ xr_vcm vcm_source vcm 0 rppd w=1u l=3.6u
 
 * BIAS
 * The amplifier output of the bias sees the amplifier's own diode.
-xbias vdd 0 isrc_ota isnk_ota isrc_amp holt_bias
+xbias vdd 0 isrc_ota isnk_ota isrc_amp bias_loop bias_loop holt_bias
 xdiode_amp isrc_amp isrc_amp 0 0 sg13_hv_nmos w=10u l=2u ng=2
 
 * SENSOR
