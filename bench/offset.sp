@@ -8,9 +8,9 @@ HOLT channel offset at dC = 0, referred through the gain of the same run
 .include $ROOT/bench/code_zero.sp
 
 * SENSOR
-* Two warm-up frames and two frames at dC = 0, then +500 fF and -500 fF for the gain.
-* Each step is made in slot 6, while the plates rest and the integrator is reset.
-vdc dc 0 pwl(0 0 17.60u 0 17.70u 0.5 21.60u 0.5 21.70u -0.5)
+* One warm-up frame and one at dC = 0, then +500 fF for the slope. The step is made in
+* slot 6, while the plates rest and the integrator is reset.
+vdc dc 0 pwl(0 0 9.60u 0 9.70u 0.5)
 xsensor exp exn sen dc 0 holt_sensor
 
 .control
@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(dc) v(vcm)
-tran 2n 25u 0 5n uic
+tran 2n 13u 0 5n uic
 wrdata offset.txt v(vout) v(valid) v(dc) v(vcm)
 .endc
 .end

@@ -11,8 +11,8 @@ SCRIPT = os.path.join(ROOT, "tools", "channel_figures.py")
 TAU = 100e-9
 
 
-def run(figures, case):
-    result = subprocess.run([sys.executable, SCRIPT, figures, os.path.join(HERE, "cases", case)],
+def run(figures, case, *options):
+    result = subprocess.run([sys.executable, SCRIPT, figures, os.path.join(HERE, "cases", case), *options],
                             capture_output=True, text=True)
     values = {}
     for line in result.stdout.splitlines():
@@ -56,9 +56,9 @@ def test_settling_takes_the_slowest_frame(case):
 
 
 def test_offset_through_the_measured_gain():
-    code, values, errors = run("offset", "offset.txt")
+    code, values, errors = run("offset", "offset.txt", "--skip", "1")
     assert code == 0, errors
-    assert values["offset_ff"] == pytest.approx(1.0, abs=0.01)
+    assert values["offset_ff"] == pytest.approx(1.25, abs=0.01)
 
 
 @pytest.mark.parametrize("case", ["truncated.txt", "garbled.txt", "absent.txt"])

@@ -152,12 +152,13 @@ def power_mw(wave, edges):
 
 
 def offset_ff(wave, skip):
-    """Input-referred offset at dC = 0, through the gain of the same run."""
+    """Input-referred offset at dC = 0, through the slope from 0 to +500 fF of the same run."""
     edges, delta, outputs = samples(wave, skip)
     zero = np.nonzero(np.isclose(delta, 0.0, atol=1.0))[0]
-    if len(zero) == 0:
-        raise WaveformError("no sample at dC = 0")
-    gain = gain_mv_ff(delta, outputs) * 1e-3
+    high = np.nonzero(np.isclose(delta, FULL_SCALE_FF, atol=1.0))[0]
+    if len(zero) == 0 or len(high) == 0:
+        raise WaveformError("the run needs samples at dC = 0 and at +500 fF")
+    gain = (np.mean(outputs[high]) - np.mean(outputs[zero])) / FULL_SCALE_FF
     if gain == 0:
         raise WaveformError("zero gain")
     vcm = np.array([value_at(wave["time"], wave["v(vcm)"], t) for t in edges[zero]])
