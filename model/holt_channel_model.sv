@@ -23,7 +23,8 @@ module holt_channel_model #(
     parameter real TrimBit3Ff         = 16.0,
     parameter real TrimBit4Ff         = 32.0,
     parameter real TrimBit5Ff         = -64.0,     // sign bit, on refn
-    parameter real SelfTestFf         = 250.0,
+    parameter real SelfTestPlusFf     = 250.0,     // on refp
+    parameter real SelfTestMinusFf    = -250.0,    // on refn
 
     // GAIN STAGE
     // The inverse loop gain is a quadratic in the swing s = vout - vcm.
@@ -102,7 +103,7 @@ module holt_channel_model #(
     added_ff = (trim_q[0] ? TrimBit0Ff : 0.0) + (trim_q[1] ? TrimBit1Ff : 0.0)
              + (trim_q[2] ? TrimBit2Ff : 0.0) + (trim_q[3] ? TrimBit3Ff : 0.0)
              + (trim_q[4] ? TrimBit4Ff : 0.0) + (trim_q[5] ? TrimBit5Ff : 0.0)
-             + (st_p ? SelfTestFf : 0.0) - (st_n ? SelfTestFf : 0.0);
+             + (st_p ? SelfTestPlusFf : 0.0) + (st_n ? SelfTestMinusFf : 0.0);
 
   always @(rst, delta_c_ff, added_ff, plate) begin
     charge = (delta_c_ff + added_ff) * (plate - 0.5);

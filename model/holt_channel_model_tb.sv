@@ -1,4 +1,4 @@
-// Model records for the model bench: a fine static sweep and a full-scale sine, both behind the sequencer.
+// Model records for the model bench: a fine static sweep, a full-scale sine and every trim code, behind the sequencer.
 `timescale 1ns / 1ps
 
 // The model bench writes holt_channel_model_parameters.svh with the corner's
@@ -13,7 +13,8 @@ module holt_channel_model_tb #(
     parameter real FullScaleFf  = 500.0,
     parameter real NoiseUv      = `HOLT_MODEL_NOISE_UV,
     parameter int  NoiseSeed    = `HOLT_MODEL_SEED,
-    parameter string RecordFile = "model_record.txt"
+    parameter string RecordFile = "model_record.txt",
+    parameter string TrimRecordFile = "model_trim_record.txt"
 );
 
   // CLOCKS AND RESET
@@ -27,23 +28,28 @@ module holt_channel_model_tb #(
 
   // SEQUENCER
   logic rst, az, amp, exh, exl, valid;
+  logic [5:0] trim = 6'd0;
+  logic st = 1'b0;
+  logic st_neg = 1'b0;
+  logic [5:0] trim_q;
+  logic st_p, st_n;
 
   holt_sequencer sequencer (
       .clk      (clk),
       .clk_frame(clk_frame),
       .rst_n    (rst_n),
-      .trim     (6'd0),
-      .st       (1'b0),
-      .st_neg   (1'b0),
+      .trim     (trim),
+      .st       (st),
+      .st_neg   (st_neg),
       .rst      (rst),
       .az       (az),
       .amp      (amp),
       .exh      (exh),
       .exl      (exl),
       .valid    (valid),
-      .trim_q   (),
-      .st_p     (),
-      .st_n     ()
+      .trim_q   (trim_q),
+      .st_p     (st_p),
+      .st_n     (st_n)
   );
 
   // MODELS
@@ -64,9 +70,44 @@ module holt_channel_model_tb #(
       .delta_c_ff(sine_ff), .vout(sine_vout)
   );
 
+  // TRIM MODEL
+  // Every code from -32 to +31 at dC = 0, code 0 at both ends of the range, then the
+  // self-test of each sign at dC = 0 and at the end it moves away from. The sequencer takes
+  // a setting only when two frame captures agree, so one is written every second frame,
+  // and it is applied two frames after it is written.
+  localparam int TrimSettings = 70;
+
+  real trim_ff = 0.0;
+  real trim_vout;
+
+  holt_channel_model #(`HOLT_MODEL_PARAMETERS, .NoiseUv(0.0)) trim_model (
+      .rst(rst), .az(az), .amp(amp), .exh(exh), .exl(exl),
+      .trim_q(trim_q), .st_p(st_p), .st_n(st_n),
+      .delta_c_ff(trim_ff), .vout(trim_vout)
+  );
+
+  function automatic logic [8:0] setting_inputs(input int index);  // trim, st, st_neg
+    if (index >= 0 && index < 64) return {6'(index - 32), 2'b00};
+    case (index)
+      66, 67:  return {6'd0, 2'b10};
+      68, 69:  return {6'd0, 2'b11};
+      default: return 9'd0;
+    endcase
+  endfunction
+
+  function automatic real setting_ff(input int index);
+    case (index)
+      64, 67:  return -FullScaleFf;
+      65, 69:  return FullScaleFf;
+      default: return 0.0;
+    endcase
+  endfunction
+
   // STIMULUS
   // The inputs change 500 ns after rst rises, well inside the reset phase.
-  localparam int Frames = WarmupFrames + ((SweepPoints > SineFrames) ? SweepPoints : SineFrames);
+  localparam int TrimFrames = 2 * TrimSettings + 2;
+  localparam int LongestRecord = (SweepPoints > SineFrames) ? SweepPoints : SineFrames;
+  localparam int Frames = WarmupFrames + ((LongestRecord > TrimFrames) ? LongestRecord : TrimFrames);
 
   int frame = 0;
 
@@ -85,6 +126,9 @@ module holt_channel_model_tb #(
     #500;
     sweep_ff = sweep_at(frame - WarmupFrames);
     sine_ff  = sine_at(frame - WarmupFrames);
+    if ((frame - WarmupFrames) % 2 == 0)
+      {trim, st, st_neg} = setting_inputs((frame - WarmupFrames) / 2);
+    trim_ff = setting_ff((frame - WarmupFrames - 2) / 2);
   end
 
   // SETTLING OF THE SWEEP
@@ -107,6 +151,7 @@ module holt_channel_model_tb #(
 
   // RECORD
   int record;
+  int trim_record;
 
   initial begin
     record = $fopen(RecordFile, "w");
@@ -115,15 +160,25 @@ module holt_channel_model_tb #(
       $finish;
     end
     $fdisplay(record, "frame sweep_ff sweep_v sweep_settle_ns sine_ff sine_v");
+    trim_record = $fopen(TrimRecordFile, "w");
+    if (trim_record == 0) begin
+      $display("ERROR: cannot open %s", TrimRecordFile);
+      $finish;
+    end
+    $fdisplay(trim_record, "frame code st_p st_n delta_ff vout");
   end
 
   always @(negedge valid) begin
     if (frame >= WarmupFrames)
       $fdisplay(record, "%0d %.6f %.9f %.1f %.6f %.9f", frame - WarmupFrames, sweep_ff, sweep_vout,
                 settle_ns(sweep_vout), sine_ff, sine_vout);
+    if (frame >= WarmupFrames && frame < WarmupFrames + TrimFrames)
+      $fdisplay(trim_record, "%0d %0d %0d %0d %.6f %.9f", frame - WarmupFrames, $signed(trim_q), st_p, st_n,
+                trim_ff, trim_vout);
     frame++;
     if (frame == Frames) begin
       $fclose(record);
+      $fclose(trim_record);
       $display("frames = %0d", frame - WarmupFrames);
       $finish;
     end

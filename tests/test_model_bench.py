@@ -13,7 +13,7 @@ CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from channel_figures import WaveformError, read_waveform  # noqa: E402
-from model_figures import figures, read_record  # noqa: E402
+from model_figures import TRIM_COLUMNS, figures, read_record, trim_figures  # noqa: E402
 from model_parameters import (INTEGRATOR_COLUMNS, STAGE_COLUMNS, ExtractionError,  # noqa: E402
                               charge_gain_v_per_ff, gain_stage_parameters, integrator_parameters,
                               log_figure, parameter_include)
@@ -120,7 +120,7 @@ def test_include_rejects_a_value_that_is_not_finite():
 # FIGURES
 
 def test_figures_of_a_known_record():
-    values = figures(case("model_record.txt"), case("model_endpoints.txt"))
+    values = figures(case("model_record.txt"), case("model_endpoints.txt"), case("model_trim_a.txt"))
     assert values["gain_model_mv_ff"] == pytest.approx(2.0, abs=1e-6)
     assert values["gain_transistor_mv_ff"] == pytest.approx(1.9, abs=1e-6)
     assert values["gain_error_pct"] == pytest.approx(100 * 0.1 / 1.9, abs=1e-4)
@@ -131,7 +131,7 @@ def test_figures_of_a_known_record():
 
 
 def test_reversed_transistor_channel_fails_the_gain():
-    values = figures(case("model_record.txt"), case("model_endpoints_reversed.txt"))
+    values = figures(case("model_record.txt"), case("model_endpoints_reversed.txt"), case("model_trim_a.txt"))
     assert values["gain_transistor_mv_ff"] == pytest.approx(-2.0, abs=1e-6)
     assert values["gain_error_pct"] == pytest.approx(200.0, abs=1e-3)
 
@@ -140,15 +140,53 @@ def test_garbled_record_fails(tmp_path):
     with open(case("model_record.txt")) as handle:
         lines = handle.readlines()
     garbled = tmp_path / "record.txt"
-    garbled.write_text("".join(lines[:500]) + "500 0.0 1.5 700.0 x 1.5\n" + "".join(lines[501:]))
+    garbled.write_text("".join(lines[:501]) + "500 0.0 1.5 700.0 x 1.5\n" + "".join(lines[502:]))
     with pytest.raises(WaveformError, match="not numeric"):
         read_record(str(garbled))
     headless = tmp_path / "headless.txt"
-    headless.write_text("".join(lines[1:]))
+    headless.write_text("".join(lines[2:]))
     with pytest.raises(WaveformError, match="header"):
         read_record(str(headless))
     with pytest.raises(WaveformError):
         read_record(str(tmp_path / "absent.txt"))
+
+
+# TRIM
+
+def trim_case(name):
+    return trim_figures(read_record(case(name), TRIM_COLUMNS))
+
+
+@pytest.mark.parametrize("name, big, small", [("model_trim_a.txt", 1.6e-3, -0.8e-3),
+                                              ("model_trim_b.txt", 0.8e-3, -1.6e-3)])
+def test_trim_takes_the_worst_step(name, big, small):
+    values = trim_case(name)
+    mean = (63 * 4e-3 + big + small) / 63
+    assert values["trim_step_mv"] == pytest.approx(mean * 1e3, rel=1e-6)
+    worst = max(abs(4e-3 + big - mean), abs(4e-3 + small - mean)) / mean
+    assert values["trim_dnl_lsb"] == pytest.approx(worst, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, worst", [("model_trim_a.txt", 3.0), ("model_trim_b.txt", 3.0)])
+def test_self_test_takes_the_worst_departure(name, worst):
+    assert trim_case(name)["selftest_error_pct"] == pytest.approx(worst, abs=1e-5)
+
+
+def test_reversed_self_test_departs_by_two_steps():
+    assert trim_case("model_trim_reversed.txt")["selftest_error_pct"] == pytest.approx(200.0, abs=1e-5)
+
+
+def test_trim_record_with_a_code_missing_fails(tmp_path):
+    with open(case("model_trim_a.txt")) as handle:
+        lines = handle.readlines()
+    short = tmp_path / "short.txt"
+    short.write_text("".join(line for line in lines if line.split()[1] != "7"))
+    with pytest.raises(WaveformError, match="code 7"):
+        trim_figures(read_record(str(short), TRIM_COLUMNS))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("".join(lines[:21]) + "19 x 0 0 0.0 1.5\n" + "".join(lines[22:]))
+    with pytest.raises(WaveformError, match="not numeric"):
+        read_record(str(garbled), TRIM_COLUMNS)
 
 
 # BENCH COMMAND

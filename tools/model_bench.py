@@ -19,6 +19,7 @@ RUNS = {
     "gain_stage": ("model/gain_stage.sp", "gain_stage.txt"),
     "integrator": ("model/integrator.sp", "integrator.txt"),
     "noise": ("bench/noise.sp", None),
+    "trim": ("model/trim.sp", None),
 }
 
 # ngspice -b exits 0 after many failures, so its log is searched as well.
@@ -133,7 +134,8 @@ def main(argv=None):
         noise_uv = log_figure(logs["noise"], "noise_uv")
         parameters = extract(work)
         record = run_model(root, work, parameter_include(parameters, noise_uv, seed))
-        values = figures(record, os.path.join(work, "channel", "channel_endpoints.txt"))
+        values = figures(record, os.path.join(work, "channel", "channel_endpoints.txt"),
+                         os.path.join(os.path.dirname(record), "model_trim_record.txt"))
     except (BenchError, ExtractionError, WaveformError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -12,19 +12,22 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from channel_figures import FULL_SCALE_FF, SPAN, WaveformError, gain_mv_ff, read_waveform, samples  # noqa: E402
 
 RECORD_COLUMNS = ["frame", "sweep_ff", "sweep_v", "sweep_settle_ns", "sine_ff", "sine_v"]
+TRIM_COLUMNS = ["frame", "code", "st_p", "st_n", "delta_ff", "vout"]
+TRIM_CODES = np.arange(-32, 32)
+SELF_TEST_V = 0.5
 ENDPOINT_COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)"]
 WARMUP_FRAMES = 2
 SINE_FIT_DEGREE = 7
 
 
-def read_record(path):
-    """Columns of the model testbench's record as arrays."""
+def read_record(path, columns=RECORD_COLUMNS):
+    """Columns of one of the model testbench's records as arrays."""
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such record")
     with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines or lines[0] != RECORD_COLUMNS:
-        raise WaveformError(f"{path}: the header is not {' '.join(RECORD_COLUMNS)}")
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    if not lines or lines[0] != columns:
+        raise WaveformError(f"{path}: the header is not {' '.join(columns)}")
     rows = lines[1:]
     if len(rows) < 3:
         raise WaveformError(f"{path}: fewer than three frames")
@@ -32,11 +35,11 @@ def read_record(path):
         data = np.array([[float(field) for field in row] for row in rows])
     except ValueError:
         raise WaveformError(f"{path}: a row is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != len(RECORD_COLUMNS):
+    if data.ndim != 2 or data.shape[1] != len(columns):
         raise WaveformError(f"{path}: a row has the wrong number of fields")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: non-finite values")
-    return {name: data[:, index] for index, name in enumerate(RECORD_COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 def sweep_figures(delta, outputs):
@@ -70,13 +73,48 @@ def dr_db(delta, outputs):
     return 20 * math.log10(signal_rms / noise_rms), noise_rms
 
 
+def trim_level(record, code, st_p, st_n, delta_ff):
+    """Mean output of the frames with one setting applied."""
+    rows = ((record["code"] == code) & (record["st_p"] == st_p) & (record["st_n"] == st_n)
+            & (record["delta_ff"] == delta_ff))
+    if not np.any(rows):
+        raise WaveformError(f"the trim record has no frame with code {code}, st_p {st_p}, st_n {st_n} "
+                            f"at {delta_ff:g} fF")
+    return float(np.mean(record["vout"][rows]))
+
+
+def trim_figures(record):
+    """Mean step and DNL of the 64 codes, and the self-test's largest departure from 500 mV.
+
+    The steps run from code -32 to +31 at dC = 0. The self-test step is taken against code 0
+    at the same dC, and a step of the wrong sign departs by more than 100 %.
+    """
+    levels = np.array([trim_level(record, code, 0, 0, 0.0) for code in TRIM_CODES])
+    steps = np.diff(levels)
+    mean = (levels[-1] - levels[0]) / (len(TRIM_CODES) - 1)
+    if mean == 0:
+        raise WaveformError("the trim does not move the output")
+    dnl = float(np.max(np.abs(steps - mean))) / abs(mean)
+
+    departures = []
+    for st_p, st_n, delta, sign in ((1, 0, 0.0, 1), (1, 0, -FULL_SCALE_FF, 1),
+                                    (0, 1, 0.0, -1), (0, 1, FULL_SCALE_FF, -1)):
+        step = trim_level(record, 0, st_p, st_n, delta) - trim_level(record, 0, 0, 0, delta)
+        departures.append(abs(sign * step - SELF_TEST_V) / SELF_TEST_V * 100)
+    return {
+        "trim_step_mv": mean * 1e3,
+        "trim_dnl_lsb": dnl,
+        "selftest_error_pct": max(departures),
+    }
+
+
 def gain_error_pct(model_gain, transistor_gain):
     if transistor_gain == 0:
         raise WaveformError("the transistor channel has zero gain")
     return abs(model_gain - transistor_gain) / abs(transistor_gain) * 100
 
 
-def figures(record_path, endpoints_path):
+def figures(record_path, endpoints_path, trim_path):
     record = read_record(record_path)
     model_gain, model_inl = sweep_figures(record["sweep_ff"], record["sweep_v"])
     dynamic_range, noise_rms = dr_db(record["sine_ff"], record["sine_v"])
@@ -85,7 +123,7 @@ def figures(record_path, endpoints_path):
     _, delta, outputs = samples(wave, WARMUP_FRAMES)
     transistor_gain = gain_mv_ff(delta, outputs)
 
-    return {
+    values = {
         "gain_error_pct": gain_error_pct(model_gain, transistor_gain),
         "inl_pct": model_inl,
         "dr_db": dynamic_range,
@@ -94,15 +132,18 @@ def figures(record_path, endpoints_path):
         "gain_transistor_mv_ff": transistor_gain,
         "noise_model_uv": noise_rms * 1e6,
     }
+    values.update(trim_figures(read_record(trim_path, TRIM_COLUMNS)))
+    return values
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="record of holt_channel_model_tb")
     parser.add_argument("endpoints", help="wrdata file of the transistor channel at -500 and +500 fF")
+    parser.add_argument("trim", help="trim record of holt_channel_model_tb")
     args = parser.parse_args(argv)
     try:
-        values = figures(args.record, args.endpoints)
+        values = figures(args.record, args.endpoints, args.trim)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -244,6 +244,25 @@ def gain_stage_parameters(wave, c1_pf, c2_pf):
     }
 
 
+# TRIM AND SELF-TEST
+
+TRIM_WEIGHTS = {
+    "TrimBit0Ff": "weight_ff_bit0",
+    "TrimBit1Ff": "weight_ff_bit1",
+    "TrimBit2Ff": "weight_ff_bit2",
+    "TrimBit3Ff": "weight_ff_bit3",
+    "TrimBit4Ff": "weight_ff_bit4",
+    "TrimBit5Ff": "weight_ff_bit5",
+    "SelfTestPlusFf": "weight_ff_test_p",
+    "SelfTestMinusFf": "weight_ff_test_n",
+}
+
+
+def trim_parameters(text):
+    """Weights of the trim bits and the self-test, in fF of sensor imbalance, from the trim run's log."""
+    return {name: log_figure(text, figure) for name, figure in TRIM_WEIGHTS.items()}
+
+
 # LOG FIGURES
 
 def log_figure(text, name):
@@ -282,7 +301,10 @@ def extract(folder):
     stage = read_waveform(os.path.join(folder, "gain_stage", "gain_stage.txt"), STAGE_COLUMNS)
     with open(os.path.join(folder, "gain_stage", "ngspice.log")) as handle:
         stage_log = handle.read()
+    with open(os.path.join(folder, "trim", "ngspice.log")) as handle:
+        trim_log = handle.read()
     parameters = integrator_parameters(integrator)
+    parameters.update(trim_parameters(trim_log))
     parameters.update(gain_stage_parameters(stage, log_figure(stage_log, "c1_pf"), log_figure(stage_log, "c2_pf")))
     return parameters
 
