@@ -28,20 +28,24 @@ module sequencer_reset_tb;
   end
 
   // SEQUENCER
+  // The static inputs hold a known setting from the start, with a self-test
+  // and a negative code, so the setting path is taken after each release.
+  localparam logic [5:0] Trim = 6'b100101;
+
   logic rst, az, amp, exh, exl, valid;
   logic [5:0] trim_q;
   logic st_p, st_n;
-  logic [5:0] outputs;
+  logic [13:0] outputs;
 
-  assign outputs = {rst, az, amp, exh, exl, valid};
+  assign outputs = {rst, az, amp, exh, exl, valid, trim_q, st_p, st_n};
 
   holt_sequencer sequencer (
       .clk      (clk),
       .clk_frame(clk_frame),
       .rst_n    (rst_n),
-      .trim     (6'd0),
-      .st       (1'b0),
-      .st_neg   (1'b0),
+      .trim     (Trim),
+      .st       (1'b1),
+      .st_neg   (1'b1),
       .rst      (rst),
       .az       (az),
       .amp      (amp),
@@ -74,11 +78,12 @@ module sequencer_reset_tb;
   task automatic count_unknowns(input string moment);
     int found;
     found = 0;
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < 14; i++)
       if ($isunknown(outputs[i])) found++;
     if (found > 0) begin
       unknowns += found;
-      $display("UNKNOWN at %0.4f us (%s): rst az amp exh exl valid are %b", $realtime / 1000.0, moment, outputs);
+      $display("UNKNOWN at %0.4f us (%s): rst az amp exh exl valid are %b, trim_q st_p st_n are %b", $realtime / 1000.0,
+               moment, outputs[13:8], outputs[7:0]);
     end
   endtask
 

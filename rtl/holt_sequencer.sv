@@ -33,6 +33,7 @@ module holt_sequencer (
   localparam int unsigned ValidRise = 30;
   localparam int unsigned ValidFall = 31;
   localparam int unsigned ApplySlot = 4;   // rst high and the plates at rest
+  localparam int unsigned TestSlot  = 5;   // self-test select after a sign change
 
   // RESET SYNCHRONISER
   // Assertion is asynchronous, release follows two slot-clock edges.
@@ -134,15 +135,24 @@ module holt_sequencer (
     end
   end
 
+  // The self-test capacitor must never see refp and refn at once, so a sign
+  // change opens the old select in ApplySlot and closes the new one a slot
+  // later. Both slots lie inside rst and exl.
+  logic test_up;
+  logic test_down;
+
+  assign test_up   = setting_agreed[1] & ~setting_agreed[0];
+  assign test_down = setting_agreed[1] & setting_agreed[0];
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       trim_q <= 6'd0;
       st_p   <= 1'b0;
       st_n   <= 1'b0;
-    end else if (start_or_run && slot_next == 5'(ApplySlot)) begin
-      trim_q <= setting_agreed[7:2];
-      st_p   <= setting_agreed[1] & ~setting_agreed[0];
-      st_n   <= setting_agreed[1] & setting_agreed[0];
+    end else if (start_or_run && (slot_next == 5'(ApplySlot) || slot_next == 5'(TestSlot))) begin
+      if (slot_next == 5'(ApplySlot)) trim_q <= setting_agreed[7:2];
+      st_p <= test_up & ~st_n;
+      st_n <= test_down & ~st_p;
     end
   end
 
