@@ -51,6 +51,12 @@ def test_corners_keep_their_own_logs():
     assert values["hold_slack_fast_ns"] == pytest.approx(0.0966, abs=1e-6)
 
 
+def test_negative_slack_is_a_figure_not_a_limit_violation():
+    values = figures(slow="sta_late.log")
+    assert values["setup_slack_slow_ns"] == pytest.approx(-0.2, abs=1e-6)
+    assert values["setup_slack_fast_ns"] == pytest.approx(104.5233, abs=1e-6)
+
+
 def test_setup_and_hold_go_by_their_labels():
     values = figures(slow="sta_swapped.log")
     assert values["setup_slack_slow_ns"] == pytest.approx(7.5, abs=1e-6)
@@ -83,6 +89,7 @@ def test_log_and_report_must_agree(route, report):
     ("sta_unannotated.log", "drivers without parasitics: _065_/Y"),
     ("sta_partly_annotated.log", "1 partially unannotated"),
     ("sta_no_annotation.log", "no single report of parasitic annotation"),
+    ("sta_fanout.log", "clkbuf_0_clk/X"),
     ("no_such.log", "no such file"),
 ])
 def test_bad_sta_log_fails(case, message):

@@ -12,6 +12,7 @@ UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.$")
 PARTLY_ANNOTATED = re.compile(r"^Found (\d+) partially unannotated drivers\.$")
 DUMMY_LOAD = re.compile(r"^clkload\d+/")   # the clock tree's dummy loads drive no net
 COMPLAINT = re.compile(r"^(Warning|Error)\b")     # check_setup findings, SPEF mismatches
+LIMIT_VIOLATION = re.compile(r"^(?!.*\bslack\b).*\(VIOLATED\)\s*$")   # report_check_types rows
 VIOLATION_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$")
 ROUTE_DONE = re.compile(r"\[INFO DRT-0198\] Complete detail routing")
 VIOLATION_ENTRY = re.compile(r"^\s*violation type:")
@@ -35,14 +36,14 @@ def read_sta(path):
     """Return (setup, hold) worst slack in ns from the log of one corner.
 
     The log must be free of warnings, since check_setup reports untimed paths
-    as warnings, and every driver but the clock tree's dummy loads must carry
-    parasitics.
+    as warnings, free of slew, capacitance and fanout violators, and every
+    driver but the clock tree's dummy loads must carry parasitics.
     """
     lines = read_lines(path)
     found = {}
     annotation = []
     for number, line in enumerate(lines):
-        if COMPLAINT.match(line):
+        if COMPLAINT.match(line) or LIMIT_VIOLATION.match(line):
             raise FigureError(f"{path}: {line.strip()}")
         match = UNANNOTATED.match(line)
         if match:
