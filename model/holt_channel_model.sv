@@ -4,9 +4,7 @@
 module holt_channel_model #(
     // INTEGRATOR
     parameter real ExcitationV        = 1.65,      // plate step, vex
-    parameter real FeedbackPf         = 3.301,     // Cf
-    parameter real InputPlusPf        = 5.321,     // Cx_p, inp to driven nodes and ground
-    parameter real InputMinusPf       = 5.319,     // Cx_n, inn to driven nodes and ground
+    parameter real FeedbackPf         = 6.6,       // Cfb, outn to inp, with the OTA's finite gain
     parameter real IntegratorResetV   = 0.0,       // differential output held in reset
     parameter real IntegratorReleaseV = 5.5e-6,    // step when the reset switch opens
     parameter real IntegratorResidueV = 0.0,       // step with the plates at dC = 0
@@ -53,11 +51,9 @@ module holt_channel_model #(
 );
 
   // CHARGE GAIN
-  // Q = 2 VEX dC enters inp alone, and the input common mode it lifts loses
-  // charge on the imbalance of the two inputs.
-  localparam real InputSumPf = InputPlusPf + InputMinusPf + 2.0 * FeedbackPf;
-  localparam real ChargeGainVPerFf =
-      2.0 * ExcitationV / (FeedbackPf * 1.0e3) * (1.0 - (InputPlusPf - InputMinusPf) / InputSumPf);
+  // Q = 2 VEX dC enters inp, whose whole feedback capacitor comes from outn, and
+  // the input common mode is held, so Vod = 2 Q / Cfb.
+  localparam real ChargeGainVPerFf = 4.0 * ExcitationV / (FeedbackPf * 1.0e3);
 
   localparam real FullScaleFf = 500.0;
 
@@ -77,8 +73,9 @@ module holt_channel_model #(
   real integrator_out = IntegratorResetV;
 
   // BEND OF THE CHARGE TRANSFER
-  // The input common mode moves with the charge, and the OTA and the switches
-  // follow it, so Vod departs from the line through its full-scale points. With
+  // The OTA's gain falls with its output swing, and the output common mode it
+  // leaves reaches Vod through the network, so Vod departs from the line through
+  // its full-scale points. With
   // u = charge / 500 fF the departure is Square u^2 + Cube (u^3 - u) + Fourth
   // (u^4 - u^2), which is zero at u = 0 and leaves the full-scale slope alone.
   // Beyond full scale it is held at its full-scale value, not extrapolated.

@@ -43,11 +43,6 @@ vdc dc 0 pwl(0 0 4.05u 0 4.06u 0.5 8.05u 0.5 8.06u -0.5 12.05u -0.5 12.06u 0
 + 16.05u 0 16.06u 0.25 20.05u 0.25 20.06u -0.25)
 xsensor exp exn sen dc 0 holt_sensor pad_sen=1p
 
-* TEST CHARGE
-* 1.65 pC into inn in slot 20 of the fourth frame, as much charge as full scale brings to inp.
-* A current source adds no capacitance to the node.
-itest 0 inn pulse(0 16.5u 13.75u 1n 1n 99n 100u)
-
 * INTEGRATOR
 xintegrator sen inn outp outn exp exn vex vcm isrc_ota isnk_ota vdd 0
 + rst rst_b exh exh_b exl exl_b

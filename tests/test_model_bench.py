@@ -15,8 +15,8 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 from channel_figures import WaveformError, read_waveform  # noqa: E402
 from model_figures import TRIM_COLUMNS, figures, read_record, trim_figures  # noqa: E402
 from model_parameters import (INTEGRATOR_COLUMNS, STAGE_COLUMNS, ExtractionError,  # noqa: E402
-                              charge_gain_v_per_ff, gain_stage_parameters, integrator_parameters,
-                              log_figure, parameter_include)
+                              charge_gain_v_per_ff, gain_stage_parameters, input_step_mv,
+                              integrator_parameters, log_figure, parameter_include)
 
 
 def case(name):
@@ -25,11 +25,11 @@ def case(name):
 
 # INTEGRATOR
 
-def test_integrator_gives_back_its_capacitors():
-    values = integrator_parameters(read_waveform(case("model_integrator.txt"), INTEGRATOR_COLUMNS))
-    assert values["FeedbackPf"] == pytest.approx(3.3, rel=1e-6)
-    assert values["InputPlusPf"] == pytest.approx(5.5, rel=1e-6)
-    assert values["InputMinusPf"] == pytest.approx(5.0, rel=1e-6)
+def test_integrator_gives_back_its_feedback_capacitor():
+    wave = read_waveform(case("model_integrator.txt"), INTEGRATOR_COLUMNS)
+    values = integrator_parameters(wave)
+    assert values["FeedbackPf"] == pytest.approx(6.6, rel=1e-6)
+    assert input_step_mv(wave) == pytest.approx(2.0, rel=1e-3)
     assert values["ExcitationV"] == pytest.approx(1.65, rel=1e-9)
     assert values["IntegratorResetV"] == pytest.approx(2e-3, abs=1e-9)
     assert values["IntegratorReleaseV"] == pytest.approx(1e-3, abs=1e-9)
@@ -40,12 +40,9 @@ def test_integrator_gives_back_its_capacitors():
     assert values["IntegratorFourthV"] == pytest.approx(0.2e-3, abs=1e-8)
 
 
-def test_charge_gain_carries_the_common_mode_term():
-    values = {"ExcitationV": 1.65, "FeedbackPf": 3.3, "InputPlusPf": 5.5, "InputMinusPf": 5.0}
-    ideal = 2 * 1.65 / 3.3e3
-    assert charge_gain_v_per_ff(values) == pytest.approx(ideal * (1 - 0.5 / 17.1), rel=1e-12)
-    swapped = dict(values, InputPlusPf=5.0, InputMinusPf=5.5)
-    assert charge_gain_v_per_ff(swapped) == pytest.approx(ideal * (1 + 0.5 / 17.1), rel=1e-12)
+def test_charge_gain_follows_the_feedback_capacitor():
+    assert charge_gain_v_per_ff({"ExcitationV": 1.65, "FeedbackPf": 6.6}) == pytest.approx(1e-3, rel=1e-12)
+    assert charge_gain_v_per_ff({"ExcitationV": 1.65, "FeedbackPf": 7.26}) == pytest.approx(1e-3 / 1.1, rel=1e-12)
 
 
 def test_integrator_with_swapped_outputs_fails():
@@ -225,9 +222,8 @@ def test_model_gain_follows_its_equations(tmp_path):
     record = run_model(tmp_path, DEFAULTS)
     low, high = record["sweep_v"][0], record["sweep_v"][10]
     assert record["sweep_ff"][0] == -500.0 and record["sweep_ff"][10] == 500.0
-    integrator = charge_gain_v_per_ff({"ExcitationV": 1.65, "FeedbackPf": 3.301,
-                                       "InputPlusPf": 5.321, "InputMinusPf": 5.319})
-    assert integrator * 1e3 == pytest.approx(0.99958, abs=1e-5)
+    integrator = charge_gain_v_per_ff({"ExcitationV": 1.65, "FeedbackPf": 6.6})
+    assert integrator * 1e3 == pytest.approx(1.0, abs=1e-9)
     gain = (high - low) / 1000 * 1e3
     assert gain == pytest.approx(2 * integrator * 1e3 / (1 + 3.27e-4), rel=2e-4)
     assert high > 1.5 > low

@@ -9,9 +9,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_figures import WaveformError  # noqa: E402
+from channel_figures import WaveformError, read_waveform  # noqa: E402
 from model_figures import figures  # noqa: E402
-from model_parameters import ExtractionError, charge_gain_v_per_ff, extract, log_figure, parameter_include  # noqa: E402
+from model_parameters import (INTEGRATOR_COLUMNS, ExtractionError, charge_gain_v_per_ff, extract,  # noqa: E402
+                              input_step_mv, log_figure, parameter_include)
 
 # Each run: its deck, relative to the project root, and the file it must leave.
 RUNS = {
@@ -136,6 +137,8 @@ def main(argv=None):
         record = run_model(root, work, parameter_include(parameters, noise_uv, seed))
         values = figures(record, os.path.join(work, "channel", "channel_endpoints.txt"),
                          os.path.join(os.path.dirname(record), "model_trim_record.txt"))
+        values["input_step_mv"] = input_step_mv(
+            read_waveform(os.path.join(work, "integrator", "integrator.txt"), INTEGRATOR_COLUMNS))
     except (BenchError, ExtractionError, WaveformError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -144,8 +147,6 @@ def main(argv=None):
         "noise_estimate_uv": noise_uv,
         "integrator_gain_mv_ff": charge_gain_v_per_ff(parameters) * 1e3,
         "feedback_pf": parameters["FeedbackPf"],
-        "input_plus_pf": parameters["InputPlusPf"],
-        "input_minus_pf": parameters["InputMinusPf"],
         "stage_ratio": parameters["StageRatio"],
         "integrator_tau_ns": parameters["IntegratorTauNs"],
         "stage_tau_ns": parameters["StageTauNs"],

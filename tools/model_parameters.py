@@ -18,8 +18,6 @@ FIRST_SLOT = 6          # the block decks start in slot 6 of frame 0
 
 INTEGRATOR_COLUMNS = ["time", "v(outp)", "v(outn)", "v(sen)", "v(inn)", "v(exp)", "v(exn)", "v(dc)"]
 INTEGRATOR_FRAMES_PF = [0.0, 0.5, -0.5, 0.0, 0.25, -0.25]    # dC of each frame, in pF as on the dc node
-TEST_CHARGE = 1.65e-12                           # C into inn in slot 20 of frame 3
-TEST_SLOT = 20
 
 STAGE_COLUMNS = ["time", "v(vout)", "v(outp)", "v(outn)", "v(vcm)"]
 STAGE_FRAMES_V = [0.0, 0.56, -0.56, 0.37, -0.37, 0.18, -0.18, 1.2, -1.2]
@@ -115,7 +113,6 @@ def integrator_parameters(wave):
             raise ExtractionError(f"the integrator record lacks {name}")
     wave = dict(wave)
     wave["vod"] = wave["v(outp)"] - wave["v(outn)"]
-    wave["cm"] = 0.5 * (wave["v(sen)"] + wave["v(inn)"])
     wave["plates"] = wave["v(exp)"] - wave["v(exn)"]
 
     frames = range(len(INTEGRATOR_FRAMES_PF))
@@ -132,20 +129,11 @@ def integrator_parameters(wave):
     if not charge_span > 0:
         raise ExtractionError("the plates did not swing")
 
-    # Vod per charge into inp (the sensor) and into inn (the test charge), and the input
-    # common mode per charge, give Cf, Cx_p and Cx_n.
+    # Vod per charge into inp gives the feedback capacitor, Vod = 2 Q / Cfb.
     plus = (change("vod", 1) - change("vod", 2)) / charge_span
     if not plus > 0:
         raise ExtractionError("the integrator output falls for charge into inp")
-    before_test = slot_time(3, TEST_SLOT - 0.5)
-    minus = (at(wave, "vod", sampled[3]) - at(wave, "vod", before_test)) / TEST_CHARGE
-    common_shift = change("cm", 1) - change("cm", 2)
-    if not common_shift > 0:
-        raise ExtractionError("the input common mode does not follow the charge")
-    total = charge_span / common_shift
-    feedback = 2.0 / (plus - minus)
-    input_minus = plus * feedback * total / 2.0 - feedback
-    input_plus = total - 2.0 * feedback - input_minus
+    feedback = 2.0 / plus
 
     # Bend of the transfer against the line through full scale, in u = dC / 500 fF,
     # from the half-scale frames (see holt_channel_model)
@@ -163,8 +151,6 @@ def integrator_parameters(wave):
     parameters = {
         "ExcitationV": excitation,
         "FeedbackPf": feedback * 1e12,
-        "InputPlusPf": input_plus * 1e12,
-        "InputMinusPf": input_minus * 1e12,
         "IntegratorResetV": at(wave, "vod", slot_time(0, 11.6)),
         "IntegratorReleaseV": at(wave, "vod", stored[0]) - at(wave, "vod", slot_time(0, 11.6)),
         "IntegratorResidueV": residue,
@@ -173,19 +159,21 @@ def integrator_parameters(wave):
         "IntegratorFourthV": fourth,
         "IntegratorTauNs": tau * 1e9,
     }
-    if not 1.0 < parameters["FeedbackPf"] < 10.0:
-        raise ExtractionError(f"Cf of {parameters['FeedbackPf']:.4g} pF is not a feedback capacitor")
-    for name in ("InputPlusPf", "InputMinusPf"):
-        if not 0.0 < parameters[name] < 20.0:
-            raise ExtractionError(f"{name} of {parameters[name]:.4g} pF is out of range")
+    if not 2.0 < parameters["FeedbackPf"] < 20.0:
+        raise ExtractionError(f"Cfb of {parameters['FeedbackPf']:.4g} pF is not a feedback capacitor")
     return parameters
 
 
+def input_step_mv(wave):
+    """Step of the input common mode, the mean of sen and inn, at +500 fF (frame 1) less -500 fF (frame 2), halved."""
+    wave = dict(wave, cm=0.5 * (wave["v(sen)"] + wave["v(inn)"]))
+    steps = [at(wave, "cm", slot_time(k, 31)) - at(wave, "cm", slot_time(k, 13)) for k in (1, 2)]
+    return 0.5 * (steps[0] - steps[1]) * 1e3
+
+
 def charge_gain_v_per_ff(parameters):
-    """Integrator output per fF, (Q/Cf)(1 - (Cx_p - Cx_n)/(Cx_p + Cx_n + 2 Cf)) with Q = 2 VEX dC."""
-    total = parameters["InputPlusPf"] + parameters["InputMinusPf"] + 2.0 * parameters["FeedbackPf"]
-    loss = (parameters["InputPlusPf"] - parameters["InputMinusPf"]) / total
-    return 2.0 * parameters["ExcitationV"] / (parameters["FeedbackPf"] * 1e3) * (1.0 - loss)
+    """Integrator output per fF, 2 Q / Cfb with Q = 2 VEX dC."""
+    return 4.0 * parameters["ExcitationV"] / (parameters["FeedbackPf"] * 1e3)
 
 
 # GAIN STAGE
