@@ -17,14 +17,14 @@ xshift_exl exl_buf exl_h exl_hb vddd vdd vss holt_shifter
 
 * STATIC SHIFTERS FOR TRIM AND SELF-TEST
 * These change only in the reset phase, so they are driven from the sequencer without buffers.
-xshift_t0 trim_q0 t0 t0_b vddd vdd vss holt_shifter
-xshift_t1 trim_q1 t1 t1_b vddd vdd vss holt_shifter
-xshift_t2 trim_q2 t2 t2_b vddd vdd vss holt_shifter
-xshift_t3 trim_q3 t3 t3_b vddd vdd vss holt_shifter
-xshift_t4 trim_q4 t4 t4_b vddd vdd vss holt_shifter
-xshift_t5 trim_q5 t5 t5_b vddd vdd vss holt_shifter
-xshift_stp st_p stp stp_b vddd vdd vss holt_shifter
-xshift_stn st_n stn stn_b vddd vdd vss holt_shifter
+xshift_t0 trim_q0 t0 t0_b vddd vdd vss holt_static_shifter
+xshift_t1 trim_q1 t1 t1_b vddd vdd vss holt_static_shifter
+xshift_t2 trim_q2 t2 t2_b vddd vdd vss holt_static_shifter
+xshift_t3 trim_q3 t3 t3_b vddd vdd vss holt_static_shifter
+xshift_t4 trim_q4 t4 t4_b vddd vdd vss holt_static_shifter
+xshift_t5 trim_q5 t5 t5_b vddd vdd vss holt_static_shifter
+xshift_stp st_p stp stp_b vddd vdd vss holt_static_shifter
+xshift_stn st_n stn stn_b vddd vdd vss holt_static_shifter
 
 * BIAS
 xbias vdd vss isrc_ota isnk_ota isrc_amp holt_bias

@@ -1,9 +1,20 @@
 .subckt holt_trim inp refp refn t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b stp stp_b stn stn_b vdd vss
 
 * TRIM UNITS
-* 4 fF units, the top plate on inp. Bit k has 2^k units. A selected group's bottom plate
-* follows refp, or refn for the sign bit, and an unselected one sits on vss, so inp sees
-* the same 252 fF at every code.
+* 1.58 um square cap_cmim, 4.00 fF with the kit's area and edge terms, above the MIM.a width
+* and MIM.f area minimums. Bit k has 2^k units with the top plate on inp. The units are
+* numbered for an 8 x 8 common-centroid array, row by row. Every group from bit 1 up has its
+* centroid in the middle, and bit 0 and a dummy site D sit beside it:
+*   5 4 5 4 5 3 5 4
+*   4 5 4 5 3 5 4 5
+*   5 3 5 1 5 2 5 4
+*   4 5 2 5 0 5 3 5
+*   5 3 5 D 5 2 5 4
+*   4 5 2 5 1 5 3 5
+*   5 4 5 3 5 4 5 4
+*   4 5 3 5 4 5 4 5
+* The map keeps gradients out of the major carry. Random mismatch of 0.63 % a unit gives
+* 0.05 step at that carry (one sigma), so the DNL row does not need the map.
 xu0_1 inp b0 cap_cmim w=1.58u l=1.58u
 xu1_1 inp b1 cap_cmim w=1.58u l=1.58u
 xu1_2 inp b1 cap_cmim w=1.58u l=1.58u
@@ -69,35 +80,39 @@ xu5_31 inp b5 cap_cmim w=1.58u l=1.58u
 xu5_32 inp b5 cap_cmim w=1.58u l=1.58u
 
 * SELECTION SWITCHES
-xsn0 b0 t0 refp vss sg13_hv_nmos w=1u l=0.45u
-xsp0 b0 t0_b refp vdd sg13_hv_pmos w=3u l=0.45u
-xsz0 b0 t0_b vss vss sg13_hv_nmos w=1u l=0.45u
-xsn1 b1 t1 refp vss sg13_hv_nmos w=1u l=0.45u
-xsp1 b1 t1_b refp vdd sg13_hv_pmos w=3u l=0.45u
-xsz1 b1 t1_b vss vss sg13_hv_nmos w=1u l=0.45u
-xsn2 b2 t2 refp vss sg13_hv_nmos w=1u l=0.45u
-xsp2 b2 t2_b refp vdd sg13_hv_pmos w=3u l=0.45u
-xsz2 b2 t2_b vss vss sg13_hv_nmos w=1u l=0.45u
-xsn3 b3 t3 refp vss sg13_hv_nmos w=1u l=0.45u
-xsp3 b3 t3_b refp vdd sg13_hv_pmos w=3u l=0.45u
-xsz3 b3 t3_b vss vss sg13_hv_nmos w=1u l=0.45u
-xsn4 b4 t4 refp vss sg13_hv_nmos w=1u l=0.45u
-xsp4 b4 t4_b refp vdd sg13_hv_pmos w=3u l=0.45u
-xsz4 b4 t4_b vss vss sg13_hv_nmos w=1u l=0.45u
-xsn5 b5 t5 refn vss sg13_hv_nmos w=1u l=0.45u
-xsp5 b5 t5_b refn vdd sg13_hv_pmos w=3u l=0.45u
-xsz5 b5 t5_b vss vss sg13_hv_nmos w=1u l=0.45u
+* An NMOS alone passes VEX = 1.65 V from a 3.0 V gate, and a transmission gate would add six
+* PMOS to every channel transient without settling faster, because holt_switches drives refp
+* and refn. An unselected group sits on vss, so no bottom plate floats and inp sees the same
+* 252 fF at every code.
+xsel0 b0 t0 refp vss sg13_hv_nmos w=1u l=0.45u   $ sized for bit 5: 10 kohm at ss, 125 C, 1.4 ns with 136 fF
+xoff0 b0 t0_b vss vss sg13_hv_nmos w=1u l=0.45u  $ holds a plate at 0 V, moves no charge
+xsel1 b1 t1 refp vss sg13_hv_nmos w=1u l=0.45u
+xoff1 b1 t1_b vss vss sg13_hv_nmos w=1u l=0.45u
+xsel2 b2 t2 refp vss sg13_hv_nmos w=1u l=0.45u
+xoff2 b2 t2_b vss vss sg13_hv_nmos w=1u l=0.45u
+xsel3 b3 t3 refp vss sg13_hv_nmos w=1u l=0.45u
+xoff3 b3 t3_b vss vss sg13_hv_nmos w=1u l=0.45u
+xsel4 b4 t4 refp vss sg13_hv_nmos w=1u l=0.45u
+xoff4 b4 t4_b vss vss sg13_hv_nmos w=1u l=0.45u
+xsel5 b5 t5 refn vss sg13_hv_nmos w=1u l=0.45u  $ sign bit on refn, weight -32
+xoff5 b5 t5_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * SELF-TEST
-* 0.5 pF moves vout by 500 mV. It follows refp with stp, refn with stn, and vss with neither.
-xst1 inp bst cap_cmim w=18.205u l=18.205u
-xstpn bst stp refp vss sg13_hv_nmos w=2u l=0.45u
-xstpp bst stp_b refp vdd sg13_hv_pmos w=6u l=0.45u
-xstnn bst stn refn vss sg13_hv_nmos w=2u l=0.45u
-xstnp bst stn_b refn vdd sg13_hv_pmos w=6u l=0.45u
-xstz1 bst stp_b rest vss sg13_hv_nmos w=2u l=0.45u
-xstz2 rest stn_b vss vss sg13_hv_nmos w=2u l=0.45u
+xst inp bst cap_cmim w=18.205u l=18.205u                  $ 500 fF with the edge term, 500 mV at vout
+xst_up bst stp refp vss sg13_hv_nmos w=4u l=0.45u         $ 2.6 kohm at ss, 125 C, 1.3 ns with 500 fF
+xst_down bst stn refn vss sg13_hv_nmos w=4u l=0.45u
+xst_off bst stp_b rest vss sg13_hv_nmos w=2u l=0.45u      $ the stack holds bst on vss while stp and stn are low
+xst_rest rest stn_b vss vss sg13_hv_nmos w=2u l=0.45u
 
 * WIRE LOADS
-xwinp inp vss cparasitic c=10f
+xwinp inp vss cparasitic c=10f                            $ top-plate route across the array
+xwb0 b0 vss cparasitic c=2f                               $ bottom-plate routes, longer for the larger groups
+xwb1 b1 vss cparasitic c=2f
+xwb2 b2 vss cparasitic c=3f
+xwb3 b3 vss cparasitic c=4f
+xwb4 b4 vss cparasitic c=6f
+xwb5 b5 vss cparasitic c=8f
+xwbst bst vss cparasitic c=8f                             $ bottom plate of the 18 um cell and its route
+xwrefp refp vss cparasitic c=5f                           $ reference lines along the switch row
+xwrefn refn vss cparasitic c=5f
 .ends holt_trim
