@@ -54,12 +54,13 @@ test:
 cases:
 	$(PYTHON) tests/make_cases.py
 	$(PYTHON) tests/make_model_cases.py
+	$(PYTHON) tests/make_trim_cases.py
 
 channel: rtl layout
 	signoff sim signoff/holt.toml channel --corner $(CORNER)
 
 CROSSINGS = slow_cold_fast_passives fast_hot_slow_passives slow_hot_fast_passives
-CROSSING_BENCHES = shifter ota_loop amp_loop gain_stage channel
+CROSSING_BENCHES = shifter static_shifter ota_loop amp_loop gain_stage channel
 
 # The noise row is held at 125 C and the startup row at both ramps, so these take --at.
 crossings: rtl layout

@@ -1,0 +1,77 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+SCRIPT = os.path.join(ROOT, "tools", "trim_figures.py")
+
+
+def run(case):
+    result = subprocess.run([sys.executable, SCRIPT, os.path.join(HERE, "cases", case)],
+                            capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return result.returncode, values, result.stderr
+
+
+def figures(case):
+    code, values, errors = run(case)
+    assert code == 0, errors
+    return values
+
+
+def test_known_trim():
+    values = figures("trim_ideal.txt")
+    assert values["step_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert values["dnl_lsb"] < 1e-6
+    assert values["selftest_error_pct"] < 1e-6
+    assert values["gain_mv_ff"] == pytest.approx(2.0, abs=1e-6)
+    for bit, weight in enumerate([4.0, 8.0, 16.0, 32.0, 64.0, -128.0]):
+        assert values[f"weight{bit}_mv"] == pytest.approx(weight, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["trim_dnl_a.txt", "trim_dnl_b.txt"])
+def test_dnl_takes_the_worst_step(case):
+    # The worst step is 1.0 mV off the 4.0 mV mean in both cases, at the bit-1 carry in
+    # one and at the bit-3 carry in the other; the second worst is 0.6 mV off.
+    values = figures(case)
+    assert values["step_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert values["dnl_lsb"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_sign_bit_on_the_wrong_reference():
+    # Code -32 raises vout by 128 mV, so the mean step is -4 mV / 63 and the major
+    # carry falls by 252 mV, which is 15872 / 63 mV off the mean.
+    values = figures("trim_sign_refp.txt")
+    assert values["step_mv"] == pytest.approx(-4.0 / 63, abs=1e-6)
+    assert values["dnl_lsb"] == pytest.approx(3968.0, rel=1e-5)
+
+
+def test_reversed_trim():
+    values = figures("trim_reversed.txt")
+    assert values["step_mv"] == pytest.approx(-4.0, abs=1e-6)
+    assert values["dnl_lsb"] < 1e-6
+
+
+@pytest.mark.parametrize("case", ["selftest_a.txt", "selftest_b.txt"])
+def test_selftest_takes_the_worst_point(case):
+    values = figures(case)
+    assert values["selftest_error_pct"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_selftest_of_the_wrong_sign():
+    values = figures("selftest_swapped.txt")
+    assert values["selftest_error_pct"] == pytest.approx(200.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["trim_truncated.txt", "trim_garbled.txt", "absent.txt"])
+def test_bad_waveform_prints_no_figure(case):
+    code, values, errors = run(case)
+    assert code != 0
+    assert values == {}
+    assert errors.startswith("error:")

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Figures of the offset trim and self-test from a trim bench transient written by ngspice wrdata."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from channel_figures import WaveformError, crossings, read_waveform, value_at
+
+BITS = 6
+CODES = range(-2 ** (BITS - 1), 2 ** (BITS - 1))
+SELFTEST_V = 0.5       # V, nominal self-test step at vout
+FULL_SCALE_FF = 500.0
+DC_UNIT_FF = 1000.0    # the bench's dc node carries dC in pF
+
+CODE_COLUMNS = [f"v(trim_q{bit})" for bit in range(BITS)]
+COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)", "v(vddd)"] + CODE_COLUMNS + ["v(st_p)", "v(st_n)"]
+
+# Self-test points: sign and the dC it is run at. Each moves vout away from its end of the range.
+SELFTEST_POINTS = [(+1, 0.0), (+1, -FULL_SCALE_FF), (-1, 0.0), (-1, FULL_SCALE_FF)]
+
+
+# FRAMES
+
+def frames(wave, skip):
+    """Applied setting, dC and output at each falling edge of valid, after the warm-up frames."""
+    time = wave["time"]
+    half = 0.5 * np.max(wave["v(valid)"])
+    if half <= 0:
+        raise WaveformError("valid never rises")
+    edges = crossings(time, wave["v(valid)"], half, rising=False)
+    if len(edges) <= skip:
+        raise WaveformError(f"only {len(edges)} valid edges, {skip} are warm-up")
+
+    result = []
+    for edge in edges[skip:]:
+        threshold = 0.5 * value_at(time, wave["v(vddd)"], edge)
+        bits = [value_at(time, wave[column], edge) > threshold for column in CODE_COLUMNS]
+        code = sum(1 << bit for bit in range(BITS) if bits[bit])
+        if bits[BITS - 1]:
+            code -= 1 << BITS
+        up = value_at(time, wave["v(st_p)"], edge) > threshold
+        down = value_at(time, wave["v(st_n)"], edge) > threshold
+        if up and down:
+            raise WaveformError(f"st_p and st_n both high at {edge:.4g} s")
+        test = 1 if up else -1 if down else 0
+        delta = round(value_at(time, wave["v(dc)"], edge) * DC_UNIT_FF)
+        result.append(((code, test, float(delta)), value_at(time, wave["v(vout)"], edge)))
+    return result
+
+
+def levels(frame_list):
+    """Mean output of every setting and dC that occurs."""
+    groups = {}
+    for key, vout in frame_list:
+        groups.setdefault(key, []).append(vout)
+    return {key: float(np.mean(values)) for key, values in groups.items()}
+
+
+def level(table, code=0, test=0, delta=0.0):
+    key = (code, test, delta)
+    if key not in table:
+        raise WaveformError(f"no frame with code {code}, self-test {test:+d} and dC = {delta:g} fF")
+    return table[key]
+
+
+# FIGURES
+
+def bit_weights(table):
+    """Output change of each single bit at dC = 0, in V. The sign bit is read at code -32."""
+    zero = level(table)
+    weights = [level(table, code=1 << bit) - zero for bit in range(BITS - 1)]
+    weights.append(level(table, code=-(1 << (BITS - 1))) - zero)
+    return weights
+
+
+def transfer(weights):
+    """Output of every code from -32 to +31, relative to code 0, built from the bit weights."""
+    return np.array([sum(weights[bit] for bit in range(BITS) if (code >> bit) & 1) for code in CODES])
+
+
+def step_and_dnl(weights):
+    """Mean step over the 63 steps, and the largest departure of a step from it in steps."""
+    outputs = transfer(weights)
+    steps = np.diff(outputs)
+    mean = (outputs[-1] - outputs[0]) / len(steps)
+    if mean == 0:
+        raise WaveformError("the trim does not move vout")
+    return mean, float(np.max(np.abs(steps - mean)) / abs(mean))
+
+
+def selftest_error_pct(table):
+    """Largest departure of the signed self-test step from 500 mV, in percent."""
+    worst = 0.0
+    for sign, delta in SELFTEST_POINTS:
+        step = level(table, test=sign, delta=delta) - level(table, delta=delta)
+        worst = max(worst, abs(sign * step - SELFTEST_V) / SELFTEST_V * 100)
+    return worst
+
+
+def gain_mv_ff(table):
+    low = level(table, delta=-FULL_SCALE_FF)
+    high = level(table, delta=FULL_SCALE_FF)
+    return (high - low) / (2 * FULL_SCALE_FF) * 1e3
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveform", nargs="?", help="wrdata file (default: trim.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--skip", type=int, default=1, help="warm-up frames")
+    args = parser.parse_args(argv)
+
+    path = args.waveform or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "trim.txt")
+    try:
+        table = levels(frames(read_waveform(path, COLUMNS), args.skip))
+        weights = bit_weights(table)
+        step, dnl = step_and_dnl(weights)
+        figures = {
+            "step_mv": step * 1e3,
+            "dnl_lsb": dnl,
+            "selftest_error_pct": selftest_error_pct(table),
+            "gain_mv_ff": gain_mv_ff(table),
+        }
+        for bit, weight in enumerate(weights):
+            figures[f"weight{bit}_mv"] = weight * 1e3
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
