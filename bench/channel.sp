@@ -8,8 +8,7 @@ HOLT channel, dC swept from -500 fF to +500 fF in one transient
 .include $ROOT/bench/code_zero.sp
 
 * SENSOR
-* sen_pad is the pad and wiring capacitance on sen, which the balance
-* capacitor on inn matches at 1 pF.
+* sen_pad is the pad and wiring capacitance on sen.
 .param sen_pad=1p
 * Two warm-up frames at dC = 0, then -500 fF to +500 fF in steps of 100 fF.
 * Each step is made in slot 6, while the plates rest and the integrator is reset.

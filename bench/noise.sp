@@ -23,21 +23,30 @@ vexh exh 0 {vddd}
 vexl exl 0 0
 
 * SENSOR AT DC = 0
+.param sen_base=2p sen_pad=1p
 vdc dc 0 0
-xsensor exp exn sen dc 0 holt_sensor
+xsensor exp exn sen dc 0 holt_sensor base={sen_base} pad_sen={sen_pad}
 
 * CHANNEL
 xchannel vdd vddd 0 rst az amp exh exl 0 0 0 0 0 0 0 0 vcm vex exp exn sen vout holt_channel $ trim code 0, self-test off
 cload vout 0 5p
 
+* COMMON-MODE PROBE
+* cm_probe reads the output common mode of the integrator without loading it, and the
+* current source drives the sense node in one AC run only.
+bcm_probe cm_probe 0 v='(v(xchannel.outp) + v(xchannel.outn))/2'
+icm_drive 0 xchannel.xintegrator.sense dc 0 ac 0
+
 * DC PATHS FOR THE HELD NODES
 * In the amplify phase the OTA inputs and the amplifier inputs hold charge
-* only. 10 GOhm across each feedback capacitor, from vp to vcm and from vn to
+* only. 10 GOhm across Cfb, from inn to outp, from vp to vcm and from vn to
 * vout gives them an operating point, and its noise lies mostly below the band
-* that the double sampling passes. Junction leakage at 125 C still lifts the
-* held nodes by about 0.4 V through these resistors. With 1 TOhm to vcm
-* instead, the operating point needed ngspice's transient fallback and the
-* estimate moved by less than 1 %.
+* that the double sampling passes. The resistor on inn closes a differential
+* path through inn below about 3 Hz, where the double sampling passes nothing.
+* With one resistor from inn to each output instead, the operating point failed.
+* Junction leakage at 125 C still lifts the held nodes by about 0.4 V through
+* these resistors. With 1 TOhm to vcm instead, the operating point needed
+* ngspice's transient fallback and the estimate moved by less than 1 %.
 rhold_p sen xchannel.outn 10G
 rhold_n xchannel.inn xchannel.outp 10G
 rhold_vp xchannel.xgain.vp vcm 10G
@@ -105,6 +114,17 @@ noise v(vout) vcm_source dec 40 10 10g
 noise v(vout_amp) v.xalone_amp.vcm_source dec 40 10 10g
 noise v(xalone_az.xstage.vn, xalone_az.xstage.vp) v.xalone_az.vcm_source dec 40 10 10g
 
+* COMMON-MODE TRANSFER
+* The output common mode d reaches vout through c d in Vod. c_cm is c at 100 kHz.
+alter icm_drive acmag = 1
+ac dec 40 10 10g
+let cm_transfer = v(vout)/v(cm_probe)
+let cm_ratio = (v(xchannel.outp) - v(xchannel.outn))/v(cm_probe)
+let c_cm = real(cm_ratio[160])
+set cm_plot = $curplot
+alter icm_drive acmag = 0
+noise v(cm_probe) vcm_source dec 40 10 10g
+
 * DOUBLE SAMPLING
 * The samples are 18 slots apart (2.25 us), from the opening of autozero to the end of
 * slot 31. The integrator is in both samples through one transfer, so its noise is weighted
@@ -134,7 +154,21 @@ let kelvin = op1.v(celsius) + 273.15
 let ktc_uv = sqrt(2 * 1.380649e-23 * kelvin * (ac1.c1 + ac1.c2)) / ac1.c2 * 1e6
 print c1_pf c2_pf noise_integrator_uv noise_amplifier_uv noise_sampled_uv ktc_uv noise_uv
 
+* COMMON-MODE TERM
+* The spectrum of d times the transfer from the sense node to vout, weighted as the
+* integrator. It takes every d through that transfer, also the small part that the OTA's
+* own noise makes through its unequal output loads. It is a part of the integrator term,
+* printed apart, and is not added to the total again.
+setplot noise7
+let double = 4 * sin(pi * frequency * 2.25u)^2
+let common = integ(onoise_spectrum^2 * mag({$cm_plot}.cm_transfer)^2 * double)
+let last = length(frequency) - 1
+let noise_cm_uv = sqrt(common[last]) * 1e6
+let c_cm = {$cm_plot}.c_cm
+print noise_cm_uv c_cm
+
 * SPECTRA FOR THE DATASHEET
+setplot noise1
 set wr_singlescale
 set wr_vecnames
 let channel_density = noise1.onoise_spectrum

@@ -45,17 +45,25 @@ cpads inp 0 1p
 * INTEGRATOR
 * holt_integrator is built here from its three leaves so that both loops can be opened.
 xswitches inp inn outp outn exp exn refp refn vex vdd 0 rst rst_b exh exh_b exl exl_b holt_switches
-xcaps inp inn outp outn refp refn sense 0 holt_caps
+xcaps inp inn outp outn sense 0 holt_caps
 xtrim inp refp refn 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd vdd 0 holt_trim $ code 0, self-test off
 xota ota_inp ota_inn outp outn senp senn vcm isrc isnk vdd 0 holt_ota
 
 * DIFFERENTIAL BREAK AT THE OTA INPUTS
+* Cfb feeds inp from outn alone and inn sees only the output common mode, so the two
+* halves differ and an antisymmetric injection would also drive the common mode. In the
+* amplify loads the differential feedback enters at inp alone, and a Tian break there,
+* with inn and the common-mode loop closed, reads it whole. In the reset loads each
+* output closes on its own input, so a break at inp alone reads about 0 dB through the
+* loop that stays closed at inn. There both inputs are broken and read as one two-port.
 vbrp ota_inp inp dc 0 ac 0
 vbrn ota_inn inn dc 0 ac 0
 ibrp 0 inp dc 0 ac 0
 ibrn 0 inn dc 0 ac 0
 
-* COMMON-MODE BREAK AT THE SENSE WIRES
+* COMMON-MODE BREAK AT THE SENSE NODE
+* Every path of the common-mode feedback passes through sense, so one Tian break there
+* reads that loop with the differential loop closed.
 vbcp senp sense dc 0 ac 0
 vbcn senn sense dc 0 ac 0
 ibcp 0 sense dc 0 ac 0
@@ -75,12 +83,15 @@ xgain outp outn vout vcm isrc_amp az az_b amp amp_b vdd 0 holt_gain_stage
 cload vout 0 5p
 
 * DC PATHS FOR FLOATING NODES
-* In the amplify loads the OTA inputs are held by capacitors only. A 10 Gohm resistor
-* across each feedback capacitor sets their operating point at the reset level, and
-* 10 Gohm to ground does the same for floating plates. 1 Tohm conducts no more than
-* the solver gmin, which moved the inputs by 0.1 V and stalled the operating point.
+* In the amplify loads the OTA inputs are held by capacitors only. 10 Gohm across Cfb
+* sets inp at its reset level, and 20 Gohm from inn to each output does the same for inn
+* while feeding it only the output common mode, as Ck does. A single resistor from inn to
+* outp would close a differential loop through inn below 100 Hz. 10 Gohm to ground holds
+* floating plates. 1 Tohm conducts no more than the solver gmin, which moved the inputs
+* by 0.1 V and stalled the operating point.
 rdcp inp outn 10g
-rdcn inn outp 10g
+rdcnp inn outp 20g
+rdcnn inn outn 20g
 rflp exp 0 10g
 rfln exn 0 10g
 rflrp refp 0 10g
@@ -90,6 +101,7 @@ rdcvn xgain.vn vout 10g
 
 
 .control
+set num_threads=1
 setplot const
 let pm_diff_worst = 1000
 let pm_cm_worst = 1000
@@ -129,51 +141,75 @@ foreach state 0 1 2 3
   alter vamp dc = $&const.vddv - $&azv
   alter vampb dc = $&azv
 
-* TIAN DOUBLE INJECTION
-* Loop 0 is differential (antisymmetric injection), loop 1 is common mode (symmetric).
+* DIFFERENTIAL LOOP
+* One unit injection at a time: voltage at inp, current at inp, and in reset also voltage
+* and current at inn. Column j of Pv holds the gate voltages for a voltage at port j and
+* column j of Pi the gate currents for a current at port j. Tian's single-port result
+* 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) carries over to the matrices, so
+* T = (Pv + Pi)^-1 - 1. In reset the differential loop is the eigenvalue of T with the
+* larger gain, which belongs to the smaller eigenvalue of P = Pv + Pi.
   foreach loop 0 1
     if $loop = 0
       alter @vbrp[acmag] = 1
-      alter @vbrn[acmag] = 1
-      alter @vbrn[acphase] = 180
+      ac dec 20 10 10g
+      let pv11 = v(ota_inp)
+      let pv21 = v(ota_inn)
+      set plot_v1 = $curplot
+      alter @vbrp[acmag] = 0
+      if $state < 2
+        alter @vbrn[acmag] = 1
+        ac dec 20 10 10g
+        let pv12 = v(ota_inp)
+        let pv22 = v(ota_inn)
+        set plot_v2 = $curplot
+        alter @vbrn[acmag] = 0
+        alter @ibrn[acmag] = 1
+        ac dec 20 10 10g
+        let pi12 = -i(vbrp)
+        let pi22 = -i(vbrn)
+        set plot_i2 = $curplot
+        alter @ibrn[acmag] = 0
+      end
+      alter @ibrp[acmag] = 1
+      ac dec 20 10 10g
+      let pi11 = -i(vbrp)
+      let pi21 = -i(vbrn)
+      alter @ibrp[acmag] = 0
+      let p11 = {$plot_v1}.pv11 + pi11
+      if $state < 2
+        let p21 = {$plot_v1}.pv21 + pi21
+        let p12 = {$plot_v2}.pv12 + {$plot_i2}.pi12
+        let p22 = {$plot_v2}.pv22 + {$plot_i2}.pi22
+        let half_trace = (p11 + p22)/2
+        let root = sqrt(half_trace*half_trace - (p11*p22 - p12*p21))
+        let mu_plus = half_trace + root
+        let mu_minus = half_trace - root
+        let pick = mag(mu_plus) lt mag(mu_minus)
+        let tloop = 1/(pick*mu_plus + (1 - pick)*mu_minus) - 1
+        let tother = 1/(pick*mu_minus + (1 - pick)*mu_plus) - 1
+      else
+        let tloop = 1/p11 - 1
+      end
+
+* COMMON-MODE LOOP, SINGLE-PORT TIAN
     else
       alter @vbcp[acmag] = 1
       alter @vbcn[acmag] = 1
-    end
-    ac dec 20 10 10g
-    if $loop = 0
-      let tv = -(v(inp) - v(inn))/(v(ota_inp) - v(ota_inn))
-    else
+      ac dec 20 10 10g
       let tv = -2*v(sense)/(v(senp) + v(senn))
-    end
-    set vplot = $curplot
-    alter @vbrp[acmag] = 0
-    alter @vbrn[acmag] = 0
-    alter @vbcp[acmag] = 0
-    alter @vbcn[acmag] = 0
-
-    if $loop = 0
-      alter @ibrp[acmag] = 1
-      alter @ibrn[acmag] = 1
-      alter @ibrn[acphase] = 180
-    else
+      set vplot = $curplot
+      alter @vbcp[acmag] = 0
+      alter @vbcn[acmag] = 0
       alter @ibcp[acmag] = 1
       alter @ibcn[acmag] = 1
-    end
-    ac dec 20 10 10g
-    if $loop = 0
-      let iforward = -(i(vbrp) - i(vbrn))
-    else
+      ac dec 20 10 10g
       let iforward = -(i(vbcp) + i(vbcn))
+      alter @ibcp[acmag] = 0
+      alter @ibcn[acmag] = 0
+      let ti = (2 - iforward)/iforward
+      let tv = {$vplot}.tv
+      let tloop = (tv*ti - 1)/(tv + ti + 2)
     end
-    alter @ibrp[acmag] = 0
-    alter @ibrn[acmag] = 0
-    alter @ibcp[acmag] = 0
-    alter @ibcn[acmag] = 0
-
-    let ti = (2 - iforward)/iforward
-    let tv = {$vplot}.tv
-    let tloop = (tv*ti - 1)/(tv + ti + 2)
 
 * UNITY-GAIN CROSSING
 * The phase starts at 0 for negative feedback; a loop that starts near 180 degrees is
@@ -203,6 +239,10 @@ foreach state 0 1 2 3
       let pm = 180 + tphase[k] + x*(tphase[k+1] - tphase[k])
       echo load $state loop $loop: low-frequency gain $&tlow, crossing $&fu Hz, margin $&pm deg
       if $loop = 0
+        if $state < 2
+          let other = mag(tother[k])
+          echo load $state loop $loop: the other eigenvalue has gain $&other at the crossing
+        end
         if $state = 0
           let const.gain_reset = tlow
         end

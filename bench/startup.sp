@@ -15,7 +15,7 @@ xr_vcm vcm_source vcm 0 rppd w=1u l=3.6u
 vmeter_ota isrc_ota load_ota dc 0
 vmeter_sink load_sink isnk_ota dc 0
 xota vcm vcm outp outn sense sense vcm load_ota load_sink vdd 0 holt_ota
-xcaps vcm vcm outp outn 0 0 sense 0 holt_caps  $ its capacitors and common-mode sense network
+xcaps vcm vcm outp outn sense 0 holt_caps  $ its capacitors and common-mode sense network
 vmeter_amp isrc_amp load_amp dc 0
 xamp vcm vcm vout load_amp vdd 0 holt_amp
 cload vout 0 5p

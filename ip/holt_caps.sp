@@ -1,50 +1,71 @@
-.subckt holt_caps inp inn outp outn refp refn sense vss
+.subckt holt_caps inp inn outp outn sense vss
 
-* FEEDBACK
-* Unit cells of 0.55 pF, six per side for 3.3 pF. The top plate is on the summing node.
-xfp1 inp outn cap_cmim w=19.095u l=19.095u
-xfp2 inp outn cap_cmim w=19.095u l=19.095u
-xfp3 inp outn cap_cmim w=19.095u l=19.095u
-xfp4 inp outn cap_cmim w=19.095u l=19.095u
-xfp5 inp outn cap_cmim w=19.095u l=19.095u
-xfp6 inp outn cap_cmim w=19.095u l=19.095u
-xfn1 inn outp cap_cmim w=19.095u l=19.095u
-xfn2 inn outp cap_cmim w=19.095u l=19.095u
-xfn3 inn outp cap_cmim w=19.095u l=19.095u
-xfn4 inn outp cap_cmim w=19.095u l=19.095u
-xfn5 inn outp cap_cmim w=19.095u l=19.095u
-xfn6 inn outp cap_cmim w=19.095u l=19.095u
+* FEEDBACK ON INP
+* Cfb = 6.6 pF in twelve 0.55 pF units, all from outn, so the signal charge sets
+* Vod = 2 Q/Cfb whatever else hangs on inp. Top plates on the summing node.
+xfb1 inp outn cap_cmim w=19.095u l=19.095u
+xfb2 inp outn cap_cmim w=19.095u l=19.095u
+xfb3 inp outn cap_cmim w=19.095u l=19.095u
+xfb4 inp outn cap_cmim w=19.095u l=19.095u
+xfb5 inp outn cap_cmim w=19.095u l=19.095u
+xfb6 inp outn cap_cmim w=19.095u l=19.095u
+xfb7 inp outn cap_cmim w=19.095u l=19.095u
+xfb8 inp outn cap_cmim w=19.095u l=19.095u
+xfb9 inp outn cap_cmim w=19.095u l=19.095u
+xfb10 inp outn cap_cmim w=19.095u l=19.095u
+xfb11 inp outn cap_cmim w=19.095u l=19.095u
+xfb12 inp outn cap_cmim w=19.095u l=19.095u
 
-* REFERENCE PAIR
-* Unit cells of 0.5 pF, four for each 2.0 pF capacitor.
-xrp1 inn refp cap_cmim w=18.205u l=18.205u
-xrp2 inn refp cap_cmim w=18.205u l=18.205u
-xrp3 inn refp cap_cmim w=18.205u l=18.205u
-xrp4 inn refp cap_cmim w=18.205u l=18.205u
-xrn1 inn refn cap_cmim w=18.205u l=18.205u
-xrn2 inn refn cap_cmim w=18.205u l=18.205u
-xrn3 inn refn cap_cmim w=18.205u l=18.205u
-xrn4 inn refn cap_cmim w=18.205u l=18.205u
+* COMMON-MODE HOLD ON INN
+* inn sees the output common mode alone, through Ck from each output, and divides it
+* down with Cn as inp does through Cfb and its own load Cx_p. The output common-mode
+* deviation d then reaches Vod as c d, c = 2 (1 - k_n/k_p), k_p = Cfb/(Cfb + Cx_p),
+* k_n = 2 Ck/(2 Ck + Cx_n). Cx_p moves from 4.8 pF to 7.9 pF over the sensor range and
+* the MIM corners move k_p against the fixed sensor, so Cn is half a unit above k_n = k_p
+* to centre c over both. c is +0.07 with the bench sensor at typical, +0.27 and -0.21 at
+* the ends of the sensor range, and +0.32 to -0.32 over the corners.
+xkp1 inn outp cap_cmim w=19.095u l=19.095u $ Ck 1.65 pF
+xkp2 inn outp cap_cmim w=19.095u l=19.095u
+xkp3 inn outp cap_cmim w=19.095u l=19.095u
+xkn1 inn outn cap_cmim w=19.095u l=19.095u $ Ck 1.65 pF
+xkn2 inn outn cap_cmim w=19.095u l=19.095u
+xkn3 inn outn cap_cmim w=19.095u l=19.095u
+xcn1 inn vss cap_cmim w=19.095u l=19.095u $ Cn 3.0 pF, with about 0.2 pF of OTA gate and switches
+xcn2 inn vss cap_cmim w=19.095u l=19.095u
+xcn3 inn vss cap_cmim w=19.095u l=19.095u
+xcn4 inn vss cap_cmim w=19.095u l=19.095u
+xcn5 inn vss cap_cmim w=19.095u l=19.095u
+xcn6 inn vss cap_cmim w=13.5u l=13.5u $ half unit
 
-* BALANCE
-* Two 0.5 pF cells match the pad capacitance on the sensor input.
-xb1 inn vss cap_cmim w=18.205u l=18.205u
-xb2 inn vss cap_cmim w=18.205u l=18.205u
+* OUTPUT BALANCE
+* outn carries Cfb in series with the load of inp, about 3.1 pF once the differential loop
+* runs out of gain, and outp would carry none of it. Above 1 MHz a common-mode disturbance
+* then moved the outputs apart, and c rose from 0.02 to 0.4. 3.3 pF on outp holds c
+* within 0.04 up to 30 MHz with the bench sensor.
+xbal1 outp vss cap_cmim w=19.095u l=19.095u
+xbal2 outp vss cap_cmim w=19.095u l=19.095u
+xbal3 outp vss cap_cmim w=19.095u l=19.095u
+xbal4 outp vss cap_cmim w=19.095u l=19.095u
+xbal5 outp vss cap_cmim w=19.095u l=19.095u
+xbal6 outp vss cap_cmim w=19.095u l=19.095u
 
 * COMMON-MODE SENSE
-* The CMFB pairs of holt_ota see the mean of the two outputs. With one output each, the
-* output common mode rose by 9 mV at full scale at fast_cold, and the imbalance of the
-* input capacitances turned that into a bend of Vod. 1 Mohm costs the OTA 20 dB of DC
-* gain, but a larger network lags the outputs within a frame and bends Vod again.
+* The CMFB pairs of holt_ota see the mean of the two outputs. 1 Mohm costs the OTA 20 dB
+* of DC gain, but a larger network lags the outputs within a frame and bends Vod.
+* The kT/C of this node moves the output common mode and so reaches Vod through c.
+* 1.1 pF across each resistor holds it near 50 uV rms at 125 C. Top plates on sense.
 xsp outp sense vss rhigh w=0.5u l=340u $ 1 Mohm
 xsn outn sense vss rhigh w=0.5u l=340u
-xcsp outp sense cap_cmim w=8.2u l=8.2u $ 100 fF
-xcsn outn sense cap_cmim w=8.2u l=8.2u
+xcsp1 sense outp cap_cmim w=19.095u l=19.095u
+xcsp2 sense outp cap_cmim w=19.095u l=19.095u
+xcsn1 sense outn cap_cmim w=19.095u l=19.095u
+xcsn2 sense outn cap_cmim w=19.095u l=19.095u
 
 * WIRE LOADS
-xwip inp vss cparasitic c=20f $ top-plate route across the array
-xwin inn vss cparasitic c=20f
-xwop outp vss cparasitic c=20f
-xwon outn vss cparasitic c=20f
-xwsense sense vss cparasitic c=10f
+* Routes across an array of 34 units, with the bottom-plate area on the outputs.
+xwip inp vss cparasitic c=25f
+xwin inn vss cparasitic c=25f
+xwop outp vss cparasitic c=30f
+xwon outn vss cparasitic c=50f $ bottom plates of Cfb, one Ck and one sense pair
+xwsense sense vss cparasitic c=15f
 .ends holt_caps
