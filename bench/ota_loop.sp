@@ -143,11 +143,12 @@ foreach state 0 1 2 3
 
 * DIFFERENTIAL LOOP
 * One unit injection at a time: voltage at inp, current at inp, and in reset also voltage
-* and current at inn. Column j of Pv holds the gate voltages for a voltage at port j and
-* column j of Pi the gate currents for a current at port j. Tian's single-port result
-* 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) carries over to the matrices, so
-* T = (Pv + Pi)^-1 - 1. In reset the differential loop is the eigenvalue of T with the
-* larger gain, which belongs to the smaller eigenvalue of P = Pv + Pi.
+* and current at inn. Column j of Pv holds the gate voltages for a voltage at port j,
+* and columns j of Pi and Q the gate currents and gate voltages for a current at port j.
+* Tian's 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) then becomes (1 + T)^-1 = Pv + Q Pi Q^-1
+* for the two ports, which keeps det(1 + T) zero at the closed-loop poles. In reset the
+* differential loop is the eigenvalue of T with the larger gain, which belongs to the
+* smaller eigenvalue of P = Pv + Q Pi Q^-1.
   foreach loop 0 1
     if $loop = 0
       alter @vbrp[acmag] = 1
@@ -167,6 +168,8 @@ foreach state 0 1 2 3
         ac dec 20 10 10g
         let pi12 = -i(vbrp)
         let pi22 = -i(vbrn)
+        let q12 = v(ota_inp)
+        let q22 = v(ota_inn)
         set plot_i2 = $curplot
         alter @ibrn[acmag] = 0
       end
@@ -174,12 +177,23 @@ foreach state 0 1 2 3
       ac dec 20 10 10g
       let pi11 = -i(vbrp)
       let pi21 = -i(vbrn)
+      let q11 = v(ota_inp)
+      let q21 = v(ota_inn)
       alter @ibrp[acmag] = 0
-      let p11 = {$plot_v1}.pv11 + pi11
       if $state < 2
-        let p21 = {$plot_v1}.pv21 + pi21
-        let p12 = {$plot_v2}.pv12 + {$plot_i2}.pi12
-        let p22 = {$plot_v2}.pv22 + {$plot_i2}.pi22
+        let pi12 = {$plot_i2}.pi12
+        let pi22 = {$plot_i2}.pi22
+        let q12 = {$plot_i2}.q12
+        let q22 = {$plot_i2}.q22
+        let r11 = q11*pi11 + q12*pi21
+        let r12 = q11*pi12 + q12*pi22
+        let r21 = q21*pi11 + q22*pi21
+        let r22 = q21*pi12 + q22*pi22
+        let qdet = q11*q22 - q12*q21
+        let p11 = {$plot_v1}.pv11 + (r11*q22 - r12*q21)/qdet
+        let p12 = {$plot_v2}.pv12 + (r12*q11 - r11*q12)/qdet
+        let p21 = {$plot_v1}.pv21 + (r21*q22 - r22*q21)/qdet
+        let p22 = {$plot_v2}.pv22 + (r22*q11 - r21*q12)/qdet
         let half_trace = (p11 + p22)/2
         let root = sqrt(half_trace*half_trace - (p11*p22 - p12*p21))
         let mu_plus = half_trace + root
@@ -188,7 +202,7 @@ foreach state 0 1 2 3
         let tloop = 1/(pick*mu_plus + (1 - pick)*mu_minus) - 1
         let tother = 1/(pick*mu_minus + (1 - pick)*mu_plus) - 1
       else
-        let tloop = 1/p11 - 1
+        let tloop = 1/({$plot_v1}.pv11 + pi11) - 1
       end
 
 * COMMON-MODE LOOP, SINGLE-PORT TIAN

@@ -11,8 +11,8 @@ SCRIPT = os.path.join(ROOT, "tools", "channel_figures.py")
 TAU = 100e-9
 
 
-def run(figures, case):
-    result = subprocess.run([sys.executable, SCRIPT, figures, os.path.join(HERE, "cases", case)],
+def run(figures, case, *options):
+    result = subprocess.run([sys.executable, SCRIPT, figures, os.path.join(HERE, "cases", case), *options],
                             capture_output=True, text=True)
     values = {}
     for line in result.stdout.splitlines():
@@ -64,6 +64,62 @@ def test_offset_through_the_measured_gain():
 @pytest.mark.parametrize("case", ["truncated.txt", "garbled.txt", "absent.txt"])
 def test_bad_waveform_prints_no_figure(case):
     code, values, errors = run("channel", case)
+    assert code != 0
+    assert values == {}
+    assert errors.startswith("error:")
+
+
+def test_membrane_linear_ramp():
+    code, values, errors = run("membrane", "ramp.txt")
+    assert code == 0, errors
+    assert values["gain_mv_ff"] == pytest.approx(2.0, abs=1e-4)
+    assert values["inl_pct"] < 1e-4
+    assert values["function_error_pct"] < 1e-4
+
+
+def test_membrane_sign_swapped_sensor():
+    code, values, errors = run("membrane", "swapped.txt")
+    assert code == 0, errors
+    assert values["gain_mv_ff"] == pytest.approx(-2.0, abs=1e-4)
+    assert values["function_error_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_membrane_odd_bend():
+    code, values, errors = run("membrane", "membrane_bend.txt")
+    assert code == 0, errors
+    assert values["gain_mv_ff"] == pytest.approx(2.0, abs=1e-4)
+    assert values["inl_pct"] == pytest.approx(0.2, abs=1e-3)
+    assert values["function_error_pct"] == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["bow_a.txt", "bow_b.txt"])
+def test_membrane_inl_takes_the_worst_deviation(case):
+    code, values, errors = run("membrane", case)
+    assert code == 0, errors
+    assert values["inl_pct"] == pytest.approx(0.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["truncated.txt", "garbled.txt", "absent.txt"])
+def test_membrane_bad_waveform_prints_no_figure(case):
+    code, values, errors = run("membrane", case)
+    assert code != 0
+    assert values == {}
+    assert errors.startswith("error:")
+
+
+@pytest.mark.parametrize("case, low, high", [("range_a.txt", 0.994, 1.0025), ("range_b.txt", 1.0025, 0.994)])
+def test_sensor_range_takes_the_largest_shift(case, low, high):
+    code, values, errors = run("sensor_range", case, "--skip", "1")
+    assert code == 0, errors
+    assert values["gain_bench_mv_ff"] == pytest.approx(2.0, abs=1e-4)
+    assert values["gain_low_mv_ff"] == pytest.approx(2.0 * low, abs=1e-4)
+    assert values["gain_high_mv_ff"] == pytest.approx(2.0 * high, abs=1e-4)
+    assert values["gain_shift_pct"] == pytest.approx(0.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["range_missing.txt", "range_garbled.txt", "ramp.txt", "absent.txt"])
+def test_sensor_range_bad_waveform_prints_no_figure(case):
+    code, values, errors = run("sensor_range", case, "--skip", "1")
     assert code != 0
     assert values == {}
     assert errors.startswith("error:")

@@ -19,6 +19,11 @@ DC_UNIT_FF = 1000.0    # the bench's dc node carries dC in pF
 CHANNEL_COLUMNS = ["time", "v(vout)", "v(valid)", "v(exh)", "v(dc)",
                    "v(vdd)", "v(vddd)", "i(vdd)", "i(vddd)"]
 OFFSET_COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)", "v(vcm)"]
+MEMBRANE_COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)"]
+RANGE_COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)", "v(dbase)", "v(dpad)"]
+
+# Sensors of the sensor_range bench, by their base and pad steps from the bench sensor in pF
+RANGE_SENSORS = {"bench": (0.0, 0.0), "low": (-0.4, -0.5), "high": (0.4, 1.0)}
 
 
 class WaveformError(Exception):
@@ -164,11 +169,36 @@ def offset_ff(wave, skip):
     return float(np.mean((outputs[zero] - vcm) / gain))
 
 
+def sensor_gains(wave, skip):
+    """Endpoint gain of each sensor of the sensor_range bench, in mV/fF."""
+    edges, delta, outputs = samples(wave, skip)
+    base = np.array([value_at(wave["time"], wave["v(dbase)"], t) for t in edges])
+    pad = np.array([value_at(wave["time"], wave["v(dpad)"], t) for t in edges])
+    matched = np.zeros(len(edges), dtype=bool)
+    gains = {}
+    for name, (base_step, pad_step) in RANGE_SENSORS.items():
+        mine = np.isclose(base, base_step, atol=0.01) & np.isclose(pad, pad_step, atol=0.01)
+        matched |= mine
+        if not np.any(mine):
+            raise WaveformError(f"no frame with the {name} sensor")
+        gains[name] = gain_mv_ff(delta[mine], outputs[mine])
+    if not np.all(matched):
+        raise WaveformError("a frame matches none of the sensors")
+    if gains["bench"] == 0:
+        raise WaveformError("zero gain with the bench sensor")
+    return gains
+
+
+def gain_shift_pct(gains):
+    """Largest change of the gain from that of the bench sensor, in percent."""
+    return max(abs(gains[name] / gains["bench"] - 1) for name in gains if name != "bench") * 100
+
+
 # COMMAND
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figures", choices=["channel", "offset"])
+    parser.add_argument("figures", choices=["channel", "offset", "membrane", "sensor_range"])
     parser.add_argument("waveform", nargs="?", help="wrdata file (default: in $SIGNOFF_DIR)")
     parser.add_argument("--skip", type=int, default=2, help="warm-up frames")
     args = parser.parse_args(argv)
@@ -185,6 +215,19 @@ def main(argv=None):
                 "settle_us": settle_us(wave, edges),
                 "power_mw": power_mw(wave, edges),
             }
+        elif args.figures == "membrane":
+            wave = read_waveform(path, MEMBRANE_COLUMNS)
+            edges, delta, outputs = samples(wave, args.skip)
+            figures = {
+                "gain_mv_ff": gain_mv_ff(delta, outputs),
+                "inl_pct": inl_pct(delta, outputs),
+                "function_error_pct": function_error_pct(delta, outputs),
+            }
+        elif args.figures == "sensor_range":
+            wave = read_waveform(path, RANGE_COLUMNS)
+            gains = sensor_gains(wave, args.skip)
+            figures = {f"gain_{name}_mv_ff": gain for name, gain in gains.items()}
+            figures["gain_shift_pct"] = gain_shift_pct(gains)
         else:
             wave = read_waveform(path, OFFSET_COLUMNS)
             figures = {"offset_ff": offset_ff(wave, args.skip)}
