@@ -156,9 +156,10 @@ print c1_pf c2_pf noise_integrator_uv noise_amplifier_uv noise_sampled_uv ktc_uv
 
 * COMMON-MODE TERM
 * The spectrum of d times the transfer from the sense node to vout, weighted as the
-* integrator. It takes every d through that transfer, also the small part that the OTA's
-* own noise makes through its unequal output loads. It is a part of the integrator term,
-* printed apart, and is not added to the total again.
+* integrator, with d of every origin taken through that transfer. Most of d is the noise
+* of the bias of the OTA's folding sources (xnbp and xdbp), and the sense resistors add
+* little to it. The term is a part of the integrator term, printed apart, and is not
+* added to the total again.
 setplot noise7
 let double = 4 * sin(pi * frequency * 2.25u)^2
 let common = integ(onoise_spectrum^2 * mag({$cm_plot}.cm_transfer)^2 * double)

@@ -39,9 +39,10 @@ xcn6 inn vss cap_cmim w=13.5u l=13.5u $ half unit
 
 * OUTPUT BALANCE
 * outn carries Cfb in series with the load of inp, about 3.1 pF once the differential loop
-* runs out of gain, and outp would carry none of it. Above 1 MHz a common-mode disturbance
-* then moved the outputs apart, and c rose from 0.02 to 0.4. 3.3 pF on outp holds c
-* within 0.04 up to 30 MHz with the bench sensor.
+* runs out of gain, and outp would carry none of it. A common-mode disturbance then moved
+* the outputs apart above 1 MHz, and c rose from 0.07 at 100 kHz to 0.42 at 10 MHz.
+* 3.3 pF on outp keeps c between 0.05 and 0.07 up to 30 MHz with the bench sensor, and
+* it took the integrator's noise term from 193 uV to 137 uV at typical and 125 C.
 xbal1 outp vss cap_cmim w=19.095u l=19.095u
 xbal2 outp vss cap_cmim w=19.095u l=19.095u
 xbal3 outp vss cap_cmim w=19.095u l=19.095u
