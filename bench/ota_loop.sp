@@ -83,15 +83,17 @@ xgain outp outn vout vcm isrc_amp az az_b amp amp_b vdd 0 holt_gain_stage
 cload vout 0 5p
 
 * DC PATHS FOR FLOATING NODES
-* In the amplify loads the OTA inputs are held by capacitors only. 10 Gohm across Cfb
-* sets inp at its reset level, and 20 Gohm from inn to each output does the same for inn
+* In the amplify loads the OTA inputs are held by capacitors only. 1 Gohm across Cfb
+* sets inp at its reset level, and 2 Gohm from inn to each output does the same for inn
 * while feeding it only the output common mode, as Ck does. A single resistor from inn to
-* outp would close a differential loop through inn below 100 Hz. 10 Gohm to ground holds
+* outp would close a differential loop through inn below 100 Hz. With 10 Gohm and 20 Gohm
+* the junction leakage at 125 C lifted the inputs by 0.4 V, the operating point of the
+* amplify loads failed at slow_hot and left Vod at 0.85 V. 10 Gohm to ground holds
 * floating plates. 1 Tohm conducts no more than the solver gmin, which moved the inputs
 * by 0.1 V and stalled the operating point.
-rdcp inp outn 10g
-rdcnp inn outp 20g
-rdcnn inn outn 20g
+rdcp inp outn 1g
+rdcnp inn outp 2g
+rdcnn inn outn 2g
 rflp exp 0 10g
 rfln exn 0 10g
 rflrp refp 0 10g
