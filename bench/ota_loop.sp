@@ -46,7 +46,7 @@ cpads inp 0 1p
 * holt_integrator is built here from its three leaves so that both loops can be opened.
 xswitches inp inn outp outn exp exn refp refn vex vdd 0 rst rst_b exh exh_b exl exl_b holt_switches
 xcaps inp inn outp outn sense 0 holt_caps
-xtrim inp refp refn 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd vdd 0 holt_trim $ code 0, self-test off
+xtrim inp refp refn 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd 0 holt_trim $ code 0, self-test off
 xota ota_inp ota_inn outp outn senp senn vcm isrc isnk vdd 0 holt_ota
 
 * DIFFERENTIAL BREAK AT THE OTA INPUTS

@@ -1,4 +1,4 @@
-.subckt holt_trim inp refp refn t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b stp stp_b stn stn_b vdd vss
+.subckt holt_trim inp refp refn t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b stp stp_b stn stn_b vss
 
 * TRIM UNITS
 * 1.58 um square cap_cmim, 4.00 fF with the kit's area and edge terms, above the MIM.a width
