@@ -60,18 +60,16 @@ channel: rtl layout
 	signoff sim signoff/holt.toml channel --corner $(CORNER)
 
 CROSSINGS = slow_cold_fast_passives fast_hot_slow_passives slow_hot_fast_passives
-CROSSING_BENCHES = shifter static_shifter ota_loop amp_loop gain_stage channel
+CROSSING_BENCHES = shifter static_shifter ota_loop amp_loop gain_stage bias_loop channel trim sensor_range membrane
 
 # The noise row is held at 125 C and the startup row at both ramps, so these take --at.
+JOBS ?= $(shell nproc)
+
 crossings: rtl layout
 	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/holt_crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench || exit 1; \
-	  done; \
+	  signoff sim crossings/holt_crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner/benches || exit 1; \
 	  signoff sim crossings/holt_crossings.toml noise --corner $$corner --at temp=125 --out build/crossings/$$corner/noise || exit 1; \
-	  for ramp in 1 100; do \
-	    signoff sim crossings/holt_crossings.toml startup --corner $$corner --at ramp_us=$$ramp --out build/crossings/$$corner/startup_ramp$$ramp || exit 1; \
-	  done; \
+	  signoff sim crossings/holt_crossings.toml startup --corner $$corner --at ramp_us=1,100 -j 2 --out build/crossings/$$corner/startup || exit 1; \
 	done
 
 # Gain against temperature, supply and the capacitance on sen, at the typical corner.

@@ -197,6 +197,17 @@ def gain_shift_pct(gains):
 
 # COMMAND
 
+def report(figures):
+    """Print each figure as 'name = value', or nothing at all when one is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figures", choices=["channel", "offset", "membrane", "sensor_range"])
@@ -235,14 +246,7 @@ def main(argv=None):
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures)
 
 
 if __name__ == "__main__":

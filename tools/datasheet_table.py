@@ -26,6 +26,12 @@ ANALOG = [
     ("pm_cmfb", "Common-mode loop phase margin (deg)", "50", EXTRACTED, 1),
     ("pm_amp", "Gain-stage amplifier phase margin (deg)", "50", SCHEMATIC, 1),
     ("startup", "Bias start-up after a 1 us ramp (us)", "20", SCHEMATIC, 2),
+    ("pm_bias", "Bias reference loop phase margin (deg)", "50", SCHEMATIC, 1),
+    ("inl_membrane", "INL with a membrane sensor (% of span)", "0.1", EXTRACTED, 4),
+    ("gain_sensor_range", "Gain change over the sensor range (%)", "0.5", EXTRACTED, 3),
+    ("trim_step", "Offset-trim step (mV)", "3.6 to 4.4", EXTRACTED, 3),
+    ("trim_dnl", "Offset-trim DNL (step)", "0.5", EXTRACTED, 3),
+    ("self_test", "Self-test step error (%)", "3", EXTRACTED, 2),
     ("holt_ota:pm_ota_drawn", "Drawn OTA phase margin (deg)", "60", "extracted OTA alone", 1),
     ("model.gain_transistor_mv_ff", "Gain at the endpoints, model bench (mV/fF)", "", EXTRACTED, 4),
     ("model.gain_model_mv_ff", "Gain of the model (mV/fF)", "", MODEL, 4),
@@ -33,6 +39,9 @@ ANALOG = [
     ("inl_model", "INL of the model (% of span)", "0.05, stretch", MODEL, 4),
     ("dynamic_range", "Dynamic range (dB)", "66, stretch", MODEL, 1),
     ("model.settle_model_us", "Settling of the model (us)", "", MODEL, 3),
+    ("model.trim_step_mv", "Offset-trim step of the model, 64 codes (mV)", "", MODEL, 3),
+    ("model.trim_dnl_lsb", "Offset-trim DNL of the model (step)", "", MODEL, 4),
+    ("model.selftest_error_pct", "Self-test step error of the model (%)", "", MODEL, 2),
 ]
 
 # LOGIC ROWS, one run each

@@ -9,12 +9,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_figures import FULL_SCALE_FF, SPAN, WaveformError, gain_mv_ff, read_waveform, samples  # noqa: E402
+from channel_figures import FULL_SCALE_FF, SPAN, WaveformError, gain_mv_ff, read_waveform, report, samples  # noqa: E402
+from trim_figures import CODES, level, levels, selftest_error_pct, steps_of  # noqa: E402
 
 RECORD_COLUMNS = ["frame", "sweep_ff", "sweep_v", "sweep_settle_ns", "sine_ff", "sine_v"]
 TRIM_COLUMNS = ["frame", "code", "st_p", "st_n", "delta_ff", "vout"]
-TRIM_CODES = np.arange(-32, 32)
-SELF_TEST_V = 0.5
 ENDPOINT_COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)"]
 WARMUP_FRAMES = 2
 SINE_FIT_DEGREE = 7
@@ -73,38 +72,16 @@ def dr_db(delta, outputs):
     return 20 * math.log10(signal_rms / noise_rms), noise_rms
 
 
-def trim_level(record, code, st_p, st_n, delta_ff):
-    """Mean output of the frames with one setting applied."""
-    rows = ((record["code"] == code) & (record["st_p"] == st_p) & (record["st_n"] == st_n)
-            & (record["delta_ff"] == delta_ff))
-    if not np.any(rows):
-        raise WaveformError(f"the trim record has no frame with code {code}, st_p {st_p}, st_n {st_n} "
-                            f"at {delta_ff:g} fF")
-    return float(np.mean(record["vout"][rows]))
-
-
 def trim_figures(record):
-    """Mean step and DNL of the 64 codes, and the self-test's largest departure from 500 mV.
-
-    The steps run from code -32 to +31 at dC = 0. The self-test step is taken against code 0
-    at the same dC, and a step of the wrong sign departs by more than 100 %.
-    """
-    levels = np.array([trim_level(record, code, 0, 0, 0.0) for code in TRIM_CODES])
-    steps = np.diff(levels)
-    mean = (levels[-1] - levels[0]) / (len(TRIM_CODES) - 1)
-    if mean == 0:
-        raise WaveformError("the trim does not move the output")
-    dnl = float(np.max(np.abs(steps - mean))) / abs(mean)
-
-    departures = []
-    for st_p, st_n, delta, sign in ((1, 0, 0.0, 1), (1, 0, -FULL_SCALE_FF, 1),
-                                    (0, 1, 0.0, -1), (0, 1, FULL_SCALE_FF, -1)):
-        step = trim_level(record, 0, st_p, st_n, delta) - trim_level(record, 0, 0, 0, delta)
-        departures.append(abs(sign * step - SELF_TEST_V) / SELF_TEST_V * 100)
+    """Mean step and DNL of the 64 codes at dC = 0, and the self-test's largest departure from 500 mV."""
+    test = record["st_p"] - record["st_n"]
+    table = levels(((int(code), int(sign), float(delta)), vout) for code, sign, delta, vout
+                   in zip(record["code"], test, record["delta_ff"], record["vout"]))
+    step, dnl = steps_of(np.array([level(table, code=code) for code in CODES]))
     return {
-        "trim_step_mv": mean * 1e3,
+        "trim_step_mv": step * 1e3,
         "trim_dnl_lsb": dnl,
-        "selftest_error_pct": max(departures),
+        "selftest_error_pct": selftest_error_pct(table),
     }
 
 
@@ -147,13 +124,7 @@ def main(argv=None):
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(values)
 
 
 if __name__ == "__main__":

@@ -2,13 +2,13 @@
 """Figures of the offset trim and self-test from a trim bench transient written by ngspice wrdata."""
 
 import argparse
-import math
 import os
 import sys
 
 import numpy as np
 
-from channel_figures import WaveformError, crossings, read_waveform, value_at
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from channel_figures import WaveformError, crossings, read_waveform, report, value_at  # noqa: E402
 
 BITS = 6
 CODES = range(-2 ** (BITS - 1), 2 ** (BITS - 1))
@@ -83,8 +83,13 @@ def transfer(weights):
 
 
 def step_and_dnl(weights):
-    """Mean step over the 63 steps, and the largest departure of a step from it in steps."""
-    outputs = transfer(weights)
+    """Mean step and DNL of the codes built from the bit weights."""
+    return steps_of(transfer(weights))
+
+
+def steps_of(outputs):
+    """Mean step over the 63 steps of the outputs from code -32 to +31, and the largest departure of a step
+    from it in steps."""
     steps = np.diff(outputs)
     mean = (outputs[-1] - outputs[0]) / len(steps)
     if mean == 0:
@@ -131,14 +136,7 @@ def main(argv=None):
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures)
 
 
 if __name__ == "__main__":
