@@ -76,7 +76,7 @@ crossings: rtl layout
 datasheet-runs: rtl layout
 	signoff sim signoff/holt.toml channel --corner typical --at temp=-40,125 --out build/datasheet/temp
 	signoff sim signoff/holt.toml channel --corner typical --at vdd=3.0,3.6 --out build/datasheet/vdd
-	signoff sim signoff/holt.toml channel --corner typical --at sen_pad=0.8p,1.2p --out build/datasheet/pad
+	signoff sim signoff/holt.toml channel --corner typical --at sen_pad=0.5p,2p --out build/datasheet/pad
 
 # Reads the results of make signoff and make datasheet-runs.
 datasheet:

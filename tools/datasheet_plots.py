@@ -9,6 +9,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_figures as figures  # noqa: E402
+import model_figures  # noqa: E402
+from trim_figures import CODES, level, levels  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -200,13 +202,39 @@ def gain(results, sweeps, out):
 
 def pad(results, sweeps):
     runs = os.path.join(sweeps, "pad", "spec", "channel")
-    gains = {0.8: sweep_gain(run_folder(runs, "typical_sen_pad_0.8p")),
+    gains = {0.5: sweep_gain(run_folder(runs, "typical_sen_pad_0.5p")),
              1.0: sweep_gain(run_folder(os.path.join(results, "spec", "channel"), "typical")),
-             1.2: sweep_gain(run_folder(runs, "typical_sen_pad_1.2p"))}
+             2.0: sweep_gain(run_folder(runs, "typical_sen_pad_2p"))}
     for picofarad, value in gains.items():
         print(f"gain with {picofarad} pF on sen = {value:.4f} mV/fF")
-    slope = (gains[1.2] - gains[0.8]) / gains[1.0] / 4 * 100
-    print(f"gain sensitivity = {slope:.2f} % per 0.1 pF on sen")
+    slope = (gains[2.0] - gains[0.5]) / gains[1.0] / 15 * 100
+    print(f"gain sensitivity = {slope:.3f} % per 0.1 pF on sen")
+
+
+# OFFSET TRIM OF THE MODEL
+
+def trim(results, out):
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    for corner in CORNERS:
+        path = os.path.join(run_folder(os.path.join(results, "spec", "model"), corner), "model", "model_trim_record.txt")
+        record = model_figures.read_record(path, model_figures.TRIM_COLUMNS)
+        table = levels(((int(code), int(up - down), float(delta)), vout) for code, up, down, delta, vout
+                       in zip(record["code"], record["st_p"], record["st_n"], record["delta_ff"], record["vout"]))
+        outputs = np.array([level(table, code=code) for code in CODES])
+        codes = np.array(list(CODES))
+        step = (outputs[-1] - outputs[0]) / (len(codes) - 1)
+        left.plot(codes, (outputs - level(table)) * 1e3, "-", color=COLOURS[corner], label=corner)
+        right.plot(codes[1:] - 0.5, (np.diff(outputs) - step) / step, ".-", color=COLOURS[corner], label=corner)
+        print(f"model trim step at {corner} = {step * 1e3:.4f} mV")
+
+    left.set_xlabel("trim code")
+    left.set_ylabel("vout less vout at code 0 (mV)")
+    left.grid(True, alpha=0.3)
+    left.legend(fontsize=7)
+    right.set_xlabel("trim code")
+    right.set_ylabel("DNL (step)")
+    right.grid(True, alpha=0.3)
+    save(figure, os.path.join(out, "datasheet_trim.png"), results)
 
 
 def main(argv=None):
@@ -221,6 +249,7 @@ def main(argv=None):
         noise(args.results, args.out)
         gain(args.results, args.sweeps, args.out)
         pad(args.results, args.sweeps)
+        trim(args.results, args.out)
     except figures.WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
