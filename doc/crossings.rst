@@ -16,12 +16,15 @@ Crossing                 MOS  vdd     temp   res, cap, hbt  vddd   Case
 =======================  ===  ======  =====  =============  =====  =====================================
 slow_cold_fast_passives  ss   3.0 V   -40 C  bcs            1.08   highest bias current
 fast_hot_slow_passives   ff   3.0 V   125 C  wcs            1.08   lowest bias current
-slow_hot_fast_passives   ss   3.0 V   125 C  bcs            1.08   small Cf, +500 fF asks 2.58 V at vout
+slow_hot_fast_passives   ss   3.0 V   125 C  bcs            1.08   small Cfb, +500 fF asks 2.60 V at vout
 =======================  ===  ======  =====  =============  =====  =====================================
 
 The noise bench is run with ``--at temp=125``, as its row is, so at
 slow_cold_fast_passives it repeats slow_hot_fast_passives. The startup bench
-is run with ``--at ramp_us=1`` and ``--at ramp_us=100``.
+is run with ``--at ramp_us=1,100``. The latest runs, on the input common-mode
+hold with the trim and self-test, are in the last section. The sections
+before it keep the earlier runs of the bias generator and of the common-mode
+sense network.
 
 Bias generator
 --------------
@@ -186,6 +189,55 @@ noise.noise_uv                 noise, at most 400     281.0                    2
 
 The shifter, amplifier, gain-stage and start-up benches do not see the
 integrator and were not run again.
+
+Input common-mode hold, trim and self-test
+------------------------------------------
+
+The feedback network that holds the input common mode removes the term that
+had lowered the gain at the MIM's slow corner and raised it at the fast one,
+so the gain now follows Cfb alone: 2.21 mV/fF with fast passives, and +500 fF
+asks 2.60 V of ``vout`` at ss and 3.0 V. ``make crossings`` runs every bench
+of ``crossings/holt_crossings.toml`` at the three crossings, now with the
+bias-loop, static-shifter, trim, sensor-range and membrane benches as well.
+It was run on commit 895ae67 on 2026-12-23 between 08:05 and 08:11 (UTC), the
+three crossings side by side with three runs at a time each
+(``signoff sim crossings/holt_crossings.toml BENCHES --corner CORNER -j 3``,
+then the noise and startup runs as in the Makefile). Every figure meets its
+row or block limit at every crossing.
+
+=============================  =========================  =======================  ======================  ======================
+Figure                         Row                        slow_cold_fast_passives  fast_hot_slow_passives  slow_hot_fast_passives
+=============================  =========================  =======================  ======================  ======================
+channel.gain_mv_ff             gain, typical only         2.2120                   1.8088                  2.2031
+channel.function_error_pct     function, at most 10       5.359                    4.851                   5.136
+channel.inl_pct                inl, at most 0.1           0.0022                   0.0008                  0.0065
+channel.settle_us              settling, at most 1.5      0.612                    1.039                   0.747
+channel.power_mw               power, typical only        2.397                    1.572                   2.391
+membrane.inl_pct               inl_membrane, at most 0.1  0.0034                   0.0020                  0.0089
+sensor_range.gain_shift_pct    gain_sensor_range, 0.5     0.058                    0.067                   0.109
+trim.step_mv                   trim_step, 3.6 to 4.4      4.006                    3.953                   3.993
+trim.dnl_lsb                   trim_dnl, at most 0.5      0.0005                   0.0629                  0.0009
+trim.selftest_error_pct        self_test, at most 3       0.42                     0.61                    0.77
+noise.noise_uv                 noise, at most 400         291.0                    278.8                   291.0
+noise.noise_cm_uv              no row                     22.0                     93.8                    22.0
+ota_loop.pm_deg                pm_ota, at least 60        81.8                     85.2                    81.8
+ota_loop.pm_cm_deg             pm_cmfb, at least 50       81.4                     81.6                    81.0
+ota_loop.dc_gain_db            no row                     61.0                     57.9                    55.5
+amp_loop.pm_deg                pm_amp, at least 50        101.9                    94.0                    86.9
+bias_loop.pm_deg               pm_bias, at least 50       65.3                     70.1                    70.3
+startup.startup_us, 1 us ramp  startup, at most 20        1.42                     2.69                    1.89
+startup.startup_us, 100 us     startup, at most 20        0                        0                       0
+static_shifter.delay_ns        none                       2.44                     2.40                    2.84
+shifter.delay_ns               block limit, under 10      2.80                     2.96                    3.66
+shifter.skew_ns                block limit, under 2       0.21                     0.23                    0.29
+gain_stage.offset_mv           none                       0.77                     1.41                    0.82
+=============================  =========================  =======================  ======================  ======================
+
+The bias outputs are as in the table above (12.077 uA, 7.7729 uA and
+12.009 uA for ``isrc_ota``), since ``holt_bias`` did not change. The slowest
+settling is at fast_hot_slow_passives, where the bias current is lowest, and
+the largest INL and sensor-range shift at slow_hot_fast_passives, where the
+output swings furthest.
 
 Open points
 -----------

@@ -9,7 +9,10 @@ transistor-level channel was reviewed the same way, from its netlists,
 waveforms and a clean-clone sign-off run, which gave R6 to R8. The common-mode
 sense network that later replaced the direct sensing of the integrator's outputs
 was reviewed the same way, from its netlists, runs and a hand analysis, which
-gave R9 and R10. The table keeps
+gave R9 and R10. The signed-off channel was then run with sensors other than
+the bench's, which gave R11 to R14, and the plan of the input common-mode hold,
+the offset trim and the self-test was reviewed from the specification, the plan
+and the netlists alone, which gave R15 to R19. The table keeps
 each fault, the change it made to the design and the run that now covers it.
 
 .. list-table::
@@ -129,6 +132,95 @@ each fault, the change it made to the design and the run that now covers it.
        and 0.44 % of gain at ss transistors with fast passives and 125 C.
      - ``ota_loop`` and channel runs at the three crossings
        (``doc/crossings.rst``).
+   * - R11
+     - A membrane sensor (C+ and C- = 2 pF/(1 -+ x), C+ - C- = 2 dC, 1 pF
+       pads) in place of the bench sensor. C+ + C- grows by 236 fF at full
+       scale, and through the input common-mode step the INL was 0.255 % of
+       span at typical, 0.295 % at fast_cold and 0.224 % at slow_hot with the
+       extracted OTA.
+     - blocker
+     - The feedback network holds the input common mode: all of Cfb on
+       ``inp`` from ``outn``, and on ``inn`` a capacitor from each output and
+       one to vss. The reference pair and the balance capacitor are gone.
+     - Row ``inl_membrane`` on the ``membrane`` bench (CIFIG_MEMBRANE).
+   * - R12
+     - The same term at typical. With 2 pF on ``sen`` the gain was
+       1.884 mV/fF and the gain row failed, with 0.5 pF it was 2.054, with a
+       1.6 pF sensor base 2.092 and with a 2.2 pF base 1.949.
+     - major
+     - As R11.
+     - Row ``gain_sensor_range`` on the ``sensor_range`` bench
+       (CIFIG_RANGE).
+   * - R13
+     - The reference loop of ``holt_bias`` had its 64 to 71 deg in scratch
+       decks only, and it had rung before its capacitor was added.
+     - minor
+     - ``holt_bias`` leaves its loop open at two ports, ``loop`` and
+       ``loop_gate``, which the parent ties together, and the ``bias_loop``
+       bench breaks it there by double injection.
+     - Row ``pm_bias`` (CIFIG_BIAS).
+   * - R14
+     - A clean-clone ``.ci/run`` took 24 min 28 s on 8 cores, and the
+       ``offset`` bench (40 runs of about 145 s) was about 60 % of its CPU
+       time. The new benches would take CI past 30 minutes.
+     - minor
+     - The ``offset`` bench runs one warm-up frame, one frame at dC = 0 and
+       one at +500 fF (13 us instead of 25 us) and refers the offset through
+       the slope between the last two. The second frame was within 1 uV of
+       two later ones at slow_hot.
+     - CI time of the clean-clone run (CIFIG_CITIME).
+   * - R15
+     - With the plan's first network (Ck = 3.3 pF, nothing else on ``inn``)
+       the output common-mode deviation reaches Vod as c d with
+       c = 2 (1 - k_n/k_p), about -1.6, and the kT/C of the sense node
+       (151 uV at 125 C) would give 540 uV to 680 uV at ``vout``.
+     - blocker
+     - Ck = 1.65 pF from each output and Cn = 3.0 pF to vss, so that
+       k_n = k_p with the bench sensor, 1.1 pF across each sense resistor,
+       and 3.3 pF from ``outp`` to vss so that c stays small above 1 MHz.
+       c is +0.07 with the bench sensor at typical and within -0.32 to
+       +0.32 over the sensor range and the corners. The noise bench prints
+       the common-mode term apart.
+     - Row ``noise`` with ``noise_cm_uv`` and ``c_cm`` (CIFIG_NOISE), and the
+       noise at both ends of the sensor range in the design notes.
+   * - R16
+     - A self-test of +250 fF at dC = +400 fF asks 2.80 V of ``vout``, and a
+       step referred to the input through the gain follows the absolute MIM
+       value.
+     - major
+     - ``st_neg`` picks the sign, so the test points toward mid-scale. The
+       trim and self-test steps are held at ``vout``, where they are ratios
+       of MIM capacitors.
+     - Rows ``self_test`` and ``trim_step`` on the ``trim`` bench
+       (CIFIG_TRIM).
+   * - R17
+     - Without the common-mode term the gain at the MIM's fast corner rises
+       to about 2.21 mV/fF, so +500 fF asks about 2.60 V of ``vout`` at ss
+       and 3.0 V.
+     - minor
+     - The crossings were run again on the new network, with the trim,
+       sensor-range, membrane and bias-loop benches added.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - R18
+     - Each channel transient grows by some 70 to 130 MOS, and CI was
+       estimated at about 42 minutes.
+     - major
+     - The static selections use a 4-transistor latch,
+       ``holt_static_shifter``, driven from the sequencer without buffers,
+       and the trim switches are NMOS alone. The channel went from 321 to
+       265 MOS, 21 % to 24 % less CPU per simulated microsecond than with
+       ``holt_shifter`` and transmission gates.
+     - CI time of the clean-clone run (CIFIG_CITIME).
+   * - R19
+     - A trim bus written from -1 to 0 while the capture edge falls inside
+       its skew can be taken as +31, and one frame is then off by 124 mV.
+     - minor
+     - The sequencer samples the synchronised inputs at each frame start and
+       takes a setting only when two successive samples agree. It applies
+       the setting in slot 4, and on a change of the self-test's sign it
+       opens the old select in slot 4 and closes the new one in slot 5.
+     - The sequencer bench, with settings written at random slots and torn
+       writes across a capture (row ``sequencer_bench``).
 
 Sensitivity to the capacitance on sen
 -------------------------------------
