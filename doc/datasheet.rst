@@ -14,6 +14,13 @@ drives one single-ended output. The integrator's offset, flicker noise, reset
 noise and reset charge injection are in both samples and cancel. The gain-stage
 amplifier stores its own offset on its input capacitors while it is autozeroed.
 
+The integrator's whole feedback capacitor sits on ``sen``, and its other input
+follows only the output common mode, so the input common mode stays where the
+reset left it. The gain then depends on the feedback capacitor alone, not on
+the sensor's base capacitance, its pads or the sum C+ + C- of a membrane
+sensor. A 6-bit offset trim and a self-test add charge on ``sen`` through
+capacitors that follow the plate drive.
+
 Block diagram
 -------------
 
@@ -24,27 +31,34 @@ Block diagram
       exp --+  +----------------+  outp  +-------------------+
     sensor  +--| holt_switches  |------->| holt_gain_network |
       exn --+  | holt_caps      |  outn  | C1 4 pF, C2 2 pF  |---> vout
-      sen -----| holt_ota       |------->| holt_amp          |
-               +----------------+        +-------------------+
-                holt_integrator            holt_gain_stage
-                      ^    ^                       ^
-          holt_bias --+    +--- holt_shifter x5 ---+--- sg13g2_buf_2 x5 --- holt_sequencer
+      sen -----| holt_trim      |------->| holt_amp          |
+               | holt_ota       |        +-------------------+
+               +----------------+          holt_gain_stage
+                holt_integrator                    ^
+                 ^   ^      ^                      |
+     holt_bias --+   |      +-- holt_shifter x5 ---+--- sg13g2_buf_2 x5 ---+
+                     +-- holt_static_shifter x8 --------------------------+--- holt_sequencer
 
-=====================  ==========================================================
-Block                  Contents
-=====================  ==========================================================
-``holt_switches``      CMOS transmission gates for reset and plate drive
-``holt_caps``          Cf 3.3 pF a side, reference pair 2 x 2 pF, 1 pF balance on
-                       ``inn``, common-mode sense network (1 MOhm and 100 fF
-                       from each output)
-``holt_ota``           folded-cascode OTA with continuous-time current-summing
-                       common-mode feedback, drawn (89.9 um x 116 um)
-``holt_gain_network``  C1 and C2 with their autozero and amplify switches
-``holt_amp``           two-stage Miller OTA, 160 uA tail, Cc 18 pF
-``holt_bias``          self-biased cascode reference with start-up, 10 uA outputs
-``holt_shifter``       1.2 V to 3.3 V level shifter with complementary outputs
-``holt_sequencer``     phase sequencer on sg13g2_stdcell (RTL, routed)
-=====================  ==========================================================
+=========================  ==========================================================
+Block                      Contents
+=========================  ==========================================================
+``holt_switches``          CMOS transmission gates for reset and plate drive
+``holt_caps``              Cfb 6.6 pF from ``outn`` to ``inp``, 1.65 pF from each
+                           output and 3.0 pF to vss on ``inn``, 3.3 pF on ``outp``,
+                           common-mode sense network (1 MOhm and 1.1 pF from each
+                           output)
+``holt_trim``              63 trim units of 4 fF in binary groups and a 500 fF
+                           self-test capacitor on ``inp``, with NMOS selections
+``holt_ota``               folded-cascode OTA with continuous-time current-summing
+                           common-mode feedback, drawn (89.9 um x 116 um)
+``holt_gain_network``      C1 and C2 with their autozero and amplify switches
+``holt_amp``               two-stage Miller OTA, 160 uA tail, Cc 18 pF
+``holt_bias``              self-biased cascode reference with start-up, 10 uA outputs
+``holt_shifter``           1.2 V to 3.3 V level shifter with complementary outputs
+``holt_static_shifter``    4-transistor latch for the static trim and self-test
+                           selections
+``holt_sequencer``         phase sequencer on sg13g2_stdcell (RTL, routed)
+=========================  ==========================================================
 
 Operating conditions
 --------------------
@@ -57,8 +71,8 @@ Logic supply ``vddd``                1.08 V to 1.32 V
 Temperature                          -40 C to 125 C       junction
 Common-mode reference ``vcm``        1.5 V                through 1 kOhm
 Excitation reference ``vex``         1.65 V               through 1 kOhm
-Sensor                               2 pF +- dC a side    dC within +-500 fF
-Capacitance on ``sen`` to ground     1.0 pF               pad and wiring
+Sensor                               1.6 pF to 2.4 pF     base a side, dC within +-500 fF
+Capacitance on ``sen`` to ground     0.5 pF to 2.0 pF     pad and wiring
 Load on ``vout``                     5 pF
 Slot clock ``clk``                   8 MHz
 Frame clock ``clk_frame``            250 kHz              same source as ``clk``
@@ -67,23 +81,26 @@ Frame clock ``clk_frame``            250 kHz              same source as ``clk``
 Ports
 -----
 
-=============  =========  ===============  ==================================================
-Port           Direction  Level            Function
-=============  =========  ===============  ==================================================
-``vdd``        supply     3.0 V to 3.6 V   analog supply
-``vddd``       supply     1.08 V to 1.32 V sequencer and phase buffers
+=============  =========  ================  =================================================
+Port           Direction  Level             Function
+=============  =========  ================  =================================================
+``vdd``        supply     3.0 V to 3.6 V    analog supply
+``vddd``       supply     1.08 V to 1.32 V  sequencer and phase buffers
 ``vss``        ground     0 V
-``clk``        input      ``vddd``         8 MHz slot clock
-``clk_frame``  input      ``vddd``         250 kHz frame clock
-``rst_n``      input      ``vddd``         reset, active low
-``vcm``        input      1.5 V            common-mode and output reference
-``vex``        input      1.65 V           excitation level
-``exp``        output     0 V or 1.65 V    sensor plate drive, in phase with the excitation
-``exn``        output     0 V or 1.65 V    sensor plate drive, opposite phase
-``sen``        input      about 1.5 V      sensor common electrode
-``vout``       output     0.5 V to 2.5 V   channel output, valid at the fall of ``valid``
-``valid``      output     ``vddd``         sample strobe
-=============  =========  ===============  ==================================================
+``clk``        input      ``vddd``          8 MHz slot clock
+``clk_frame``  input      ``vddd``          250 kHz frame clock
+``rst_n``      input      ``vddd``          reset, active low
+``vcm``        input      1.5 V             common-mode and output reference
+``vex``        input      1.65 V            excitation level
+``exp``        output     0 V or 1.65 V     sensor plate drive, in phase with the excitation
+``exn``        output     0 V or 1.65 V     sensor plate drive, opposite phase
+``sen``        input      about 1.5 V       sensor common electrode
+``trim[5:0]``  input      ``vddd``          offset trim, two's complement, static
+``st``         input      ``vddd``          self-test on, static
+``st_neg``     input      ``vddd``          with ``st``, the self-test lowers ``vout``
+``vout``       output     0.5 V to 2.5 V    channel output, valid at the fall of ``valid``
+``valid``      output     ``vddd``          sample strobe
+=============  =========  ================  =================================================
 
 A positive dC (more capacitance from ``exp`` to ``sen``) gives a positive
 ``vout - vcm``.
@@ -124,6 +141,14 @@ than three ``clk`` periods after the release is not taken and the first frame
 starts on the edge after it. In that first frame ``rst`` stays high through
 slot 0 and ``exh`` stays low until slot 15, because no excitation came before
 it.
+
+``trim``, ``st`` and ``st_neg`` pass a two-stage synchroniser and are sampled
+at every frame start. A setting is taken only when two successive samples
+agree, so a bus caught in the middle of a write is never applied, and it
+reaches the analog side in slot 4, while ``rst`` and ``exl`` are high. A
+setting written in frame k therefore applies from frame k+2. On a change of
+the self-test's sign the old select opens in slot 4 and the new one closes in
+slot 5. Reset clears the setting to code 0 with the self-test off.
 
 Performance
 -----------

@@ -2,8 +2,8 @@ Design notes
 ============
 
 These notes keep each design failure met while the channel was brought up at
-transistor level and its integrator OTA was drawn, with its cause and the fix
-now in the design. Figures of the present design come from ``signoff sim
+transistor level, its integrator OTA was drawn and its input network was made
+to hold the input common mode, with its cause and the fix now in the design. Figures of the present design come from ``signoff sim
 signoff/holt.toml BENCH --corner CORNER`` or ``signoff run`` runs of
 2026-12-22 and 2026-12-23, named where they are given. Figures of a failed
 first cut, and those marked (scratch), come from plain ngspice runs or scratch
@@ -26,8 +26,9 @@ Changes to the plan
 - ``holt_ota`` has two more ports, ``senp`` and ``senn``, the inputs of its
   common-mode feedback. ``holt_integrator`` ties both to the node ``sense``
   of ``holt_caps``, which takes the mean of the outputs through two 1 MOhm
-  rhigh resistors, each with 100 fF across it. ``ota_loop`` opens the
-  common-mode loop between ``sense`` and the two ports.
+  rhigh resistors, each with 1.1 pF across it (100 fF before the input
+  common-mode hold, below). ``ota_loop`` opens the common-mode loop between
+  ``sense`` and the two ports.
 - The sense resistors load the OTA outputs, so its DC gain in the integrator
   is 58 dB to 64 dB at the four corners instead of the 70 dB of the plan
   (``ota_loop`` in ``.ci/run`` at commit 764ace9; 79.6 dB to 81.8 dB with each
@@ -54,11 +55,10 @@ Changes to the plan
   schematic had estimated, most of it on the folding nodes and the tail.
 
 - The plan's settling budget gave the integrator a 30 ns time constant and
-  the gain stage 55 ns. The model bench extracts 11 ns to 19 ns for the
-  integrator and 73 ns to 124 ns for the gain stage at the four corners, so
-  the gain stage sets the settling. The channel still settles in 0.94 us at
-  most against 1.5 us (both from ``signoff run signoff/holt.toml`` by
-  ``.ci/run`` at commit 764ace9).
+  the gain stage 55 ns. The model bench extracts CI_TAU_INT for the
+  integrator with the input common-mode hold and CI_TAU_STAGE for the gain
+  stage at the four corners, so the gain stage sets the settling. The channel
+  settles in CI_SETTLE_MAX at most against 1.5 us (CI_RUN).
 - ``rst`` and ``exh`` are both high in slot 1, because ``exh`` must fall while
   the integrator is reset. The phases that must never overlap are ``exh``
   with ``exl`` and ``az`` with ``amp``, and the sequencer bench checks that
@@ -69,6 +69,101 @@ Changes to the plan
   therefore starts the first frame one period later. That frame is whole and
   in order, and the sequencer bench releases a reset 125 ns before an edge to
   cover the case.
+
+Input common-mode hold, trim and self-test
+------------------------------------------
+
+The bench sensor keeps C+ + C- constant, but a membrane between two fixed
+plates has C+ and C- = C0/(1 -+ x), whose sum grows as dC squared. With all of
+the signal charge entering ``inp`` and the reference pair and balance
+capacitor on ``inn``, the input common mode stepped by about 0.1 V at full
+scale, and any difference between the two inputs turned that step into lost
+signal. A membrane sensor gave an INL of 0.22 % to 0.30 % of span, and each
+0.1 pF on ``sen`` moved the gain by about 0.6 % (design review, R11 and R12).
+The offset trim and the self-test would have added 0.75 pF to ``inp`` alone,
+and with them the typical gain fell to 1.909 mV/fF (``signoff sim
+signoff/holt.toml channel --corner typical`` at commit 2c92e7a).
+
+The feedback network now holds the input common mode:
+
+- ``inp`` takes the whole feedback capacitor Cfb = 6.6 pF from ``outn``. The
+  charge balance there gives Vod = 2 Q/Cfb + c d, where d is the output
+  common-mode deviation and c = 2 (1 - k_n/k_p), with
+  k_p = Cfb/(Cfb + Cx_p) and k_n = 2 Ck/(2 Ck + Cx_n). The signal term no
+  longer depends on the sensor's base, its pads or C+ + C-.
+- ``inn`` takes Ck = 1.65 pF from each output and Cn = 3.0 pF to vss, so it
+  follows only the output common mode, which the CMFB holds. Cn is half a
+  unit above k_n = k_p with the bench sensor, because the MIM corners move
+  k_p against the fixed sensor, and this centres c over the corners and the
+  sensor range: c is +0.07 with the bench sensor at typical, and within
+  -0.32 to +0.32 over the corners and the ends of the range (noise bench,
+  which prints ``c_cm``).
+- ``outp`` carries 3.3 pF to vss, which the plan does not have. ``outn``
+  carries Cfb in series with the load of ``inp``, and without a match on
+  ``outp`` a common-mode disturbance above 1 MHz moved the outputs apart
+  (below).
+- The sense node has 1.1 pF across each 1 MOhm resistor, so its kT/C is
+  about 50 uV at 125 C.
+- The input common-mode step at full scale fell from 92 mV to 0.2 mV
+  (``input_step_mv`` of the model bench at typical, ``signoff sim`` at
+  commits c7c51c1 and 3360eeb).
+
+The offset trim is 63 units of 4.00 fF (1.58 um square) on ``inp`` in binary
+groups, the sign bit's 32 units on ``refn``, and the self-test is a 500 fF
+capacitor on ``refp`` or ``refn``. A group that is not selected is tied to
+vss, so ``inp`` sees the same load at every code. Both steps are ratios of
+MIM capacitors at ``vout``: 4 VEX Cu/Cfb for a trim step and 4 VEX Cst/Cfb for
+the self-test.
+
+- The selection switches are NMOS alone, not the transmission gates of the
+  plan. An NMOS passes 1.65 V from a 3.0 V gate, and ``holt_switches``,
+  which drives ``refp`` and ``refn``, sets the settling either way (24.3 ns
+  to 1e-4 with a 4 um NMOS against 25.4 ns with a 2/6 um gate for the 500 fF
+  capacitor, scratch runs at ss and 3.0 V).
+- The eight static selections pass through ``holt_static_shifter``, a
+  latch of four transistors whose nodes drive the switch gates directly.
+  With ``holt_shifter`` and transmission gates the channel had 321 MOS and
+  cost 4.3 s of CPU per simulated microsecond at typical, against 3.15 s
+  before the trim (``signoff sim signoff/holt.toml channel --corner
+  typical`` at commits 9e8c86f and 2c92e7a). With the latch and NMOS
+  switches it has 265 MOS and costs 21 % to 24 % less than with
+  ``holt_shifter``, measured in pairs of runs started together.
+- The sequencer samples ``trim``, ``st`` and ``st_neg`` through a two-stage
+  synchroniser at every frame start and takes a setting only when two
+  successive samples agree, so a bus torn across a capture is never applied.
+  It applies the code in slot 4, where ``rst`` and ``exl`` are high. On a
+  change of the self-test's sign it opens the old select in slot 4 and closes
+  the new one in slot 5.
+- A code change can still leave the select and the tie-off of one group both
+  partly on for a fraction of a nanosecond while the latch flips (about
+  0.17 ns of skew at typical). The sign bit's group then joins ``refn``,
+  which rests at ``vex``, to vss through two 1 um NMOS. This happens only in
+  the reset phase, 1.4 us before the excitation edge, so ``vex`` has
+  recovered long before it is used. We accepted it rather than add a second
+  set of selections.
+
+Figures of the channel with the input common-mode hold, from CI_RUN, with the
+figures before it from the runs quoted in the design review (R11, R12) and
+``.ci/run`` at commit 764ace9:
+
+CI_TABLE
+
+Noise at the ends of the sensor range, from ``signoff sim signoff/holt.toml
+noise --at temp=125,sen_base=...,sen_pad=...`` on the network as built (the
+working tree between commits 23d42ed and 0bed461, whose circuit is that of
+the merge), in uV rms with the common-mode term in brackets:
+
+=========  ==========================  ==========================  ==========================
+Corner     Bench sensor                1.6 pF base, 0.5 pF pad     2.4 pF base, 2.0 pF pad
+=========  ==========================  ==========================  ==========================
+typical    281.0 (51.1)                334.9 (196.7)               320.0 (147.2)
+slow_hot   281.4 (95.9)                344.9 (226.7)               283.1 (81.3)
+fast_cold  290.6 (20.3)                324.5 (157.8)               379.2 (232.8)
+=========  ==========================  ==========================  ==========================
+
+The common-mode term is part of the integrator term and is not added again.
+Over the range it is 147 uV to 233 uV, above the plan's aim of about
+100 uV, but every total stays under the 400 uV row (below).
 
 Failures and fixes
 ------------------
@@ -259,6 +354,93 @@ Layout of the OTA
    - The script stops when a planned track carries no connection, and it
      caught an unused ``tail`` track in the first floor plan.
 
+Unequal loads of the integrator outputs
+   With the new network and no capacitor on ``outp``, the common-mode term
+   of the noise was 131 uV at typical and 125 C although c was only 0.014 at
+   low frequency. ``outn`` carries Cfb in series with the load of ``inp``,
+   about 3.1 pF once the differential loop runs out of gain, so above 1 MHz a
+   common-mode disturbance moved the outputs apart and c rose to 0.42. A
+   3.3 pF capacitor from ``outp`` to vss holds c within 0.04 up to 30 MHz,
+   and the total fell from 308 uV to 277 uV (noise bench at typical, with Cn
+   at five units).
+
+Noise at one end of the sensor range
+   Cn sized for exact k_n = k_p at typical left c at -0.42 at fast_cold with
+   the 2.4 pF base and 2.0 pF pad, because the MIM corner moves k_p against
+   the fixed sensor, and the noise there was 427.5 uV. Half a unit more on Cn
+   centres c within +-0.32 over the corners and the range, and that case is
+   now 379 uV.
+
+Common-mode noise of the OTA
+   The output common-mode deviation, weighted by the double sampling, is
+   515 uV rms at typical and 125 C. Its largest sources are the devices that
+   bias the OTA's folding sources (331 uV from ``xnbp`` and 219 uV from
+   ``xdbp`` in the extracted netlist), and the sense resistors give only
+   about 65 uV. The common-mode term at ``vout`` is therefore 147 uV to
+   233 uV at the ends of the sensor range, not the 100 uV the plan aimed at.
+   Lowering it needs a change to the drawn ``holt_ota`` or the plan's active
+   input common-mode loop. Neither was made, because every noise total holds
+   its row.
+
+Loop breaks in the asymmetric network
+   A single Tian break at ``inp`` read about 0 dB in the reset loads, since
+   the loop through ``inn`` stays closed there, and an antisymmetric break now
+   also drives the common mode of the unequal network. ``ota_loop`` breaks
+   both inputs as one two-port in the reset loads, where the margin comes
+   from the larger eigenvalue of the return-ratio matrix, and ``inp`` alone in
+   the amplify loads. The common-mode loop keeps its break at ``sense``.
+
+Held nodes of the loop and noise benches
+   One 10 GOhm resistor from ``inn`` to ``outp`` closed a differential loop
+   through ``inn`` at 10 Hz, and the loop at ``inp`` read a low-frequency
+   gain of 2.5 instead of 310. It is split into one resistor to each output.
+   With 10 GOhm and 20 GOhm holds, junction leakage at 125 C lifted the
+   inputs by 0.4 V, the amplify operating point failed and Vod sat at 0.85 V.
+   ``ota_loop`` now holds them with 1 GOhm and 2 GOhm. In the noise bench two
+   20 GOhm holds from ``inn`` failed the operating point as well, so it keeps
+   one 10 GOhm resistor from ``inn`` to ``outp``, whose loop lies below about
+   3 Hz, where the double sampling passes nothing.
+
+First frames after power-up
+   The first frame after power-up is off because the channel is still
+   starting: by 114 mV at slow_hot in the offset bench, 33 mV at typical in
+   the trim bench, and the sensor-range bench gave 2.049 mV/fF instead of
+   1.992 with no warm-up frame. Each of these benches drops one warm-up
+   frame. In the offset bench the frame after it was within 1 uV of two later
+   frames at dC = 0 (slow_hot, scratch configuration with five frames), and
+   in the trim bench the self-test steps at -500 fF and at dC = 0 agree within
+   0.03 mV at every corner.
+
+Self-test on the old network
+   With the trim and self-test capacitors on ``inp`` and the old symmetric
+   network, the self-test step was 4.5 % low at typical and 7.4 % at
+   fast_cold, and the channel gain low by the same fraction, because the
+   inputs were no longer balanced. The input common-mode hold removed it.
+
+Self-test sign change on one edge
+   The first sequencer switched ``st_p`` off and ``st_n`` on at the same clock
+   edge. With the shifters' delay the self-test capacitor could see ``refp``
+   and ``refn`` together and short ``vex`` to ground through two switches. A
+   sign change now opens the old select in slot 4 and closes the new one in
+   slot 5.
+
+Sequencer flow after the new ports
+   The new inputs and outputs had no constraints, so OpenSTA warned of
+   unconstrained ports and the flow figures failed. They are constrained like
+   ``clk_frame`` and the phases, with 130 fF on each setting output for the
+   latch it drives. The 58 flip-flops then made 16 clock clusters, and with
+   buffers 100 um apart the root drove all 16 against Liberty's limit of 8.
+   Buffers every 40 um add a level of four. The flow figures had passed that
+   violation, because they failed only on warnings and errors, so they now
+   also fail on any slew, capacitance or fanout violator.
+
+Model with the new network
+   The model's charge gain had been fitted from a test charge into ``inn``
+   as (Q/Cf)(1 - (Cx_p - Cx_n)/(Cx_p + Cx_n + 2 Cf)). With the new network a
+   charge into ``inn`` no longer says anything about the signal path, and the
+   model bench stopped on an input capacitance of 4815 pF. The model now
+   follows Vod = 2 Q/Cfb with Cfb taken from the sensor's charge in the
+   integrator run, and the test charge is gone.
 
 Before and after extraction
 ---------------------------
@@ -312,4 +494,7 @@ margins in degrees.
      - 83.1 / 81.0
 
 The extra 400 fF of wiring costs about 1 deg of differential margin and 2 deg
-of common-mode margin, and leaves the channel figures where they were.
+of common-mode margin, and leaves the channel figures where they were. These
+runs are of the channel before the input common-mode hold. ``holt_ota`` did
+not change with it, and every bench of the present channel simulates its
+extraction.

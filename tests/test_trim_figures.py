@@ -75,3 +75,33 @@ def test_bad_waveform_prints_no_figure(case):
     assert code != 0
     assert values == {}
     assert errors.startswith("error:")
+
+
+# BITS FROM SEVERAL RUNS
+
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from channel_figures import WaveformError  # noqa: E402
+from trim_figures import bit_weights  # noqa: E402
+
+
+def test_each_bit_takes_code_0_of_its_own_run():
+    low = {(0, 0, 0.0): 1.500, (1, 0, 0.0): 1.504, (2, 0, 0.0): 1.508, (4, 0, 0.0): 1.516}
+    high = {(0, 0, 0.0): 1.510, (8, 0, 0.0): 1.542, (16, 0, 0.0): 1.574, (-32, 0, 0.0): 1.382}
+    weights = bit_weights([low, high])
+    assert weights == pytest.approx([0.004, 0.008, 0.016, 0.032, 0.064, -0.128], abs=1e-12)
+    assert bit_weights([high, low]) == pytest.approx(weights, abs=1e-12)
+
+
+def test_a_bit_in_no_run_fails():
+    low = {(0, 0, 0.0): 1.5, (1, 0, 0.0): 1.504, (2, 0, 0.0): 1.508, (4, 0, 0.0): 1.516}
+    with pytest.raises(WaveformError, match="code 8"):
+        bit_weights([low])
+
+
+def test_trim_bench_outside_signoff_prints_no_figure():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "trim_bench.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert result.stderr.startswith("error:")

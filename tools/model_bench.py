@@ -67,8 +67,8 @@ def write_deck(template, root, folder, header, netlist):
     return path
 
 
-def simulate(name, root, work, header, netlist):
-    template, output = RUNS[name]
+def simulate(name, root, work, header, netlist, runs=RUNS):
+    template, output = runs[name]
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
     deck = write_deck(template, root, folder, header, netlist)

@@ -69,11 +69,15 @@ def level(table, code=0, test=0, delta=0.0):
 
 # FIGURES
 
-def bit_weights(table):
-    """Output change of each single bit at dC = 0, in V. The sign bit is read at code -32."""
-    zero = level(table)
-    weights = [level(table, code=1 << bit) - zero for bit in range(BITS - 1)]
-    weights.append(level(table, code=-(1 << (BITS - 1))) - zero)
+def bit_weights(tables):
+    """Output change of each single bit at dC = 0, in V, against code 0 of the table that holds the bit.
+    The sign bit is read at code -32."""
+    weights = []
+    for code in [1 << bit for bit in range(BITS - 1)] + [-(1 << (BITS - 1))]:
+        holding = [table for table in tables if (code, 0, 0.0) in table]
+        if not holding:
+            raise WaveformError(f"no frame with code {code}, self-test +0 and dC = 0 fF")
+        weights.append(level(holding[0], code=code) - level(holding[0]))
     return weights
 
 
@@ -112,31 +116,38 @@ def gain_mv_ff(table):
     return (high - low) / (2 * FULL_SCALE_FF) * 1e3
 
 
+def figures(bits, tests):
+    """Every figure of the trim bench, the bit weights from the tables of bits and the self-test from
+    the table of tests."""
+    weights = bit_weights(bits)
+    step, dnl = step_and_dnl(weights)
+    values = {
+        "step_mv": step * 1e3,
+        "dnl_lsb": dnl,
+        "selftest_error_pct": selftest_error_pct(tests),
+        "gain_mv_ff": gain_mv_ff(tests),
+    }
+    for bit, weight in enumerate(weights):
+        values[f"weight{bit}_mv"] = weight * 1e3
+    return values
+
+
 # COMMAND
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveform", nargs="?", help="wrdata file (default: trim.txt in $SIGNOFF_DIR)")
+    parser.add_argument("waveform", help="wrdata file with every frame of the trim bench")
     parser.add_argument("--skip", type=int, default=1, help="warm-up frames")
     args = parser.parse_args(argv)
 
-    path = args.waveform or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "trim.txt")
+    path = args.waveform
     try:
         table = levels(frames(read_waveform(path, COLUMNS), args.skip))
-        weights = bit_weights(table)
-        step, dnl = step_and_dnl(weights)
-        figures = {
-            "step_mv": step * 1e3,
-            "dnl_lsb": dnl,
-            "selftest_error_pct": selftest_error_pct(table),
-            "gain_mv_ff": gain_mv_ff(table),
-        }
-        for bit, weight in enumerate(weights):
-            figures[f"weight{bit}_mv"] = weight * 1e3
+        values = figures([table], table)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    return report(figures)
+    return report(values)
 
 
 if __name__ == "__main__":

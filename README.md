@@ -4,17 +4,21 @@ HOLT is a correlated-double-sampling readout for a differential capacitive press
 
 The sensor's outer plates are driven in opposite phase by 1.65 V steps, so only the imbalance ΔC puts charge on the common electrode. A fully differential charge integrator turns that charge into a differential voltage. A switched-capacitor gain stage samples the integrator after its reset and again after the excitation edge, and drives the difference to one output. The integrator's offset, its flicker noise and its reset noise are in both samples and cancel. The gain-stage amplifier stores its own offset in the same reset phase.
 
+The whole feedback capacitor of the integrator sits on `sen`, and the other input follows only the output common mode, so the input common mode stays put and the gain does not depend on the sensor's base capacitance, its pads or the sum C+ + C- of a membrane sensor. A 6-bit offset trim moves `vout` by 4 mV a step, and a self-test moves it by 500 mV toward mid-scale.
+
 ```
             vex 1.65 V                     vcm 1.5 V
                |                               |
    exp --+  +--------------+   outp   +------------------+
  sensor  +--| holt_switches|--------->| holt_gain_network|
    exn --+  | holt_caps    |   outn   |  C1 4 pF, C2 2 pF|---> vout
-   sen -----| holt_ota     |--------->| holt_amp         |
-            +--------------+          +------------------+
-             holt_integrator            holt_gain_stage
-                   ^   ^                      ^
-       holt_bias --+   +--- holt_shifter x5 --+--- sg13g2_buf_2 x5 --- holt_sequencer (rtl/)
+   sen -----| holt_trim    |--------->| holt_amp         |
+            | holt_ota     |          +------------------+
+            +--------------+            holt_gain_stage
+             holt_integrator                  ^
+              ^   ^     ^                     |
+  holt_bias --+   |     +-- holt_shifter x5 --+--- sg13g2_buf_2 x5 ---+
+                  +-- holt_static_shifter x8 -------------------------+--- holt_sequencer (rtl/)
 ```
 
 ## Ports
@@ -30,7 +34,10 @@ The sensor's outer plates are driven in opposite phase by 1.65 V steps, so only 
 | vcm | input | 1.5 V | common-mode and output reference |
 | vex | input | 1.65 V | excitation level |
 | exp, exn | output | 0 V or 1.65 V | sensor plate drive, opposite phase |
-| sen | input | about 1.5 V | sensor common electrode, to carry 1.0 pF of pad and wiring |
+| sen | input | about 1.5 V | sensor common electrode, with 0.5 pF to 2.0 pF of pad and wiring |
+| trim[5:0] | input | vddd | offset trim, two's complement, -32 to +31, 4 mV a step at `vout`, static |
+| st | input | vddd | self-test, moves `vout` by 500 mV, static |
+| st_neg | input | vddd | with `st`, the self-test step lowers `vout`, static |
 | vout | output | 0.5 V to 2.5 V | channel output, valid at the falling edge of `valid` |
 | valid | output | vddd | sample strobe |
 
@@ -46,6 +53,8 @@ A frame is 32 slots of 125 ns and starts on each rising edge of `clk_frame`. The
 | `valid` | 30 | output valid |
 
 While `rst_n` is low, `rst` is high and every other phase is low. After release the sequencer starts at slot 0 on the next frame edge that comes at least three `clk` periods later. In that first frame `rst` stays high through slot 0 and `exh` stays low until slot 15.
+
+`trim`, `st` and `st_neg` are sampled at every frame start. A new setting is taken only when two successive samples agree, and it reaches the analog side in slot 4 of the next frame, while the integrator is reset and the plates rest, so a setting written in frame k applies from frame k+2. Reset clears the setting to code 0 with the self-test off, the state at which every row is held.
 
 ## Results
 
