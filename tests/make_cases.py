@@ -130,8 +130,8 @@ def main():
     write("settle_a.txt", waveform(warm + [-500.0, 0.0, 500.0, 250.0, -250.0], ideal, taus=slow))
     write("settle_b.txt", waveform(warm + [-500.0, 0.0, 500.0, 250.0, -250.0], ideal, taus=slow[::-1]))
 
-    # one warm-up frame, then +2 mV at dC = 0 and a slope of 1.60 mV/fF to +500 fF: +1.25 fF
-    write("offset.txt", waveform([0.0, 0.0, 500.0], lambda delta: 1.5 + 2e-3 + 1.6e-3 * delta))
+    # two warm-up frames, then +2 mV at dC = 0 and a slope of 1.60 mV/fF to +500 fF: +1.25 fF
+    write("offset.txt", waveform(warm + [0.0, 500.0], lambda delta: 1.5 + 2e-3 + 1.6e-3 * delta))
 
     # cut off before the +500 fF frame
     write("truncated.txt", waveform(warm + SWEEP, ideal), rows=int((START + 6 * 32 * SLOT) / STEP))

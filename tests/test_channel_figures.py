@@ -56,7 +56,7 @@ def test_settling_takes_the_slowest_frame(case):
 
 
 def test_offset_through_the_measured_gain():
-    code, values, errors = run("offset", "offset.txt", "--skip", "1")
+    code, values, errors = run("offset", "offset.txt", "--skip", "2")
     assert code == 0, errors
     assert values["offset_ff"] == pytest.approx(1.25, abs=0.01)
 
