@@ -155,9 +155,11 @@ Performance
 
 Every figure below comes from ``signoff run signoff/holt.toml`` and
 ``signoff run signoff/holt_ota.toml``, run by ``.ci/run`` in a clean clone at
-commit 764ace9 on 2026-12-23, and both ended SIGNOFF PASS. The
-tables were written by ``tools/datasheet_table.py`` from the results of that
-run. The source column says what was simulated.
+commit 65bad90 on 2026-12-23 (24 min 33 s on 8 cores). The drawn OTA's
+configuration ended SIGNOFF PASS, and the channel's SIGNOFF OPEN with the
+gain-trim row as its only open item (below). The tables were written by
+``tools/datasheet_table.py`` from the results of that run. The source column
+says what was simulated.
 
 - transistors, extracted OTA: the whole channel or the integrator at
   transistor level, with ``holt_ota`` as its capacitance-only extraction and
@@ -172,7 +174,9 @@ sigma range of ten mismatch samples about their mean. The noise is an
 estimate, because ngspice has no periodic noise analysis: ``.noise`` in the
 amplify and autozero phases, weighted by the double sampling, plus the
 sample that autozero stores. It is run at 125 C at every corner, so slow_hot
-and slow_cold give the same figure. The start-up after a 100 us supply ramp
+and slow_cold give the same figure. The trim step and DNL come from the six bit
+weights measured in the whole channel, and the self-test error is the largest
+departure of the step from 500 mV at dC = 0 and at the far end of the range. The start-up after a 100 us supply ramp
 is zero at every corner and is left out of the table. Blank cells are rows
 that the specification binds at typical alone.
 
@@ -189,45 +193,45 @@ that the specification binds at typical alone.
      - Source
    * - Gain (mV/fF)
      - 1.94 to 2.06 at typical
-     - 1.9940
-     - 1.8611
-     - 1.8647
-     - 2.1456
+     - 1.9917
+     - 1.8091
+     - 1.8143
+     - 2.2121
      - transistors, extracted OTA
    * - Function error (% of span)
      - 3 at typical, 10 elsewhere
-     - 0.232
-     - 3.517
-     - 3.432
-     - 3.784
+     - 0.291
+     - 4.825
+     - 4.696
+     - 5.442
      - transistors, extracted OTA
    * - INL (% of span)
      - 0.1
+     - 0.0012
+     - 0.0013
      - 0.0014
-     - 0.0023
-     - 0.0023
-     - 0.0019
+     - 0.0026
      - transistors, extracted OTA
    * - Offset, 3 sigma of 10 samples (fF)
      - -10 to 10
-     - -2.13 to 0.37
-     - -1.83 to 0.76
-     - -1.90 to 0.69
-     - -2.61 to -0.20
+     - -0.87 to -0.79
+     - -0.60 to -0.54
+     - -0.60 to -0.54
+     - -1.33 to -1.22
      - transistors, extracted OTA
    * - Output noise at 125 C, estimate (uV rms)
      - 400
-     - 263.0
-     - 256.3
-     - 256.3
+     - 281.0
      - 281.4
+     - 281.4
+     - 290.6
      - transistors, extracted OTA
    * - Settling to 0.05 % (us)
      - 1.5
-     - 0.712
-     - 0.939
-     - 0.779
-     - 0.559
+     - 0.769
+     - 0.997
+     - 0.809
+     - 0.622
      - transistors, extracted OTA
    * - Power at 3.3 V and 27 C (mW)
      - 2.6 at typical
@@ -238,17 +242,17 @@ that the specification binds at typical alone.
      - transistors, extracted OTA
    * - Integrator OTA phase margin (deg)
      - 60
-     - 90.6
-     - 92.1
-     - 90.1
-     - 90.1
+     - 84.7
+     - 83.1
+     - 83.1
+     - 85.5
      - transistors, extracted OTA
    * - Common-mode loop phase margin (deg)
      - 50
-     - 79.8
-     - 79.3
+     - 81.6
      - 82.0
-     - 79.3
+     - 82.3
+     - 81.0
      - transistors, extracted OTA
    * - Gain-stage amplifier phase margin (deg)
      - 50
@@ -261,57 +265,120 @@ that the specification binds at typical alone.
      - 20
      - 1.82
      - 2.77
-     - 2.07
+     - 2.05
      - 1.30
      - transistors, schematic
+   * - Bias reference loop phase margin (deg)
+     - 50
+     - 67.3
+     - 71.0
+     - 68.5
+     - 63.5
+     - transistors, schematic
+   * - INL with a membrane sensor (% of span)
+     - 0.1
+     - 0.0022
+     - 0.0024
+     - 0.0021
+     - 0.0040
+     - transistors, extracted OTA
+   * - Gain change over the sensor range (%)
+     - 0.5
+     - 0.048
+     - 0.066
+     - 0.034
+     - 0.058
+     - transistors, extracted OTA
+   * - Offset-trim step (mV)
+     - 3.6 to 4.4
+     - 3.981
+     - 3.955
+     - 3.963
+     - 4.006
+     - transistors, extracted OTA
+   * - Offset-trim DNL (step)
+     - 0.5
+     - 0.006
+     - 0.032
+     - 0.057
+     - 0.000
+     - transistors, extracted OTA
+   * - Self-test step error (%)
+     - 3
+     - 0.41
+     - 0.51
+     - 0.29
+     - 0.42
+     - transistors, extracted OTA
    * - Drawn OTA phase margin (deg)
      - 60
-     - 90.6
-     - 92.1
-     - 90.1
-     - 90.1
+     - 84.7
+     - 83.1
+     - 83.1
+     - 85.5
      - extracted OTA alone
    * - Gain at the endpoints, model bench (mV/fF)
      - 
-     - 1.9940
-     - 1.8611
-     - 1.8647
-     - 2.1456
+     - 1.9917
+     - 1.8092
+     - 1.8143
+     - 2.2121
      - transistors, extracted OTA
    * - Gain of the model (mV/fF)
      - 
-     - 1.9940
-     - 1.8611
-     - 1.8647
-     - 2.1456
+     - 1.9917
+     - 1.8092
+     - 1.8143
+     - 2.2121
      - model
    * - Model gain against transistors (%)
      - 1
      - 0.0005
      - 0.0010
-     - 0.0010
-     - 0.0003
+     - 0.0008
+     - 0.0005
      - model
    * - INL of the model (% of span)
      - 0.05, stretch
-     - 0.0015
-     - 0.0023
-     - 0.0020
-     - 0.0026
+     - 0.0006
+     - 0.0017
+     - 0.0007
+     - 0.0028
      - model
    * - Dynamic range (dB)
      - 66, stretch
-     - 69.3
-     - 67.9
-     - 69.7
-     - 70.2
+     - 68.8
+     - 66.9
+     - 68.8
+     - 70.3
      - model
    * - Settling of the model (us)
      - 
-     - 0.726
-     - 0.946
-     - 0.789
-     - 0.584
+     - 0.754
+     - 0.982
+     - 0.818
+     - 0.604
+     - model
+   * - Offset-trim step of the model, 64 codes (mV)
+     - 
+     - 3.981
+     - 3.956
+     - 3.965
+     - 4.006
+     - model
+   * - Offset-trim DNL of the model (step)
+     - 
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - model
+   * - Self-test step error of the model (%)
+     - 
+     - 0.41
+     - 0.51
+     - 0.28
+     - 0.42
      - model
 
 The model's gain is compared with the transistor channel run at -500 fF and
@@ -347,19 +414,19 @@ The logic rows are run once, because no transistor corner bears on them.
      - RTL in Icarus
    * - Setup slack, slow corner (ns)
      - at least 0
-     - 103.388
+     - 103.373
      - routed netlist, OpenSTA
    * - Hold slack, slow corner (ns)
      - at least 0
-     - 0.3817
+     - 0.3711
      - routed netlist, OpenSTA
    * - Setup slack, fast corner (ns)
      - at least 0
-     - 104.267
+     - 104.264
      - routed netlist, OpenSTA
    * - Hold slack, fast corner (ns)
      - at least 0
-     - 0.0998
+     - 0.0965
      - routed netlist, OpenSTA
    * - Detailed-route violations
      - 0
@@ -369,44 +436,55 @@ The logic rows are run once, because no transistor corner bears on them.
 Misses
 ~~~~~~
 
-Both sign-off configurations end SIGNOFF PASS, and every locked row, the
-two stretch rows among them, is met at every corner where it applies. The
-four planted faults are caught: the early excitation edge by the sequencer
-bench (345 failed checks), the reversed common-mode feedback by ``pm_cmfb``
+The configuration of the drawn OTA ends SIGNOFF PASS. That of the channel ends
+SIGNOFF OPEN, because the row ``gain_trimmed`` (the gain within 0.5 % of
+2.00 mV/fF after a gain-trim search) has no gain trim to judge yet. Every other
+locked row, the two stretch rows among them, is met at every corner where it
+applies. The five planted faults of the channel and the one of the drawn OTA
+are caught in the same run: the early excitation edge by the sequencer bench
+(345 failed checks), the reversed common-mode feedback by ``pm_cmfb``
 (-180 deg at every corner), the crossed gain-stage inputs by ``model_gain``
-(200 % at every corner), and the open unit of the OTA's input pair by LVS.
+(200 % at every corner), the sign bit's trim group on ``refp`` by
+``trim_dnl`` (3824 to 3969 steps), both ``inn`` capacitors on ``outp`` by
+``gain_sensor_range`` (6.0 % to 7.0 %), and the open unit of the OTA's input
+pair by LVS.
 
 What is not met or not done:
 
-- The 6-bit offset trim and the test-charge self-test input are not built.
+- The gain trim and its search are not built, so ``gain_trimmed`` stands open.
+  The gain-stage amplifier and the bias generator are not drawn, so the rows of
+  their own configurations (``pm_amp_drawn`` and ``startup_drawn``) are not run,
+  and every block but ``holt_ota`` is simulated from its schematic.
 - The plan's block budgets are not all kept. The integrator OTA's DC gain in
-  the channel is 58 dB to 64 dB at the four corners and 55.5 dB at the
+  the channel is 58.3 dB to 63.8 dB at the four corners and 55.5 dB at the
   hottest crossing, against 70 dB, because the common-mode sense network
   loads its outputs. The gain-stage amplifier draws about 340 uA against
-  150 uA, crosses at 5.2 MHz to 13.4 MHz in autozero against 10 MHz
-  (``amp_loop`` in ``signoff run signoff/holt.toml`` at commit a0835a6, with
-  the same amplifier), and slews at about 9 V/us against 10 V/us (160 uA
-  into 18 pF). Every channel row is met with these
-  values, and the reasons are in ``doc/design_notes.rst``.
+  150 uA, crosses at 5.2 MHz to 13.4 MHz in autozero against 10 MHz, and
+  slews at about 9 V/us against 10 V/us (160 uA into 18 pF). The gains and
+  crossings come from ``ota_loop`` and ``amp_loop`` in the sign-off run above,
+  and the crossing's gain from ``doc/crossings.rst``. Every channel row
+  is met with these values, and the reasons are in ``doc/design_notes.rst``.
+- The common-mode term of the noise is 147 uV to 233 uV at the ends of the
+  sensor range, against the plan's aim of about 100 uV, because the OTA's own
+  common-mode noise dominates it. Every noise total holds the 400 uV row.
 - The sequencer's routed GDS was not run through DRC or LVS, its routed
   netlist was not simulated, and its parasitics are one nominal extraction
-  used at both Liberty corners. The hold slack at the fast corner is 0.10 ns,
-  the flow's own repair margin.
-- No locked row reads the shifter and gain-stage benches, so sign-off does not
-  run them. They were run at the crossings, outside CI (``doc/crossings.rst``).
-- The margin of the reference loop in ``holt_bias`` (64 deg to 71 deg) comes
-  from AC decks that are not kept, and no bench of the project measures it.
+  used at both Liberty corners. The hold slack at the fast corner is about
+  0.1 ns, the flow's own repair margin.
+- No locked row reads the shifter, static-shifter and gain-stage benches, so
+  sign-off does not run them. They were run at the crossings, outside CI
+  (``doc/crossings.rst``).
 - The noise is an estimate. The model's noise term is drawn at the corner's
-  own temperature, so the dynamic range at typical uses 235 uV rather than the
-  263 uV of the 125 C noise row, which would give 68.6 dB.
+  own temperature, so the dynamic range at typical uses a lower noise than
+  the 125 C noise row.
 
 Curves
 ------
 
 The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet``)
 from the waveforms of the sign-off run above and of the three commands of
-``make datasheet-runs``, run at commit d94be5d on 2026-12-23 between 04:14
-and 04:18 UTC, whose circuits and benches are those of the sign-off run.
+``make datasheet-runs``, run at commit 65bad90 on 2026-12-23 between 09:36
+and 09:39 UTC, whose circuits and benches are those of the sign-off run.
 
 .. image:: datasheet_transfer.png
 
@@ -433,33 +511,81 @@ Gain against temperature at 3.3 V and against supply at 27 C, with tt
 transistors and typical passives (circles), and the gain at the three other
 corners (squares). The dashed lines are the gain window that the
 specification binds at typical. The other corners move the MIM capacitors
-by about 10 %, so Cf and with it the gain.
+by about 10 %, so Cfb and with it the gain.
 
-Capacitance on sen
-------------------
+Sensor and pad capacitance
+--------------------------
 
-The on-chip balance capacitor on ``inn`` matches 1.0 pF of pad and wiring
-capacitance from ``sen`` to ground. All the signal charge enters ``sen``, so the
-input common mode moves by about 0.1 V at full scale, and any difference
-between the two inputs loses part of the charge. The gain therefore depends on
-the capacitance that ``sen`` carries.
+The gain is 2 Q/Cfb times C1/C2 and no longer depends on what else hangs on
+``sen``. The ``sensor_range`` bench runs frames at -500 fF and +500 fF with the
+bench sensor (2 pF base, 1 pF on ``sen``), then with a 1.6 pF base and
+0.5 pF on ``sen``, then with a 2.4 pF base and 2.0 pF on ``sen``, and gives the
+largest change of the gain from that of the bench sensor. The ``membrane``
+bench sweeps a membrane sensor, C+ and C- = 2 pF/(1 -+ x) with
+C+ - C- = 2 dC, whose sum grows by 236 fF at full scale. Both figures are in
+the performance table.
 
-===================  ===============  ==========================  =================
-Capacitance on sen   Gain (mV/fF)     Function error (% of span)  INL (% of span)
-===================  ===============  ==========================  =================
-0.8 pF               2.0176           0.523                       0.0019
-1.0 pF               1.9940           0.232                       0.0014
-1.2 pF               1.9710           0.808                       0.0011
-===================  ===============  ==========================  =================
+Gain (mV/fF) of the ``sensor_range`` bench in the sign-off run above:
 
-The gain falls by 0.58 % for each 0.1 pF added on ``sen``. A straight line
-through these runs leaves the gain window of 1.94 mV/fF to 2.06 mV/fF at
-about 0.45 pF and 1.45 pF, so ``sen`` must carry 1.0 pF within about
-0.4 pF at typical. The 1.0 pF row is the typical channel run of the sign-off
-run above, and the other two come from ``make
-datasheet-runs`` at commit d94be5d (2026-12-23, 04:14 to 04:18 UTC), whose
-circuits and benches are those of the sign-off run. All are at the typical
-corner with the extracted OTA.
+=========  ===================  =======================  =======================  ==========
+Corner     2.0 pF base, 1.0 pF  1.6 pF base, 0.5 pF pad  2.4 pF base, 2.0 pF pad  Change (%)
+=========  ===================  =======================  =======================  ==========
+typical    1.9916               1.9924                   1.9906                   0.048
+slow_hot   1.8088               1.8100                   1.8081                   0.066
+slow_cold  1.8140               1.8147                   1.8137                   0.034
+fast_cold  2.2121               2.2129                   2.2108                   0.058
+=========  ===================  =======================  =======================  ==========
+
+The gain at the other corners follows Cfb, whose MIM corner moves it by about
+10 %, which the function row allows. ``make datasheet-runs`` also ran the
+channel bench at typical with 0.5 pF and 2.0 pF on ``sen`` and the 2 pF bench
+sensor, which gave 1.9919 mV/fF and 1.9911 mV/fF against 1.9917 mV/fF with
+1.0 pF (at commit 65bad90 on 2026-12-23, 09:36 to 09:39 UTC, with the circuits
+and benches of the sign-off run). That is 0.003 % for each 0.1 pF, against
+0.58 % before the input common-mode hold.
+
+A sensor base from 1.6 pF to 2.4 pF a side with 0.5 pF to 2.0 pF on ``sen``
+is covered by the rows. Outside it the common-mode coefficient c of the
+design notes grows and with it the noise, which is 379 uV at fast_cold and
+125 C with the 2.4 pF base and 2.0 pF pad.
+
+Offset trim and self-test
+-------------------------
+
+The trim code ``trim[5:0]`` is two's complement. Each step adds the charge of
+a 4 fF unit on the reference plate, which moves ``vout`` by
+4 VEX Cu/Cfb = 4 mV (2 fF of sensor imbalance), from -128 mV at code -32 to
++124 mV at code +31. A positive code raises ``vout``. With ``st`` high a
+500 fF capacitor moves ``vout`` by +500 mV, or by -500 mV with ``st_neg`` high
+as well. Point the test toward mid-scale, so that it never clips at an end of
+the range. Both steps are ratios of MIM capacitors, so they hold at ``vout``
+at every corner while the gain moves with the MIM's absolute value.
+
+Bit weights at ``vout`` from the trim bench of the sign-off run above, in mV:
+
+=========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
+Corner     Bit 0   Bit 1   Bit 2    Bit 3    Bit 4    Bit 5     Step (mV)  DNL        Self-test
+                                                                           (step)     error (%)
+=========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
+typical    3.977   7.958   15.920   31.843   63.690   -127.393  3.981      0.006      0.41
+slow_hot   3.936   7.892   15.804   31.630   63.280   -126.624  3.955      0.032      0.51
+slow_cold  3.930   7.892   15.823   31.686   63.403   -126.920  3.963      0.057      0.29
+fast_cold  4.006   8.013   16.026   32.051   64.102   -128.205  4.006      0.000      0.42
+=========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
+
+Mismatch of the 4 fF units (about 0.6 % a unit in the kit's model) is not in
+these runs, because the trim rows hold no samples. It puts about 0.05 step at
+the major carry, one sigma.
+
+.. image:: datasheet_trim.png
+
+The model's output against the trim code at the four corners, left, and the
+step of each code against the mean step, right, from the model bench of the
+sign-off run above. The model takes each bit's weight from an AC run of
+``holt_trim`` at the same corner and sweeps all 64 codes through the
+sequencer. Its DNL stays under 1e-4 step, because the kit's model gives the
+units exactly binary ratios without mismatch. The DNL of the transistor
+channel is in the table above.
 
 Drawn integrator OTA
 --------------------
@@ -489,19 +615,23 @@ Liberty corners in repair, and timed after routing at each corner alone with a
 ============================  ==========================
 Item                          Value
 ============================  ==========================
-Standard cells                105, of which 18 flip-flops
-Cell area                     1734.6 um^2
+Synthesised cells             169, of which 58 flip-flops
+Cell area after synthesis     4162.1 um^2
+Design area after routing     5182 um^2, 51 % of the core
 Core                          100.32 um x 102.06 um
 Die                           140.64 um x 147.42 um
 Slot clock period             125 ns
-Output load, output delay     20 fF, 20 ns
+Phase outputs                 20 fF, 20 ns output delay
+Trim and self-test outputs    130 fF, 20 ns output delay
 ============================  ==========================
 
 The cell count and area come from the flow's reports of the sign-off run
 above (``build/flow/reports``), and the slack and route figures are in the
 performance table. The phases leave
 the sequencer as register outputs and reach the analog blocks through
-sg13g2_buf_2 buffers and ``holt_shifter``. The routed netlist was not
+sg13g2_buf_2 buffers and ``holt_shifter``. The trim and self-test outputs
+drive ``holt_static_shifter`` directly, whose latch draws about 110 fF worth
+of charge at ``vddd`` when it falls, so they carry 130 fF with their wire. The routed netlist was not
 simulated, and its GDS was not run through DRC or LVS.
 
 .. image:: holt_sequencer_layout.png

@@ -55,10 +55,10 @@ Changes to the plan
   schematic had estimated, most of it on the folding nodes and the tail.
 
 - The plan's settling budget gave the integrator a 30 ns time constant and
-  the gain stage 55 ns. The model bench extracts CI_TAU_INT for the
-  integrator with the input common-mode hold and CI_TAU_STAGE for the gain
+  the gain stage 55 ns. The model bench extracts 31 ns to 45 ns for the
+  integrator with the input common-mode hold and 73 ns to 124 ns for the gain
   stage at the four corners, so the gain stage sets the settling. The channel
-  settles in CI_SETTLE_MAX at most against 1.5 us (CI_RUN).
+  settles in 1.00 us at most against 1.5 us (all from ``signoff run signoff/holt.toml`` by ``.ci/run`` at commit 65bad90).
 - ``rst`` and ``exh`` are both high in slot 1, because ``exh`` must fall while
   the integrator is reset. The phases that must never overlap are ``exh``
   with ``exl`` and ``az`` with ``amp``, and the sequencer bench checks that
@@ -142,11 +142,50 @@ the self-test.
   recovered long before it is used. We accepted it rather than add a second
   set of selections.
 
-Figures of the channel with the input common-mode hold, from CI_RUN, with the
+Figures of the channel with the input common-mode hold, from ``signoff run signoff/holt.toml`` by ``.ci/run`` at commit 65bad90,
+with the
 figures before it from the runs quoted in the design review (R11, R12) and
 ``.ci/run`` at commit 764ace9:
 
-CI_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Gain at typical, bench sensor (mV/fF)
+     - 1.9940
+     - 1.9917
+   * - Gain at typical, 2 pF base, 0.5 pF and 2.0 pF on ``sen`` (mV/fF)
+     - 2.054 and 1.884
+     - 1.9919 and 1.9911 (``make datasheet-runs`` at 65bad90)
+   * - Gain at typical, 1.6 pF base (mV/fF)
+     - 2.092 (1 pF on ``sen``)
+     - 1.9924 (0.5 pF on ``sen``)
+   * - INL with the membrane sensor, typical / slow_hot / fast_cold (% of span)
+     - 0.255 / 0.224 / 0.295
+     - 0.0022 / 0.0024 / 0.0040
+   * - INL with the bench sensor, worst corner (% of span)
+     - 0.0023
+     - 0.0026
+   * - Input common-mode step at +500 fF, typical (mV)
+     - 92 (with the trim on ``inp``, model bench at c7c51c1)
+     - 0.22
+   * - Noise at 125 C, typical / slow_hot / fast_cold (uV rms)
+     - 263.0 / 256.3 / 281.4
+     - 281.0 / 281.4 / 290.6
+   * - Settling, worst corner (us)
+     - 0.939
+     - 0.997
+   * - pm_ota and pm_cmfb, worst corner (deg)
+     - 90.1 and 79.3
+     - 83.1 and 81.0
+   * - Offset at typical, 3 sigma of 10 samples (fF)
+     - -2.13 to 0.37
+     - -0.87 to -0.79
+   * - Power at typical (mW)
+     - 2.168
+     - 2.168
 
 Noise at the ends of the sensor range, from ``signoff sim signoff/holt.toml
 noise --at temp=125,sen_base=...,sen_pad=...`` on the network as built (the
@@ -291,6 +330,11 @@ Bias loop margin
    start-up after a 1 us ramp stays under 3 us. The ringing loop had also
    carried its own noise into every bias current, and the noise row fell by
    18 % to 24 % at every corner once it was damped.
+   ``holt_bias`` now leaves the loop open at two ports, ``loop`` and
+   ``loop_gate``, which the parent ties together, and the ``bias_loop`` bench
+   breaks it there by double injection: 63.5 deg to 71.0 deg at the four
+   corners (``.ci/run`` at commit 65bad90) and 65.3 deg to 70.3 deg at the
+   crossings.
 
 Common-mode fault seen as a missing figure
    With the common-mode correction reversed, the outputs latch at 3.1 V and
@@ -405,11 +449,24 @@ First frames after power-up
    The first frame after power-up is off because the channel is still
    starting: by 114 mV at slow_hot in the offset bench, 33 mV at typical in
    the trim bench, and the sensor-range bench gave 2.049 mV/fF instead of
-   1.992 with no warm-up frame. Each of these benches drops one warm-up
-   frame. In the offset bench the frame after it was within 1 uV of two later
-   frames at dC = 0 (slow_hot, scratch configuration with five frames), and
-   in the trim bench the self-test steps at -500 fF and at dC = 0 agree within
-   0.03 mV at every corner.
+   1.992 with no warm-up frame. With the input common-mode hold the second
+   frame was still 0.1 mV off at typical (trim runs on the working tree after
+   commit 2b8c3b1), which moved the offset by 0.04 fF and a trim weight by
+   0.1 mV, so the offset and trim benches drop two warm-up frames. The sensor-range bench drops one,
+   because 0.1 mV is 0.01 % of its full-scale step.
+
+Length of CI
+   The first clean-clone ``.ci/run`` with every new bench took 32 min 4 s on
+   8 cores (commit 2b8c3b1). The trim bench was one transient of 20 frames,
+   because the sequencer takes a setting only after two agreeing frame
+   captures, and its planted fault reruns it at the four corners one after
+   another, so that fault alone ran for 18 minutes after the other checks.
+   Most of its cost is inherent: two thirds of the time points fall on the
+   slot clock's edges and the phase changes (the clock's analog edges were
+   not the cause, a clock made in the digital domain gave the same count).
+   The bench now runs three transients side by side (bits 0 to 2, bits 3 to 5
+   and the self-test, 9 frames each, each with its own code 0), and a corner
+   takes 136 s instead of about 270 s.
 
 Self-test on the old network
    With the trim and self-test capacitors on ``inp`` and the old symmetric

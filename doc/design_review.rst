@@ -142,7 +142,7 @@ each fault, the change it made to the design and the run that now covers it.
      - The feedback network holds the input common mode: all of Cfb on
        ``inp`` from ``outn``, and on ``inn`` a capacitor from each output and
        one to vss. The reference pair and the balance capacitor are gone.
-     - Row ``inl_membrane`` on the ``membrane`` bench (CIFIG_MEMBRANE).
+     - Row ``inl_membrane`` on the ``membrane`` bench (0.0021 % to 0.0040 % of span at the four corners in ``.ci/run`` at commit 65bad90).
    * - R12
      - The same term at typical. With 2 pF on ``sen`` the gain was
        1.884 mV/fF and the gain row failed, with 0.5 pF it was 2.054, with a
@@ -150,7 +150,7 @@ each fault, the change it made to the design and the run that now covers it.
      - major
      - As R11.
      - Row ``gain_sensor_range`` on the ``sensor_range`` bench
-       (CIFIG_RANGE).
+       (0.034 % to 0.066 % in ``.ci/run`` at commit 65bad90).
    * - R13
      - The reference loop of ``holt_bias`` had its 64 to 71 deg in scratch
        decks only, and it had rung before its capacitor was added.
@@ -158,17 +158,18 @@ each fault, the change it made to the design and the run that now covers it.
      - ``holt_bias`` leaves its loop open at two ports, ``loop`` and
        ``loop_gate``, which the parent ties together, and the ``bias_loop``
        bench breaks it there by double injection.
-     - Row ``pm_bias`` (CIFIG_BIAS).
+     - Row ``pm_bias`` (63.5 deg to 71.0 deg in ``.ci/run`` at commit 65bad90).
    * - R14
      - A clean-clone ``.ci/run`` took 24 min 28 s on 8 cores, and the
        ``offset`` bench (40 runs of about 145 s) was about 60 % of its CPU
        time. The new benches would take CI past 30 minutes.
      - minor
-     - The ``offset`` bench runs one warm-up frame, one frame at dC = 0 and
-       one at +500 fF (13 us instead of 25 us) and refers the offset through
-       the slope between the last two. The second frame was within 1 uV of
-       two later ones at slow_hot.
-     - CI time of the clean-clone run (CIFIG_CITIME).
+     - The ``offset`` bench runs two warm-up frames, one frame at dC = 0 and
+       one at +500 fF (17 us instead of 25 us) and refers the offset through
+       the slope between the last two. The trim bench runs as three
+       transients side by side, so that its planted fault, which reruns it at
+       the four corners one after another, does not set the length of CI.
+     - CI time of the clean-clone run (24 min 33 s on 8 cores at commit 65bad90, against 32 min 4 s at commit 2b8c3b1 with a single 20-frame trim bench).
    * - R15
      - With the plan's first network (Ck = 3.3 pF, nothing else on ``inn``)
        the output common-mode deviation reaches Vod as c d with
@@ -181,7 +182,7 @@ each fault, the change it made to the design and the run that now covers it.
        c is +0.07 with the bench sensor at typical and within -0.32 to
        +0.32 over the sensor range and the corners. The noise bench prints
        the common-mode term apart.
-     - Row ``noise`` with ``noise_cm_uv`` and ``c_cm`` (CIFIG_NOISE), and the
+     - Row ``noise`` with ``noise_cm_uv`` and ``c_cm`` (281 uV to 291 uV, of which 20 uV to 96 uV common mode, in ``.ci/run`` at commit 65bad90), and the
        noise at both ends of the sensor range in the design notes.
    * - R16
      - A self-test of +250 fF at dC = +400 fF asks 2.80 V of ``vout``, and a
@@ -192,7 +193,7 @@ each fault, the change it made to the design and the run that now covers it.
        trim and self-test steps are held at ``vout``, where they are ratios
        of MIM capacitors.
      - Rows ``self_test`` and ``trim_step`` on the ``trim`` bench
-       (CIFIG_TRIM).
+       (steps of 3.955 mV to 4.006 mV and self-test errors of 0.29 % to 0.51 % in ``.ci/run`` at commit 65bad90).
    * - R17
      - Without the common-mode term the gain at the MIM's fast corner rises
        to about 2.21 mV/fF, so +500 fF asks about 2.60 V of ``vout`` at ss
@@ -210,7 +211,7 @@ each fault, the change it made to the design and the run that now covers it.
        and the trim switches are NMOS alone. The channel went from 321 to
        265 MOS, 21 % to 24 % less CPU per simulated microsecond than with
        ``holt_shifter`` and transmission gates.
-     - CI time of the clean-clone run (CIFIG_CITIME).
+     - CI time of the clean-clone run (24 min 33 s on 8 cores at commit 65bad90, against 32 min 4 s at commit 2b8c3b1 with a single 20-frame trim bench).
    * - R19
      - A trim bus written from -1 to 0 while the capture edge falls inside
        its skew can be taken as +31, and one frame is then off by 124 mV.
@@ -225,28 +226,11 @@ each fault, the change it made to the design and the run that now covers it.
 Sensitivity to the capacitance on sen
 -------------------------------------
 
-The balance capacitor matches 1 pF on ``sen``. We ran the channel at the
-typical corner with 1.2 pF there instead (``make pad``, that is
-``signoff sim signoff/holt.toml channel --corner typical --at sen_pad=1.2p``,
-at commit 4285536 on 2026-12-23, with the extracted OTA). The 1.0 pF row is
-the channel bench of ``signoff run signoff/holt.toml`` at commit a0835a6 on
-the same day, whose circuit is the same.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Capacitance on ``sen``
-     - Gain (mV/fF)
-     - Function error (% of span)
-     - INL (% of span)
-   * - 1.0 pF
-     - 1.9986
-     - 0.119
-     - 0.0012
-   * - 1.2 pF
-     - 1.9756
-     - 0.687
-     - 0.0050
-
-The extra 0.2 pF costs 1.15 % of gain, in line with the 0.6 % for each
-0.1 pF that the common-mode term predicts.
+The balance capacitor that R1 added matched 1 pF on ``sen``, and each 0.1 pF
+away from it cost about 0.6 % of gain (1.9986 mV/fF with 1.0 pF and 1.9756
+with 1.2 pF at typical, ``signoff sim`` at commits a0835a6 and 4285536). The
+input common-mode hold of R11 removed the balance capacitor. With the bench
+sensor at typical the gain is now 1.9919 mV/fF with 0.5 pF on ``sen``,
+1.9917 with 1.0 pF and 1.9911 with 2.0 pF (``make datasheet-runs`` and
+``.ci/run`` at commit 65bad90), and the ``sensor_range`` bench holds the base
+and the pad together.

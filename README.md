@@ -58,49 +58,60 @@ While `rst_n` is low, `rst` is high and every other phase is low. After release 
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run signoff/holt.toml` and `signoff run signoff/holt_ota.toml`, both ending SIGNOFF PASS, run by `.ci/run` in a clean clone at commit 764ace9 on 2026-12-23, which took 15 minutes on 8 cores. The integrator OTA `holt_ota` is its extracted layout in every transistor bench, and the other analog blocks are schematics. The sequencer runs in Icarus through `d_cosim` in the channel benches.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run signoff/holt.toml` and `signoff run signoff/holt_ota.toml`, run by `.ci/run` in a clean clone at commit 65bad90 on 2026-12-23, which took 24 min 33 s on 8 cores. The drawn OTA's configuration ends SIGNOFF PASS. The channel's ends SIGNOFF OPEN, because the gain trim that its row `gain_trimmed` judges is not built yet, and every other locked row is met at every corner where it applies. The integrator OTA `holt_ota` is its extracted layout in every transistor bench, and the other analog blocks are schematics. The sequencer runs in Icarus through `d_cosim` in the channel benches.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| Gain (mV/fF) | 1.94 to 2.06 at typical | 1.9940 | 1.8611 | 1.8647 | 2.1456 | transistors, extracted OTA |
-| Function error (% of span) | 3 at typical, 10 elsewhere | 0.232 | 3.517 | 3.432 | 3.784 | transistors, extracted OTA |
-| INL (% of span) | 0.1 | 0.0014 | 0.0023 | 0.0023 | 0.0019 | transistors, extracted OTA |
-| Offset, 3 sigma of 10 samples (fF) | -10 to 10 | -2.13 to 0.37 | -1.83 to 0.76 | -1.90 to 0.69 | -2.61 to -0.20 | transistors, extracted OTA |
-| Output noise at 125 C, estimate (uV rms) | 400 | 263.0 | 256.3 | 256.3 | 281.4 | transistors, extracted OTA |
-| Settling to 0.05 % (us) | 1.5 | 0.712 | 0.939 | 0.779 | 0.559 | transistors, extracted OTA |
+| Gain (mV/fF) | 1.94 to 2.06 at typical | 1.9917 | 1.8091 | 1.8143 | 2.2121 | transistors, extracted OTA |
+| Function error (% of span) | 3 at typical, 10 elsewhere | 0.291 | 4.825 | 4.696 | 5.442 | transistors, extracted OTA |
+| INL (% of span) | 0.1 | 0.0012 | 0.0013 | 0.0014 | 0.0026 | transistors, extracted OTA |
+| Offset, 3 sigma of 10 samples (fF) | -10 to 10 | -0.87 to -0.79 | -0.60 to -0.54 | -0.60 to -0.54 | -1.33 to -1.22 | transistors, extracted OTA |
+| Output noise at 125 C, estimate (uV rms) | 400 | 281.0 | 281.4 | 281.4 | 290.6 | transistors, extracted OTA |
+| Settling to 0.05 % (us) | 1.5 | 0.769 | 0.997 | 0.809 | 0.622 | transistors, extracted OTA |
 | Power at 3.3 V and 27 C (mW) | 2.6 at typical | 2.168 |  |  |  | transistors, extracted OTA |
-| Integrator OTA phase margin (deg) | 60 | 90.6 | 92.1 | 90.1 | 90.1 | transistors, extracted OTA |
-| Common-mode loop phase margin (deg) | 50 | 79.8 | 79.3 | 82.0 | 79.3 | transistors, extracted OTA |
+| Integrator OTA phase margin (deg) | 60 | 84.7 | 83.1 | 83.1 | 85.5 | transistors, extracted OTA |
+| Common-mode loop phase margin (deg) | 50 | 81.6 | 82.0 | 82.3 | 81.0 | transistors, extracted OTA |
 | Gain-stage amplifier phase margin (deg) | 50 | 101.9 | 92.5 | 108.7 | 106.2 | transistors, schematic |
-| Bias start-up after a 1 us ramp (us) | 20 | 1.82 | 2.77 | 2.07 | 1.30 | transistors, schematic |
-| Drawn OTA phase margin (deg) | 60 | 90.6 | 92.1 | 90.1 | 90.1 | extracted OTA alone |
-| Gain at the endpoints, model bench (mV/fF) |  | 1.9940 | 1.8611 | 1.8647 | 2.1456 | transistors, extracted OTA |
-| Gain of the model (mV/fF) |  | 1.9940 | 1.8611 | 1.8647 | 2.1456 | model |
-| Model gain against transistors (%) | 1 | 0.0005 | 0.0010 | 0.0010 | 0.0003 | model |
-| INL of the model (% of span) | 0.05, stretch | 0.0015 | 0.0023 | 0.0020 | 0.0026 | model |
-| Dynamic range (dB) | 66, stretch | 69.3 | 67.9 | 69.7 | 70.2 | model |
-| Settling of the model (us) |  | 0.726 | 0.946 | 0.789 | 0.584 | model |
+| Bias start-up after a 1 us ramp (us) | 20 | 1.82 | 2.77 | 2.05 | 1.30 | transistors, schematic |
+| Bias reference loop phase margin (deg) | 50 | 67.3 | 71.0 | 68.5 | 63.5 | transistors, schematic |
+| INL with a membrane sensor (% of span) | 0.1 | 0.0022 | 0.0024 | 0.0021 | 0.0040 | transistors, extracted OTA |
+| Gain change over the sensor range (%) | 0.5 | 0.048 | 0.066 | 0.034 | 0.058 | transistors, extracted OTA |
+| Offset-trim step (mV) | 3.6 to 4.4 | 3.981 | 3.955 | 3.963 | 4.006 | transistors, extracted OTA |
+| Offset-trim DNL (step) | 0.5 | 0.006 | 0.032 | 0.057 | 0.000 | transistors, extracted OTA |
+| Self-test step error (%) | 3 | 0.41 | 0.51 | 0.29 | 0.42 | transistors, extracted OTA |
+| Drawn OTA phase margin (deg) | 60 | 84.7 | 83.1 | 83.1 | 85.5 | extracted OTA alone |
+| Gain at the endpoints, model bench (mV/fF) |  | 1.9917 | 1.8092 | 1.8143 | 2.2121 | transistors, extracted OTA |
+| Gain of the model (mV/fF) |  | 1.9917 | 1.8092 | 1.8143 | 2.2121 | model |
+| Model gain against transistors (%) | 1 | 0.0005 | 0.0010 | 0.0008 | 0.0005 | model |
+| INL of the model (% of span) | 0.05, stretch | 0.0006 | 0.0017 | 0.0007 | 0.0028 | model |
+| Dynamic range (dB) | 66, stretch | 68.8 | 66.9 | 68.8 | 70.3 | model |
+| Settling of the model (us) |  | 0.754 | 0.982 | 0.818 | 0.604 | model |
+| Offset-trim step of the model, 64 codes (mV) |  | 3.981 | 3.956 | 3.965 | 4.006 | model |
+| Offset-trim DNL of the model (step) |  | 0.0000 | 0.0000 | 0.0000 | 0.0000 | model |
+| Self-test step error of the model (%) |  | 0.41 | 0.51 | 0.28 | 0.42 | model |
 
-The offset is the 3 sigma range of ten mismatch samples about their mean. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench runs `.noise` with the gain stage in amplify and in autozero and adds the integrator through the double sampling, the amplifier's noise at the output sample, and the sample that autozero stores. The noise row runs at 125 C at each corner, so slow_hot and slow_cold give the same figure. The gain moves with the MIM capacitance at the other corners, which the function row allows. The start-up after a 100 us ramp is zero at every corner, because the outputs are settled when the ramp ends. The on-chip balance capacitor matches 1.0 pF on `sen`, and the gain falls by 0.58 % for each 0.1 pF added there (datasheet, capacitance on sen).
+The offset is the 3 sigma range of ten mismatch samples about their mean. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench runs `.noise` with the gain stage in amplify and in autozero and adds the integrator through the double sampling, the amplifier's noise at the output sample, and the sample that autozero stores. It also prints the part that the output common mode brings in through the input network (20 uV to 96 uV of these totals). The noise row runs at 125 C at each corner, so slow_hot and slow_cold give the same figure. The gain moves with the MIM capacitance at the other corners, which the function row allows. The start-up after a 100 us ramp is zero at every corner, because the outputs are settled when the ramp ends.
 
-The model's parameters come from block runs that the `model` bench makes at the same corner (the integrator with the bench sensor and the gain stage's load, the gain stage from a differential source, and `.noise`). Its gain is compared with the transistor channel run at -500 fF and +500 fF in the same bench, and it never reads the channel bench.
+The gain no longer depends on the capacitance that `sen` carries. Over a sensor base of 1.6 pF to 2.4 pF a side with 0.5 pF to 2.0 pF on `sen` it moves by 0.066 % at most (`sensor_range`), and a membrane sensor, whose C+ + C- grows by 236 fF at full scale, keeps the INL within 0.004 % of span (`membrane`). The trim step and DNL come from the six bit weights measured in the whole channel, and the self-test error is the largest departure of the 500 mV step at dC = 0 and at the far end of the range.
+
+The model's parameters come from block runs that the `model` bench makes at the same corner (the integrator with the bench sensor and the gain stage's load, the gain stage from a differential source, `.noise`, and an AC run of `holt_trim` for the trim and self-test weights). Its gain is compared with the transistor channel run at -500 fF and +500 fF in the same bench, and it never reads the channel bench.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | Failed checks of the sequencer bench | 0 | 0 | RTL and model in Icarus |
 | Frames checked whole | at least 64 | 67 | RTL and model in Icarus |
 | Unknown output bits after reset | 0 | 0 | RTL in Icarus |
-| Setup slack, slow corner (ns) | at least 0 | 103.388 | routed netlist, OpenSTA |
-| Hold slack, slow corner (ns) | at least 0 | 0.3817 | routed netlist, OpenSTA |
-| Setup slack, fast corner (ns) | at least 0 | 104.267 | routed netlist, OpenSTA |
-| Hold slack, fast corner (ns) | at least 0 | 0.0998 | routed netlist, OpenSTA |
+| Setup slack, slow corner (ns) | at least 0 | 103.373 | routed netlist, OpenSTA |
+| Hold slack, slow corner (ns) | at least 0 | 0.3711 | routed netlist, OpenSTA |
+| Setup slack, fast corner (ns) | at least 0 | 104.264 | routed netlist, OpenSTA |
+| Hold slack, fast corner (ns) | at least 0 | 0.0965 | routed netlist, OpenSTA |
 | Detailed-route violations | 0 | 0 | routed layout |
 
-The sequencer's bench runs the RTL and the model in Icarus over more than 64 frames, with four resets asserted in the middle of a frame. The flow is the stock OpenROAD flow on sg13g2_stdcell, timed after routing at the slow and fast Liberty corners with a 5 % derate.
+The sequencer's bench runs the RTL and the model in Icarus over more than 64 frames, with four resets asserted in the middle of a frame and trim and self-test settings written at random slots, torn writes across a frame capture among them. The flow is the stock OpenROAD flow on sg13g2_stdcell, timed after routing at the slow and fast Liberty corners with a 5 % derate.
 
-Every planted fault is caught: the reversed common-mode feedback by `pm_cmfb`, the crossed gain-stage inputs by `model_gain`, the early excitation edge by the sequencer bench, and the open unit of the OTA's input pair by LVS in the OTA's configuration. The drawn OTA passes DRC with no error and matches its schematic in LVS. It is 89.9 um by 116 um (10,426 um² in the same CI run), and its extraction carries 512 fF of wiring.
+Every planted fault is caught in the same run: the reversed common-mode feedback by `pm_cmfb`, the crossed gain-stage inputs by `model_gain`, the sign bit's trim group on `refp` by `trim_dnl`, both `inn` capacitors on `outp` by `gain_sensor_range`, the early excitation edge by the sequencer bench, and the open unit of the OTA's input pair by LVS in the OTA's configuration. The drawn OTA passes DRC with no error and matches its schematic in LVS. It is 89.9 um by 116 um (10,426 um² in the same CI run), and its extraction carries 512 fF of wiring.
 
-The blocks that see the integrator were also run at three crossings of the MOS and passive corners that the four sign-off corners do not reach (`make crossings`, recorded in `doc/crossings.rst`), and each met its row there.
+Every bench was also run at three crossings of the MOS and passive corners that the four sign-off corners do not reach (`make crossings`, recorded in `doc/crossings.rst`), and each figure met its row there.
 
 Open items, including every part of the specification that is not built, are listed in `signoff/pending`, which CI prints.
 
@@ -113,7 +124,7 @@ make sequencer-bench  # the sequencer's self-checking bench, in Icarus
 make sequencer-reset  # the reset test, in Icarus
 make sequencer-flow   # the sequencer through the stock OpenROAD flow, with its slack
 make crossings        # the block benches at the three corner crossings, outside CI
-make datasheet-runs   # gain against temperature, supply and the capacitance on sen
+make datasheet-runs   # gain against temperature, supply and the pad capacitance on sen
 make datasheet        # the datasheet's curves, from make signoff and make datasheet-runs
 make check            # unit tests, then signoff run on every configuration
 ```
@@ -122,7 +133,7 @@ make check            # unit tests, then signoff run on every configuration
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at the corners and with mismatch and judges each figure against the locked limits in `signoff/holt.limits.toml` and `signoff/holt_ota.limits.toml`. For the drawn OTA it also runs the kit's KLayout DRC, LVS with Magic and Netgen, and capacitance extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, which runs the benches at the corners and with mismatch and judges each figure against the locked limits in `signoff/holt.limits.toml` and `signoff/holt_ota.limits.toml` (the lock also holds `signoff/holt_amp.limits.toml` and `signoff/holt_bias.limits.toml`, whose blocks are not drawn yet). For the drawn OTA it also runs the kit's KLayout DRC, LVS with Magic and Netgen, and capacitance extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 It also needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, KLayout, Magic, Netgen, Yosys with its built-in slang front end, OpenROAD and OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and a Python with the `klayout` module for the layout scripts (`$PYTHON_EXE`, or python3 with the `klayout` package from PyPI). `make datasheet` also needs Matplotlib, which CI does not install because CI draws no curves.
 
@@ -134,9 +145,9 @@ It also needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icaru
 | `layout/` | the layout script of `holt_ota` and the script that draws layout pictures |
 | `rtl/` | the phase sequencer in SystemVerilog |
 | `model/` | the real-number model of the channel, its record testbench and the block decks of the `model` bench |
-| `bench/` | ngspice decks, the bench sensor, the `d_cosim` wrapper and the sequencer's Icarus benches |
+| `bench/` | ngspice decks, the bench and membrane sensors, the `d_cosim` wrapper and the sequencer's Icarus benches |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that runs and times it |
-| `tools/` | figures from waveforms, the model bench and its parameter extraction, the flow's figures and the datasheet's tables and curves |
+| `tools/` | figures from waveforms, the trim and model benches and the model's parameter extraction, the flow's figures and the datasheet's tables and curves |
 | `tests/` | tests of the tools, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the channel and the drawn OTA, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, which CI does not run |
