@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_figures as figures  # noqa: E402
 import model_figures  # noqa: E402
-from trim_figures import CODES, level, levels  # noqa: E402
+from trim_figures import CODES, level  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -217,9 +217,7 @@ def trim(results, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     for corner in CORNERS:
         path = os.path.join(run_folder(os.path.join(results, "spec", "model"), corner), "model", "model_trim_record.txt")
-        record = model_figures.read_record(path, model_figures.TRIM_COLUMNS)
-        table = levels(((int(code), int(up - down), float(delta)), vout) for code, up, down, delta, vout
-                       in zip(record["code"], record["st_p"], record["st_n"], record["delta_ff"], record["vout"]))
+        table = model_figures.trim_table(model_figures.read_record(path, model_figures.TRIM_COLUMNS))
         outputs = np.array([level(table, code=code) for code in CODES])
         codes = np.array(list(CODES))
         step = (outputs[-1] - outputs[0]) / (len(codes) - 1)

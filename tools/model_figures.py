@@ -72,11 +72,16 @@ def dr_db(delta, outputs):
     return 20 * math.log10(signal_rms / noise_rms), noise_rms
 
 
+def trim_table(record):
+    """Mean output of each setting and dC in the trim record, keyed as in trim_figures."""
+    test = record["st_p"] - record["st_n"]
+    return levels(((int(code), int(sign), float(delta)), vout) for code, sign, delta, vout
+                  in zip(record["code"], test, record["delta_ff"], record["vout"]))
+
+
 def trim_figures(record):
     """Mean step and DNL of the 64 codes at dC = 0, and the self-test's largest departure from 500 mV."""
-    test = record["st_p"] - record["st_n"]
-    table = levels(((int(code), int(sign), float(delta)), vout) for code, sign, delta, vout
-                   in zip(record["code"], test, record["delta_ff"], record["vout"]))
+    table = trim_table(record)
     step, dnl = steps_of(np.array([level(table, code=code) for code in CODES]))
     return {
         "trim_step_mv": step * 1e3,
