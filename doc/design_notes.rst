@@ -127,7 +127,8 @@ the self-test.
   before the trim (``signoff sim signoff/holt.toml channel --corner
   typical`` at commits 9e8c86f and 2c92e7a). With the latch and NMOS
   switches it has 265 MOS and costs 21 % to 24 % less than with
-  ``holt_shifter``, measured in pairs of runs started together.
+  ``holt_shifter``, measured in pairs of ``signoff sim`` channel runs at
+  typical started together, at commits 2c92e7a and 91914df.
 - The sequencer samples ``trim``, ``st`` and ``st_neg`` through a two-stage
   synchroniser at every frame start and takes a setting only when two
   successive samples agree, so a bus torn across a capture is never applied.
@@ -406,18 +407,19 @@ Unequal loads of the integrator outputs
    common-mode disturbance moved the outputs apart and c rose to 0.42. A
    3.3 pF capacitor from ``outp`` to vss holds c within 0.04 up to 30 MHz,
    and the total fell from 308 uV to 277 uV (noise bench at typical, with Cn
-   at five units).
+   at five units, scratch).
 
 Noise at one end of the sensor range
    Cn sized for exact k_n = k_p at typical left c at -0.42 at fast_cold with
    the 2.4 pF base and 2.0 pF pad, because the MIM corner moves k_p against
-   the fixed sensor, and the noise there was 427.5 uV. Half a unit more on Cn
+   the fixed sensor, and the noise there was 427.5 uV (scratch). Half a unit more on Cn
    centres c within +-0.32 over the corners and the range, and that case is
    now 379 uV.
 
 Common-mode noise of the OTA
    The output common-mode deviation, weighted by the double sampling, is
-   515 uV rms at typical and 125 C. Its largest sources are the devices that
+   515 uV rms at typical and 125 C (per-device contributions of the noise
+   bench at commit 0bed461). Its largest sources are the devices that
    bias the OTA's folding sources (331 uV from ``xnbp`` and 219 uV from
    ``xdbp`` in the extracted netlist), and the sense resistors give only
    about 65 uV. The common-mode term at ``vout`` is therefore 147 uV to
@@ -437,7 +439,7 @@ Loop breaks in the asymmetric network
 Held nodes of the loop and noise benches
    One 10 GOhm resistor from ``inn`` to ``outp`` closed a differential loop
    through ``inn`` at 10 Hz, and the loop at ``inp`` read a low-frequency
-   gain of 2.5 instead of 310. It is split into one resistor to each output.
+   gain of 2.5 instead of 310 (scratch). It is split into one resistor to each output.
    With 10 GOhm and 20 GOhm holds, junction leakage at 125 C lifted the
    inputs by 0.4 V, the amplify operating point failed and Vod sat at 0.85 V.
    ``ota_loop`` now holds them with 1 GOhm and 2 GOhm. In the noise bench two
@@ -466,11 +468,14 @@ Length of CI
    not the cause, a clock made in the digital domain gave the same count).
    The bench now runs three transients side by side (bits 0 to 2, bits 3 to 5
    and the self-test, 9 frames each, each with its own code 0), and a corner
-   takes 136 s instead of about 270 s.
+   takes 136 s instead of about 270 s (``signoff sim signoff/holt.toml trim
+   --corner typical`` at commit 63466da, against the trim runs of ``.ci/run``
+   at commit 2b8c3b1).
 
 Self-test on the old network
    With the trim and self-test capacitors on ``inp`` and the old symmetric
-   network, the self-test step was 4.5 % low at typical and 7.4 % at
+   network (trim bench at commit 91914df), the self-test step was 4.5 % low
+   at typical and 7.4 % at
    fast_cold, and the channel gain low by the same fraction, because the
    inputs were no longer balanced. The input common-mode hold removed it.
 
@@ -495,7 +500,8 @@ Model with the new network
    The model's charge gain had been fitted from a test charge into ``inn``
    as (Q/Cf)(1 - (Cx_p - Cx_n)/(Cx_p + Cx_n + 2 Cf)). With the new network a
    charge into ``inn`` no longer says anything about the signal path, and the
-   model bench stopped on an input capacitance of 4815 pF. The model now
+   model bench stopped on an input capacitance of 4815 pF (model bench at
+   typical at commit 0bed461). The model now
    follows Vod = 2 Q/Cfb with Cfb taken from the sensor's charge in the
    integrator run, and the test charge is gone.
 

@@ -210,7 +210,8 @@ each fault, the change it made to the design and the run that now covers it.
        ``holt_static_shifter``, driven from the sequencer without buffers,
        and the trim switches are NMOS alone. The channel went from 321 to
        265 MOS, 21 % to 24 % less CPU per simulated microsecond than with
-       ``holt_shifter`` and transmission gates.
+       ``holt_shifter`` and transmission gates (paired channel runs at
+       typical at commits 2c92e7a and 91914df).
      - CI time of the clean-clone run (24 min 33 s on 8 cores at commit 65bad90, against 32 min 4 s at commit 2b8c3b1 with a single 20-frame trim bench).
    * - R19
      - A trim bus written from -1 to 0 while the capture edge falls inside
