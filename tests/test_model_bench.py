@@ -186,11 +186,13 @@ def test_trim_record_with_a_code_missing_fails(tmp_path):
         read_record(str(garbled), TRIM_COLUMNS)
 
 
-# BENCH COMMAND
+# BENCH COMMANDS
+# The model and trim benches run their decks through model_bench.simulate.
 
-def test_bench_outside_signoff_prints_no_figure():
+@pytest.mark.parametrize("command", ["model_bench.py", "trim_bench.py"])
+def test_bench_outside_signoff_prints_no_figure(command):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "model_bench.py")], cwd=ROOT,
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", command)], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout

@@ -97,11 +97,3 @@ def test_a_bit_in_no_run_fails():
     with pytest.raises(WaveformError, match="code 8"):
         bit_weights([low])
 
-
-def test_trim_bench_outside_signoff_prints_no_figure():
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "trim_bench.py")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert " = " not in result.stdout
-    assert result.stderr.startswith("error:")
