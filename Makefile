@@ -29,13 +29,16 @@ sequencer-reset:
 	iverilog -g2012 -Wall -s sequencer_reset_tb -o $(SIM_DIR)/sequencer_reset_tb.vvp $(RTL) bench/sequencer_reset_tb.sv
 	vvp -n $(SIM_DIR)/sequencer_reset_tb.vvp
 
-layout: build/gds/holt_ota.gds
+# Drawn blocks, each from its own script
+DRAWN = holt_ota
 
-build/gds/holt_ota.gds: layout/holt_ota.py ip/holt_ota.sp
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py ip/%.sp
 	mkdir -p $(dir $@)
-	$(LAYOUT_PYTHON) layout/holt_ota.py $@
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
-layout-png: doc/holt_ota_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
 doc/holt_ota_layout.png: build/gds/holt_ota.gds layout/layout_png.py
 	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 640 820

@@ -3,38 +3,10 @@ import os
 import re
 import sys
 
-# KIT PCELLS
-# The kit's PCell code imports pya, which klayout.db stands in for.
-KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
+from kit import Drawing, ROOT, db, um, write_gds
 
-import klayout.db as db
-
-sys.modules.setdefault("pya", db)
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "ip", "holt_ota.sp")
 CELL = "holt_ota"
-
-# LAYERS (sg13g2.map and sg13g2.lyp)
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-}
 
 # DEVICE SIZES (um, equal to ip/holt_ota.sp)
 # name: (type, total width, length, fingers)
@@ -184,49 +156,6 @@ TGO_MARGIN = 0.8
 IMPLANT_MARGIN = 0.5
 
 
-def um(value):
-    return int(round(value * 1000))
-
-
-class Drawing:
-    def __init__(self, layout):
-        self.layout = layout
-        self.cell = layout.create_cell(CELL)
-        self.library = db.Library.library_by_name("SG13_dev")
-        if self.library is None:
-            raise SystemExit("SG13_dev library did not register")
-        self.layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-    def rect(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.layers[layer]).insert(
-            db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-    def pin(self, net, x1, y1, x2, y2):
-        self.rect("Metal3.pin", x1, y1, x2, y2)
-        for layer in ("Metal3.pin", "Metal3.text"):
-            text = db.Text(net, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2)))
-            self.cell.shapes(self.layers[layer]).insert(text)
-
-    def pcell(self, name, params, x, y):
-        variant = self.layout.create_cell(name, "SG13_dev", params)
-        if variant is None:
-            raise SystemExit(f"PCell {name} not found")
-        self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(um(x), um(y))))
-        return variant
-
-    def via(self, bottom, top, x, y, rows=1):
-        self.pcell("via_stack", {"b_layer": bottom, "t_layer": top,
-                                 "vn_columns": 1, "vn_rows": rows}, x, y)
-
-    def active_box(self, variant):
-        box = db.Box()
-        iterator = variant.begin_shapes_rec(self.layout.layer(*LAYERS["Activ"]))
-        while not iterator.at_end():
-            box += iterator.shape().bbox().transformed(iterator.trans())
-            iterator.next()
-        return box
-
-
 def micron(text):
     scale = {"u": 1.0, "n": 1e-3, "": 1e6}
     match = re.fullmatch(r"([0-9.]+)([un]?)", text)
@@ -297,7 +226,7 @@ def build(layout):
     check_schematic()
     check_units()
     check_centroids()
-    draw = Drawing(layout)
+    draw = Drawing(layout, CELL)
 
     # CHANNEL AND ROW HEIGHTS
     row_heights = []
@@ -465,11 +394,7 @@ def main():
         raise SystemExit("usage: holt_ota.py OUT.gds")
     layout = db.Layout()
     build(layout)
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
-    options.write_context_info = False
-    layout.write(sys.argv[1], options)
+    write_gds(layout, sys.argv[1])
 
 
 if __name__ == "__main__":
