@@ -28,7 +28,7 @@ vdc dc 0 0
 xsensor exp exn sen dc 0 holt_sensor base={sen_base} pad_sen={sen_pad}
 
 * CHANNEL
-xchannel vdd vddd 0 rst az amp exh exl 0 0 0 0 0 0 0 0 vcm vex exp exn sen vout holt_channel $ trim code 0, self-test off
+xchannel vdd vddd 0 rst az amp exh exl 0 0 0 0 0 0 0 0 0 0 0 0 vddd vcm vex exp exn sen vout holt_channel $ trim code 0, self-test off, gain code 16
 cload vout 0 5p
 
 * COMMON-MODE PROBE

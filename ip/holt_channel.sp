@@ -1,5 +1,5 @@
 .subckt holt_channel vdd vddd vss rst az amp exh exl trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
-+ st_p st_n vcm vex exp exn sen vout
++ st_p st_n gain_q0 gain_q1 gain_q2 gain_q3 gain_q4 vcm vex exp exn sen vout
 
 * PHASE BUFFERS AT VDDD
 xbuf_rst rst_buf rst vddd vss sg13g2_buf_2
@@ -15,7 +15,7 @@ xshift_amp amp_buf amp_h amp_hb vddd vdd vss holt_shifter
 xshift_exh exh_buf exh_h exh_hb vddd vdd vss holt_shifter
 xshift_exl exl_buf exl_h exl_hb vddd vdd vss holt_shifter
 
-* STATIC SHIFTERS FOR TRIM AND SELF-TEST
+* STATIC SHIFTERS FOR TRIM, SELF-TEST AND GAIN
 * These change only in the reset phase, so they are driven from the sequencer without buffers.
 xshift_t0 trim_q0 t0 t0_b vddd vdd vss holt_static_shifter
 xshift_t1 trim_q1 t1 t1_b vddd vdd vss holt_static_shifter
@@ -25,6 +25,11 @@ xshift_t4 trim_q4 t4 t4_b vddd vdd vss holt_static_shifter
 xshift_t5 trim_q5 t5 t5_b vddd vdd vss holt_static_shifter
 xshift_stp st_p stp stp_b vddd vdd vss holt_static_shifter
 xshift_stn st_n stn stn_b vddd vdd vss holt_static_shifter
+xshift_g0 gain_q0 g0 g0_b vddd vdd vss holt_static_shifter
+xshift_g1 gain_q1 g1 g1_b vddd vdd vss holt_static_shifter
+xshift_g2 gain_q2 g2 g2_b vddd vdd vss holt_static_shifter
+xshift_g3 gain_q3 g3 g3_b vddd vdd vss holt_static_shifter
+xshift_g4 gain_q4 g4 g4_b vddd vdd vss holt_static_shifter
 
 * BIAS
 xbias vdd vss isrc_ota isnk_ota isrc_amp bias_loop bias_loop holt_bias

@@ -8,6 +8,7 @@ module holt_sequencer (
     input  logic [5:0] trim, // offset trim code, two's complement, static
     input  logic st,         // self-test on, static
     input  logic st_neg,     // self-test lowers vout, static
+    input  logic [4:0] gain, // gain trim code, 16 untrimmed, static
     output logic rst,        // integrator reset
     output logic az,         // gain-stage autozero
     output logic amp,        // gain-stage amplify
@@ -16,7 +17,8 @@ module holt_sequencer (
     output logic valid,      // output valid, sampled on its fall
     output logic [5:0] trim_q,  // trim code applied to the analog side
     output logic st_p,       // self-test capacitor on refp, raises vout
-    output logic st_n        // self-test capacitor on refn, lowers vout
+    output logic st_n,       // self-test capacitor on refn, lowers vout
+    output logic [4:0] gain_q   // gain code applied to the analog side
 );
 
   // SLOT TABLE
@@ -108,25 +110,28 @@ module holt_sequencer (
     end
   end
 
-  // TRIM AND SELF-TEST
+  // TRIM, SELF-TEST AND GAIN
   // The static inputs pass a two-stage synchroniser and are sampled at every
   // frame start. A setting is taken only when two successive samples agree,
   // so a bus caught in the middle of a write is never applied, and it reaches
   // the analog side in ApplySlot, so each step of a capacitor's bottom plate
-  // goes through the closed reset switch.
-  logic [7:0] setting_meta;
-  logic [7:0] setting_sync;
-  logic [7:0] setting_sample;
-  logic [7:0] setting_agreed;
+  // goes through the closed reset switch and the autozeroed gain stage.
+  // Reset leaves the gain at code 16, the untrimmed ratio.
+  localparam logic [12:0] SettingReset = {5'd16, 8'd0};
+
+  logic [12:0] setting_meta;
+  logic [12:0] setting_sync;
+  logic [12:0] setting_sample;
+  logic [12:0] setting_agreed;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      setting_meta   <= 8'd0;
-      setting_sync   <= 8'd0;
-      setting_sample <= 8'd0;
-      setting_agreed <= 8'd0;
+      setting_meta   <= SettingReset;
+      setting_sync   <= SettingReset;
+      setting_sample <= SettingReset;
+      setting_agreed <= SettingReset;
     end else begin
-      setting_meta <= {trim, st, st_neg};
+      setting_meta <= {gain, trim, st, st_neg};
       setting_sync <= setting_meta;
       if (frame_start) begin
         setting_sample <= setting_sync;
@@ -149,8 +154,12 @@ module holt_sequencer (
       trim_q <= 6'd0;
       st_p   <= 1'b0;
       st_n   <= 1'b0;
+      gain_q <= SettingReset[12:8];
     end else if (start_or_run && (slot_next == 5'(ApplySlot) || slot_next == 5'(TestSlot))) begin
-      if (slot_next == 5'(ApplySlot)) trim_q <= setting_agreed[7:2];
+      if (slot_next == 5'(ApplySlot)) begin
+        trim_q <= setting_agreed[7:2];
+        gain_q <= setting_agreed[12:8];
+      end
       st_p <= test_up & ~st_n;
       st_n <= test_down & ~st_p;
     end
