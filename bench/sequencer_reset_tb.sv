@@ -28,16 +28,19 @@ module sequencer_reset_tb;
   end
 
   // SEQUENCER
-  // The static inputs hold a known setting from the start, with a self-test
-  // and a negative code, so the setting path is taken after each release.
+  // The static inputs hold a known setting from the start, with a self-test,
+  // a negative code and a gain code other than the reset one, so the setting
+  // path is taken after each release.
   localparam logic [5:0] Trim = 6'b100101;
+  localparam logic [4:0] Gain = 5'b00111;
 
   logic rst, az, amp, exh, exl, valid;
   logic [5:0] trim_q;
   logic st_p, st_n;
-  logic [13:0] outputs;
+  logic [4:0] gain_q;
+  logic [18:0] outputs;
 
-  assign outputs = {rst, az, amp, exh, exl, valid, trim_q, st_p, st_n};
+  assign outputs = {rst, az, amp, exh, exl, valid, trim_q, st_p, st_n, gain_q};
 
   holt_sequencer sequencer (
       .clk      (clk),
@@ -46,6 +49,7 @@ module sequencer_reset_tb;
       .trim     (Trim),
       .st       (1'b1),
       .st_neg   (1'b1),
+      .gain     (Gain),
       .rst      (rst),
       .az       (az),
       .amp      (amp),
@@ -54,7 +58,8 @@ module sequencer_reset_tb;
       .valid    (valid),
       .trim_q   (trim_q),
       .st_p     (st_p),
-      .st_n     (st_n)
+      .st_n     (st_n),
+      .gain_q   (gain_q)
   );
 
   // RESET
@@ -78,12 +83,12 @@ module sequencer_reset_tb;
   task automatic count_unknowns(input string moment);
     int found;
     found = 0;
-    for (int i = 0; i < 14; i++)
+    for (int i = 0; i < 19; i++)
       if ($isunknown(outputs[i])) found++;
     if (found > 0) begin
       unknowns += found;
-      $display("UNKNOWN at %0.4f us (%s): rst az amp exh exl valid are %b, trim_q st_p st_n are %b", $realtime / 1000.0,
-               moment, outputs[13:8], outputs[7:0]);
+      $display("UNKNOWN at %0.4f us (%s): rst az amp exh exl valid are %b, trim_q st_p st_n gain_q are %b",
+               $realtime / 1000.0, moment, outputs[18:13], outputs[12:0]);
     end
   endtask
 

@@ -51,6 +51,14 @@ module sequencer_tb;
   localparam real ToleranceShare  = 0.04;
   localparam real TrimStepFf      = 2.0;
   localparam real SelfTestFf      = 250.0;
+  localparam real GainStepShare   = 1.0 / 128.0;  // of the gain at code 16, for each gain code
+
+  // SETTING BITS
+  // A setting is {gain, trim, st, st_neg}, and what it applies is {gain_q, trim_q, st_p, st_n}.
+  localparam int SettingBits = 13;
+  localparam int SettingValues = 1 << SettingBits;
+  typedef logic [SettingBits-1:0] setting_t;
+  localparam setting_t ResetSetting = {5'd16, 8'd0};
 
   // PHASE BITS
   localparam int Rst = 5, Az = 4, Amp = 3, Exh = 2, Exl = 1, Valid = 0;
@@ -77,18 +85,20 @@ module sequencer_tb;
   logic [5:0] trim = 6'd0;
   logic st = 1'b0;
   logic st_neg = 1'b0;
+  logic [4:0] gain = 5'd16;
   logic rst, az, amp, exh, exl, valid;
   logic [5:0] trim_q;
   logic st_p, st_n;
+  logic [4:0] gain_q;
   logic [5:0] phases;
-  logic [7:0] setting;
-  logic [7:0] applied;
+  setting_t setting;
+  setting_t applied;
   real delta_c_ff = 0.0;
   real vout;
 
   assign phases  = {rst, az, amp, exh, exl, valid};
-  assign setting = {trim, st, st_neg};
-  assign applied = {trim_q, st_p, st_n};
+  assign setting = {gain, trim, st, st_neg};
+  assign applied = {gain_q, trim_q, st_p, st_n};
 
   holt_sequencer sequencer (
       .clk      (clk),
@@ -97,6 +107,7 @@ module sequencer_tb;
       .trim     (trim),
       .st       (st),
       .st_neg   (st_neg),
+      .gain     (gain),
       .rst      (rst),
       .az       (az),
       .amp      (amp),
@@ -105,7 +116,8 @@ module sequencer_tb;
       .valid    (valid),
       .trim_q   (trim_q),
       .st_p     (st_p),
-      .st_n     (st_n)
+      .st_n     (st_n),
+      .gain_q   (gain_q)
   );
 
   holt_channel_model channel (
@@ -117,6 +129,7 @@ module sequencer_tb;
       .trim_q    (trim_q),
       .st_p      (st_p),
       .st_n      (st_n),
+      .gain_q    (gain_q),
       .delta_c_ff(delta_c_ff),
       .vout      (vout)
   );
@@ -144,8 +157,8 @@ module sequencer_tb;
   int release_writes = 0;
 
   int writing = 0;
-  logic [7:0] write_from;
-  logic [7:0] write_to;
+  setting_t write_from;
+  setting_t write_to;
 
   function automatic string phase_name(input int index);
     case (index)
@@ -202,15 +215,18 @@ module sequencer_tb;
   endfunction
 
   // SETTINGS
-  // A setting is {trim, st, st_neg}, and what it applies is {trim_q, st_p, st_n}.
-  function automatic logic [7:0] applied_of(input logic [7:0] value);
-    return {value[7:2], value[1] & ~value[0], value[1] & value[0]};
+  function automatic setting_t applied_of(input setting_t value);
+    return {value[12:2], value[1] & ~value[0], value[1] & value[0]};
   endfunction
 
-  function automatic real added_ff(input logic [7:0] outputs);
+  function automatic real added_ff(input setting_t outputs);
     int code;
     code = $signed(outputs[7:2]);
     return TrimStepFf * code + (outputs[1] ? SelfTestFf : 0.0) - (outputs[0] ? SelfTestFf : 0.0);
+  endfunction
+
+  function automatic real gain_share(input setting_t outputs);
+    return 1.0 + GainStepShare * (int'(outputs[12:8]) - 16);
   endfunction
 
   // BENCH STATE
@@ -235,25 +251,25 @@ module sequencer_tb;
   // held is the setting of the last capture since reset, and target the last
   // one that two successive captures agreed on. taken lists every value that
   // may be applied since reset.
-  logic [7:0] captured;
-  logic [7:0] held;
-  logic [7:0] target = 8'd0;
+  setting_t captured;
+  setting_t held;
+  setting_t target = ResetSetting;
   bit  capture_seen = 1'b0;
   bit  capture_pending = 1'b0;
   bit  have_held = 1'b0;
   bit  agreed_now = 1'b0;
-  bit  taken [0:255];
-  logic [7:0] last_checked = 8'd0;
+  bit  taken [0:SettingValues-1];
+  setting_t last_checked = ResetSetting;
 
   task automatic forget_captures();
     capture_seen    = 1'b0;
     capture_pending = 1'b0;
     have_held       = 1'b0;
     agreed_now      = 1'b0;
-    target          = 8'd0;
-    last_checked    = 8'd0;
-    for (int i = 0; i < 256; i++) taken[i] = 1'b0;
-    taken[0] = 1'b1;
+    target          = ResetSetting;
+    last_checked    = ResetSetting;
+    for (int i = 0; i < SettingValues; i++) taken[i] = 1'b0;
+    taken[ResetSetting] = 1'b1;
   endtask
 
   initial forget_captures();
@@ -268,8 +284,9 @@ module sequencer_tb;
     if (phases !== ResetState)
       fail("reset state", $sformatf("rst az amp exh exl valid are %b as rst_n falls", phases));
     reset_checks++;
-    if (applied !== 8'd0)
-      fail("reset clear", $sformatf("trim_q st_p st_n are %b %b %b as rst_n falls", trim_q, st_p, st_n));
+    if (applied !== ResetSetting)
+      fail("reset clear", $sformatf("gain_q trim_q st_p st_n are %b %b %b %b as rst_n falls",
+                                    gain_q, trim_q, st_p, st_n));
   end
 
   always @(posedge rst_n) begin
@@ -374,7 +391,8 @@ module sequencer_tb;
         fail("slot table", $sformatf("slot %0d: rst az amp exh exl valid are %b, expected %b",
                                      plan_slot, phases, expected));
       if ($isunknown(applied))
-        fail("setting", $sformatf("slot %0d: trim_q st_p st_n are %b %b %b", plan_slot, trim_q, st_p, st_n));
+        fail("setting", $sformatf("slot %0d: gain_q trim_q st_p st_n are %b %b %b %b", plan_slot, gain_q, trim_q,
+                                  st_p, st_n));
       if (plan_slot == 1) reached_slot_one = 1'b1;
       if (plan_slot == ImbalanceSlot && rst === 1'b1) delta_c_ff = frame_imbalance_ff(plan_frame, st_p, st_n);
       if (plan_slot == CheckSlot) check_setting();
@@ -383,8 +401,8 @@ module sequencer_tb;
       if (phases !== ResetState)
         fail("reset state", $sformatf("rst az amp exh exl valid are %b with %s", phases,
                                       state == InReset ? "rst_n low" : "no frame since release"));
-      if (applied !== 8'd0)
-        fail("reset clear", $sformatf("trim_q st_p st_n are %b %b %b with %s", trim_q, st_p, st_n,
+      if (applied !== ResetSetting)
+        fail("reset clear", $sformatf("gain_q trim_q st_p st_n are %b %b %b %b with %s", gain_q, trim_q, st_p, st_n,
                                       state == InReset ? "rst_n low" : "no frame since release"));
     end
 
@@ -434,10 +452,11 @@ module sequencer_tb;
   task automatic check_setting();
     setting_checks++;
     if (!taken[applied])
-      fail("setting", $sformatf("trim_q st_p st_n are %b, never held at two successive captures", applied));
+      fail("setting", $sformatf("gain_q trim_q st_p st_n are %b, never held at two successive captures",
+                                applied));
     else if (applied !== applied_of(target))
       fail(agreed_now ? "setting late" : "setting",
-           $sformatf("trim_q st_p st_n are %b, expected %b", applied, applied_of(target)));
+           $sformatf("gain_q trim_q st_p st_n are %b, expected %b", applied, applied_of(target)));
     if (applied !== last_checked) new_settings++;
     last_checked = applied;
   endtask
@@ -450,7 +469,7 @@ module sequencer_tb;
   // never a setting is the open pair between the two selects of a sign change.
   real test_up_fall = -1.0e9;
   real test_down_fall = -1.0e9;
-  logic [7:0] last_applied = 8'd0;
+  setting_t last_applied = ResetSetting;
 
   always begin
     @(applied);
@@ -458,10 +477,10 @@ module sequencer_tb;
     check_change($realtime - SettleNs);
   end
 
-  function automatic bit select_break(input logic [7:0] value, input logic [7:0] previous);
-    logic [7:0] wanted;
+  function automatic bit select_break(input setting_t value, input setting_t previous);
+    setting_t wanted;
     wanted = applied_of(target);
-    return value === {wanted[7:2], 2'b00} && previous[1:0] != 2'b00 && wanted[1:0] != 2'b00
+    return value === {wanted[12:2], 2'b00} && previous[1:0] != 2'b00 && wanted[1:0] != 2'b00
            && wanted[1:0] != previous[1:0];
   endfunction
 
@@ -475,10 +494,10 @@ module sequencer_tb;
     if (state != PowerUp && rst_n === 1'b1 && applied !== last_applied) begin
       change_checks++;
       if (at != last_clock_rise)
-        fail("setting edge", "trim_q, st_p or st_n changed between slot-clock edges");
+        fail("setting edge", "gain_q, trim_q, st_p or st_n changed between slot-clock edges");
       if (rst !== 1'b1 || exl !== 1'b1 || rise_at[Rst] == at || rise_at[Exl] == at)
-        fail("setting window", $sformatf("trim_q st_p st_n changed to %b %b %b with rst %b, exl %b",
-                                         trim_q, st_p, st_n, rst, exl));
+        fail("setting window", $sformatf("gain_q trim_q st_p st_n changed to %b %b %b %b with rst %b, exl %b",
+                                         gain_q, trim_q, st_p, st_n, rst, exl));
       if (st_p === 1'b1 && st_n === 1'b1) fail("self-test select", "st_p and st_n are high together");
       if (up_rose && test_down_fall > at - EdgeNs)
         fail("self-test select", "st_p rises within one edge time of the fall of st_n");
@@ -486,7 +505,7 @@ module sequencer_tb;
         fail("self-test select", "st_n rises within one edge time of the fall of st_p");
       if (select_break(applied, last_applied)) sign_swaps++;
       else if (!taken[applied])
-        fail("setting", $sformatf("trim_q st_p st_n changed to %b, never held at two successive captures",
+        fail("setting", $sformatf("gain_q trim_q st_p st_n changed to %b, never held at two successive captures",
                                   applied));
     end
     last_applied = applied;
@@ -557,17 +576,19 @@ module sequencer_tb;
   end
 
   // OUTPUT
-  // The setting adds its own imbalance to the sensor's.
+  // The setting adds its own imbalance to the sensor's, and the gain code
+  // scales the whole.
   always @(negedge valid) begin
-    real input_ff, ideal, limit;
+    real input_ff, gain, ideal, limit;
     if (state == Running && rst_n === 1'b1) begin
       vout_checks++;
       input_ff = delta_c_ff + added_ff(applied);
-      ideal    = CommonModeV + GainVPerFf * input_ff;
-      limit    = ToleranceV + ToleranceShare * GainVPerFf * (input_ff < 0.0 ? -input_ff : input_ff);
+      gain     = GainVPerFf * gain_share(applied);
+      ideal    = CommonModeV + gain * input_ff;
+      limit    = ToleranceV + ToleranceShare * gain * (input_ff < 0.0 ? -input_ff : input_ff);
       if (vout - ideal > limit || ideal - vout > limit)
-        fail("vout", $sformatf("%.4f V at %.0f fF with %.0f fF set, %.1f mV from %.4f V, limit %.1f mV",
-                               vout, delta_c_ff, added_ff(applied), (vout - ideal) * 1.0e3, ideal,
+        fail("vout", $sformatf("%.4f V at %.0f fF with %.0f fF set at gain code %0d, %.1f mV from %.4f V, limit %.1f mV",
+                               vout, delta_c_ff, added_ff(applied), applied[12:8], (vout - ideal) * 1.0e3, ideal,
                                limit * 1.0e3));
       if (st_p === 1'b1) test_up_frames++;
       if (st_n === 1'b1) test_down_frames++;
@@ -628,11 +649,11 @@ module sequencer_tb;
     return random_state % range;
   endfunction
 
-  function automatic logic [7:0] other_value(input logic [7:0] value, input int least_bits);
-    logic [7:0] candidate;
-    candidate = 8'(draw(256));
+  function automatic setting_t other_value(input setting_t value, input int least_bits);
+    setting_t candidate;
+    candidate = setting_t'(draw(SettingValues));
     for (int tries = 0; tries < 16 && $countones(candidate ^ value) < least_bits; tries++)
-      candidate = 8'(draw(256));
+      candidate = setting_t'(draw(SettingValues));
     if ($countones(candidate ^ value) < least_bits) candidate = ~value;
     return candidate;
   endfunction
@@ -653,25 +674,26 @@ module sequencer_tb;
 
   // Each changing bit moves at its own instant, from late_at for the bits in
   // late and from early_at for the others, up to spread ns after it.
-  task automatic write_setting(input logic [7:0] value, input logic [7:0] late,
+  task automatic write_setting(input setting_t value, input setting_t late,
                                input real early_at, input real late_at, input real spread);
-    real when [0:7];
-    bit  due [0:7];
+    real when [0:SettingBits-1];
+    bit  due [0:SettingBits-1];
     int  next;
     writing++;
     write_from = setting;
     write_to   = value;
-    for (int i = 0; i < 8; i++) begin
+    for (int i = 0; i < SettingBits; i++) begin
       when[i] = clear_of_rise((late[i] ? late_at : early_at) + spread * draw(1000) / 1000.0);
       due[i]  = value[i] !== setting[i];
     end
-    for (int step = 0; step < 8; step++) begin
+    for (int step = 0; step < SettingBits; step++) begin
       next = -1;
-      for (int i = 0; i < 8; i++)
+      for (int i = 0; i < SettingBits; i++)
         if (due[i] && (next < 0 || when[i] < when[next])) next = i;
       if (next >= 0) begin
         if (when[next] > $realtime) #(when[next] - $realtime);
-        if (next >= 2) trim[next - 2] = value[next];
+        if (next >= 8) gain[next - 8] = value[next];
+        else if (next >= 2) trim[next - 2] = value[next];
         else if (next == 1) st = value[1];
         else st_neg = value[0];
         due[next] = 1'b0;
@@ -680,15 +702,15 @@ module sequencer_tb;
     writing--;
   endtask
 
-  task automatic write_soon(input logic [7:0] value, input int most_slots);
+  task automatic write_soon(input setting_t value, input int most_slots);
     repeat (draw(most_slots + 1)) @(negedge clk);
     wait (!reset_window);
-    write_setting(value, 8'd0, $realtime + draw(100), $realtime, ScatterNs);
+    write_setting(value, '0, $realtime + draw(100), $realtime, ScatterNs);
   endtask
 
   // The bits in late move after the capture that follows the next frame edge,
   // the others before it.
-  task automatic write_across_capture(input logic [7:0] value, input logic [7:0] late);
+  task automatic write_across_capture(input setting_t value, input setting_t late);
     real capture_at;
     @(posedge clk_frame);
     if (reset_window) return;
@@ -697,21 +719,22 @@ module sequencer_tb;
   endtask
 
   // Both writes are caught as +31 (011111): -1 to 0 with bit 5 early, and
-  // 0 to -1 with bit 5 late. Any other code is first written to 0.
+  // 0 to -1 with bit 5 late. Any other code is first written to 0. The gain
+  // code and the self-test stay as they are.
   task automatic write_sign_across_capture();
     if (trim === 6'b111111)
-      write_across_capture({6'b000000, setting[1:0]}, 8'b0111_1100);
+      write_across_capture({setting[12:8], 6'b000000, setting[1:0]}, 13'b00000_0111_1100);
     else if (trim === 6'b000000)
-      write_across_capture({6'b111111, setting[1:0]}, 8'b1000_0000);
+      write_across_capture({setting[12:8], 6'b111111, setting[1:0]}, 13'b00000_1000_0000);
     else
-      write_soon({6'b000000, setting[1:0]}, 8);
+      write_soon({setting[12:8], 6'b000000, setting[1:0]}, 8);
   endtask
 
   task automatic write_across_any_capture();
-    logic [7:0] value, late;
+    setting_t value, late;
     value = other_value(setting, 2);
-    late  = 8'(draw(256)) & (value ^ setting);
-    if (late == 8'd0 || late == (value ^ setting)) late = (value ^ setting) & ((value ^ setting) - 8'd1);
+    late  = setting_t'(draw(SettingValues)) & (value ^ setting);
+    if (late == '0 || late == (value ^ setting)) late = (value ^ setting) & ((value ^ setting) - 1'b1);
     write_across_capture(value, late);
   endtask
 
@@ -721,25 +744,25 @@ module sequencer_tb;
     repeat (3) begin
       @(posedge clk_frame);
       #(HalfSlotNs * (4 + draw(50)));
-      if (!reset_window) write_setting(other_value(setting, 1), 8'd0, $realtime, $realtime, ScatterNs);
+      if (!reset_window) write_setting(other_value(setting, 1), '0, $realtime, $realtime, ScatterNs);
     end
   endtask
 
   initial begin : setting_writes
-    logic [7:0] value;
+    setting_t value;
     int kind;
     @(posedge rst_n);
 
     // Opening cases: both torn codes of -1 and 0, then a self-test sign change.
-    write_soon({6'b111111, 2'b00}, 8);
+    write_soon({5'd16, 6'b111111, 2'b00}, 8);
     repeat (2) @(posedge clk_frame);
     write_sign_across_capture();
     repeat (2) @(posedge clk_frame);
     write_sign_across_capture();
     repeat (2) @(posedge clk_frame);
-    write_soon({6'd5, 2'b10}, 16);
+    write_soon({5'd16, 6'd5, 2'b10}, 16);
     repeat (2) @(posedge clk_frame);
-    write_soon({6'd5, 2'b11}, 16);
+    write_soon({5'd16, 6'd5, 2'b11}, 16);
     repeat (2) @(posedge clk_frame);
 
     for (int w = 0; w < RandomWrites; w++) begin
@@ -749,13 +772,13 @@ module sequencer_tb;
       end else if (kind < 35) begin
         write_across_any_capture();
       end else if (kind < 60) begin
-        write_soon(8'(draw(256)), 3 * Slots);
+        write_soon(setting_t'(draw(SettingValues)), 3 * Slots);
       end else if (kind < 75) begin
-        repeat (2 + draw(2)) write_soon(8'(draw(256)), 6);
+        repeat (2 + draw(2)) write_soon(setting_t'(draw(SettingValues)), 6);
       end else if (kind < 85) begin
         write_each_frame();
       end else begin
-        value = 8'(draw(256));
+        value = setting_t'(draw(SettingValues));
         write_soon(value, 8);
         write_soon(value, 8);
       end
@@ -774,12 +797,12 @@ module sequencer_tb;
       #(10.0 + draw(40));
       wait (writing == 0);
       if (rst_n === 1'b0) begin
-        write_setting(8'(draw(256)), 8'd0, $realtime, $realtime, 30.0);
+        write_setting(setting_t'(draw(SettingValues)), '0, $realtime, $realtime, 30.0);
         if (rst_n === 1'b0) reset_writes++;
         if (rst_n === 1'b0) @(posedge rst_n);
       end
       repeat (1 + draw(4)) @(negedge clk);
-      write_setting(8'(draw(256)), 8'd0, $realtime, $realtime, 30.0);
+      write_setting(setting_t'(draw(SettingValues)), '0, $realtime, $realtime, 30.0);
       release_writes++;
       reset_window = 1'b0;
     end

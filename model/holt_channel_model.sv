@@ -26,7 +26,17 @@ module holt_channel_model #(
 
     // GAIN STAGE
     // The inverse loop gain is a quadratic in the swing s = vout - vcm.
-    parameter real StageRatio         = 2.0,       // C1 / C2
+    parameter real StageRatio         = 2.0,       // C1 / C2 at gain code 16
+
+    // GAIN TRIM
+    // C1 at gain code 0 and the weight of each bit, as shares of C1 at code 16.
+    parameter real GainFixedShare     = 0.875,
+    parameter real GainBit0Share      = 0.0078125,
+    parameter real GainBit1Share      = 0.015625,
+    parameter real GainBit2Share      = 0.03125,
+    parameter real GainBit3Share      = 0.0625,
+    parameter real GainBit4Share      = 0.125,
+
     parameter real InverseLoopGain    = 3.27e-4,   // 1/T at s = 0
     parameter real InverseLoopSlope   = -1.36e-5,  // per V of s
     parameter real InverseLoopCurve   = 3.94e-5,   // per V^2 of s
@@ -46,6 +56,7 @@ module holt_channel_model #(
     input  logic rst, az, amp, exh, exl,   // phases from holt_sequencer, high = switch closed / plates excited
     input  logic [5:0] trim_q,             // trim code from holt_sequencer
     input  logic st_p, st_n,               // self-test toward higher and lower vout
+    input  logic [4:0] gain_q,             // gain code from holt_sequencer
     input  real  delta_c_ff,               // sensor imbalance in fF, changed only while rst is high
     output real  vout                      // channel output in V, valid at any time it is read
 );
@@ -142,11 +153,20 @@ module holt_channel_model #(
     noise  = NoiseUv * 1.0e-6 * gaussian();
   end
 
+  // GAIN CODE
+  // The code selects C1 units on both sides, so the ratio follows C1.
+  real ratio;
+
+  always @*
+    ratio = StageRatio * (GainFixedShare + (gain_q[0] ? GainBit0Share : 0.0) + (gain_q[1] ? GainBit1Share : 0.0)
+                        + (gain_q[2] ? GainBit2Share : 0.0) + (gain_q[3] ? GainBit3Share : 0.0)
+                        + (gain_q[4] ? GainBit4Share : 0.0));
+
   // CLOSED-LOOP TRANSFER
   // s = (C1/C2) Vd / (1 + 1/T(s)). Three passes solve it to far below 1 uV.
   function automatic real amplify(input real difference);
     real ideal, swing, inverse;
-    ideal = StageRatio * difference;
+    ideal = ratio * difference;
     swing = ideal;
     repeat (3) begin
       inverse = InverseLoopGain + InverseLoopSlope * swing + InverseLoopCurve * swing * swing;

@@ -31,8 +31,10 @@ module holt_channel_model_tb #(
   logic [5:0] trim = 6'd0;
   logic st = 1'b0;
   logic st_neg = 1'b0;
+  logic [4:0] gain = 5'd16;
   logic [5:0] trim_q;
   logic st_p, st_n;
+  logic [4:0] gain_q;
 
   holt_sequencer sequencer (
       .clk      (clk),
@@ -41,6 +43,7 @@ module holt_channel_model_tb #(
       .trim     (trim),
       .st       (st),
       .st_neg   (st_neg),
+      .gain     (gain),
       .rst      (rst),
       .az       (az),
       .amp      (amp),
@@ -49,7 +52,8 @@ module holt_channel_model_tb #(
       .valid    (valid),
       .trim_q   (trim_q),
       .st_p     (st_p),
-      .st_n     (st_n)
+      .st_n     (st_n),
+      .gain_q   (gain_q)
   );
 
   // MODELS
@@ -60,13 +64,13 @@ module holt_channel_model_tb #(
 
   holt_channel_model #(`HOLT_MODEL_PARAMETERS, .NoiseUv(0.0)) sweep_model (
       .rst(rst), .az(az), .amp(amp), .exh(exh), .exl(exl),
-      .trim_q(6'd0), .st_p(1'b0), .st_n(1'b0),
+      .trim_q(6'd0), .st_p(1'b0), .st_n(1'b0), .gain_q(5'd16),
       .delta_c_ff(sweep_ff), .vout(sweep_vout)
   );
 
   holt_channel_model #(`HOLT_MODEL_PARAMETERS, .NoiseUv(NoiseUv), .NoiseSeed(NoiseSeed)) sine_model (
       .rst(rst), .az(az), .amp(amp), .exh(exh), .exl(exl),
-      .trim_q(6'd0), .st_p(1'b0), .st_n(1'b0),
+      .trim_q(6'd0), .st_p(1'b0), .st_n(1'b0), .gain_q(5'd16),
       .delta_c_ff(sine_ff), .vout(sine_vout)
   );
 
@@ -82,7 +86,7 @@ module holt_channel_model_tb #(
 
   holt_channel_model #(`HOLT_MODEL_PARAMETERS, .NoiseUv(0.0)) trim_model (
       .rst(rst), .az(az), .amp(amp), .exh(exh), .exl(exl),
-      .trim_q(trim_q), .st_p(st_p), .st_n(st_n),
+      .trim_q(trim_q), .st_p(st_p), .st_n(st_n), .gain_q(gain_q),
       .delta_c_ff(trim_ff), .vout(trim_vout)
   );
 
