@@ -14,7 +14,8 @@ module holt_channel_model_tb #(
     parameter real NoiseUv      = `HOLT_MODEL_NOISE_UV,
     parameter int  NoiseSeed    = `HOLT_MODEL_SEED,
     parameter string RecordFile = "model_record.txt",
-    parameter string TrimRecordFile = "model_trim_record.txt"
+    parameter string TrimRecordFile = "model_trim_record.txt",
+    parameter string GainRecordFile = "model_gain_record.txt"
 );
 
   // CLOCKS AND RESET
@@ -107,11 +108,23 @@ module holt_channel_model_tb #(
     endcase
   endfunction
 
+  // GAIN CODES
+  // After the trim record, the same model takes every gain code from 0 to 31 through the
+  // sequencer, at -500 fF and then +500 fF, with the trim code at 0.
+  localparam int GainCodes = 32;
+
+  function automatic logic [4:0] gain_input(input int index);
+    if (index >= 0 && index < GainCodes) return 5'(index);
+    return 5'd16;
+  endfunction
+
   // STIMULUS
   // The inputs change 500 ns after rst rises, well inside the reset phase.
   localparam int TrimFrames = 2 * TrimSettings + 2;
+  localparam int GainFrames = 2 * GainCodes + 2;
+  localparam int SettingFrames = TrimFrames + GainFrames;
   localparam int LongestRecord = (SweepPoints > SineFrames) ? SweepPoints : SineFrames;
-  localparam int Frames = WarmupFrames + ((LongestRecord > TrimFrames) ? LongestRecord : TrimFrames);
+  localparam int Frames = WarmupFrames + ((LongestRecord > SettingFrames) ? LongestRecord : SettingFrames);
 
   int frame = 0;
 
@@ -130,9 +143,14 @@ module holt_channel_model_tb #(
     #500;
     sweep_ff = sweep_at(frame - WarmupFrames);
     sine_ff  = sine_at(frame - WarmupFrames);
-    if ((frame - WarmupFrames) % 2 == 0)
+    if ((frame - WarmupFrames) % 2 == 0) begin
       {trim, st, st_neg} = setting_inputs((frame - WarmupFrames) / 2);
-    trim_ff = setting_ff((frame - WarmupFrames - 2) / 2);
+      gain = gain_input((frame - WarmupFrames - TrimFrames) / 2);
+    end
+    if (frame - WarmupFrames < TrimFrames)
+      trim_ff = setting_ff((frame - WarmupFrames - 2) / 2);
+    else
+      trim_ff = ((frame - WarmupFrames - TrimFrames) % 2 == 0) ? -FullScaleFf : FullScaleFf;
   end
 
   // SETTLING OF THE SWEEP
@@ -156,6 +174,7 @@ module holt_channel_model_tb #(
   // RECORD
   int record;
   int trim_record;
+  int gain_record;
 
   initial begin
     record = $fopen(RecordFile, "w");
@@ -170,6 +189,12 @@ module holt_channel_model_tb #(
       $finish;
     end
     $fdisplay(trim_record, "frame code st_p st_n delta_ff vout");
+    gain_record = $fopen(GainRecordFile, "w");
+    if (gain_record == 0) begin
+      $display("ERROR: cannot open %s", GainRecordFile);
+      $finish;
+    end
+    $fdisplay(gain_record, "frame code delta_ff vout");
   end
 
   always @(negedge valid) begin
@@ -179,10 +204,13 @@ module holt_channel_model_tb #(
     if (frame >= WarmupFrames && frame < WarmupFrames + TrimFrames)
       $fdisplay(trim_record, "%0d %0d %0d %0d %.6f %.9f", frame - WarmupFrames, $signed(trim_q), st_p, st_n,
                 trim_ff, trim_vout);
+    if (frame >= WarmupFrames + TrimFrames + 2 && frame < WarmupFrames + SettingFrames)
+      $fdisplay(gain_record, "%0d %0d %.6f %.9f", frame - WarmupFrames, gain_q, trim_ff, trim_vout);
     frame++;
     if (frame == Frames) begin
       $fclose(record);
       $fclose(trim_record);
+      $fclose(gain_record);
       $display("frames = %0d", frame - WarmupFrames);
       $finish;
     end

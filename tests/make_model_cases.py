@@ -184,6 +184,18 @@ def trim_record(name, raised, test_steps):
             handle.write(f"{index} {code} {st_p} {st_n} {delta:.6f} {level:.9f}\n")
 
 
+def gain_record(name, share, bent):
+    """Every gain code at -500 fF and +500 fF, the gain at code k being 2.0 mV/fF (1 + share (k - 16)),
+    with the codes in bent 1 % lower."""
+    with open(os.path.join(CASES, name), "w") as handle:
+        handle.write(MARK)
+        handle.write("frame code delta_ff vout\n")
+        for code in range(32):
+            gain = 2.0e-3 * (1 + share * (code - 16)) * (0.99 if code in bent else 1.0)
+            for offset, delta in enumerate((-500.0, 500.0)):
+                handle.write(f"{2 * code + offset} {code} {delta:.6f} {VCM + gain * delta:.9f}\n")
+
+
 def main():
     integrator()
     integrator(swapped=True)
@@ -199,6 +211,9 @@ def main():
 
     # self-test toward the wrong side
     trim_record("model_trim_reversed.txt", {}, (-0.5, -0.5, 0.5, 0.5))
+
+    # gain codes in steps of 1/128, one code bent
+    gain_record("model_gain_codes.txt", 1 / 128, {7})
 
 
 if __name__ == "__main__":

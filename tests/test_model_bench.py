@@ -13,7 +13,8 @@ CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from channel_figures import WaveformError, read_waveform  # noqa: E402
-from model_figures import TRIM_COLUMNS, figures, read_record, trim_figures  # noqa: E402
+from model_figures import GAIN_COLUMNS, TRIM_COLUMNS, figures, gain_code_figures, gain_codes, read_record, \
+    trim_figures  # noqa: E402
 from model_parameters import (INTEGRATOR_COLUMNS, STAGE_COLUMNS, ExtractionError,  # noqa: E402
                               charge_gain_v_per_ff, gain_stage_parameters, input_step_mv,
                               integrator_parameters, log_figure, parameter_include)
@@ -117,7 +118,8 @@ def test_include_rejects_a_value_that_is_not_finite():
 # FIGURES
 
 def test_figures_of_a_known_record():
-    values = figures(case("model_record.txt"), case("model_endpoints.txt"), case("model_trim_a.txt"))
+    values = figures(case("model_record.txt"), case("model_endpoints.txt"), case("model_trim_a.txt"),
+                     case("model_gain_codes.txt"))
     assert values["gain_model_mv_ff"] == pytest.approx(2.0, abs=1e-6)
     assert values["gain_transistor_mv_ff"] == pytest.approx(1.9, abs=1e-6)
     assert values["gain_error_pct"] == pytest.approx(100 * 0.1 / 1.9, abs=1e-4)
@@ -128,7 +130,8 @@ def test_figures_of_a_known_record():
 
 
 def test_reversed_transistor_channel_fails_the_gain():
-    values = figures(case("model_record.txt"), case("model_endpoints_reversed.txt"), case("model_trim_a.txt"))
+    values = figures(case("model_record.txt"), case("model_endpoints_reversed.txt"), case("model_trim_a.txt"),
+                     case("model_gain_codes.txt"))
     assert values["gain_transistor_mv_ff"] == pytest.approx(-2.0, abs=1e-6)
     assert values["gain_error_pct"] == pytest.approx(200.0, abs=1e-3)
 
@@ -184,6 +187,36 @@ def test_trim_record_with_a_code_missing_fails(tmp_path):
     garbled.write_text("".join(lines[:21]) + "19 x 0 0 0.0 1.5\n" + "".join(lines[22:]))
     with pytest.raises(WaveformError, match="not numeric"):
         read_record(str(garbled), TRIM_COLUMNS)
+
+
+# GAIN CODES
+
+def test_gain_codes_of_a_known_record():
+    record = read_record(case("model_gain_codes.txt"), GAIN_COLUMNS)
+    gains = gain_codes(record)
+    assert gains[16] == pytest.approx(2.0, rel=1e-9)
+    assert gains[7] == pytest.approx(2.0 * (1 - 9 / 128) * 0.99, rel=1e-9)
+    values = gain_code_figures(record)
+    assert values["gain_code0_pct"] == pytest.approx(-12.5, abs=1e-6)
+    assert values["gain_code31_pct"] == pytest.approx(100 * 15 / 128, abs=1e-6)
+    assert values["gain_step_pct"] == pytest.approx(100 / 128, rel=1e-6)
+
+
+def test_gain_record_with_a_code_or_an_end_missing_fails(tmp_path):
+    with open(case("model_gain_codes.txt")) as handle:
+        lines = handle.readlines()
+    short = tmp_path / "short.txt"
+    short.write_text("".join(line for line in lines if line.split()[1] != "31"))
+    with pytest.raises(WaveformError, match="code 31"):
+        gain_codes(read_record(str(short), GAIN_COLUMNS))
+    one_end = tmp_path / "one_end.txt"
+    one_end.write_text("".join(line for line in lines if not line.startswith("11 ")))
+    with pytest.raises(WaveformError, match="code 5 at \\+500"):
+        gain_codes(read_record(str(one_end), GAIN_COLUMNS))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("".join(lines[:10]) + "8 4 -500.0 x\n" + "".join(lines[11:]))
+    with pytest.raises(WaveformError, match="not numeric"):
+        read_record(str(garbled), GAIN_COLUMNS)
 
 
 # BENCH COMMANDS

@@ -136,7 +136,8 @@ def main(argv=None):
         parameters = extract(work)
         record = run_model(root, work, parameter_include(parameters, noise_uv, seed))
         values = figures(record, os.path.join(work, "channel", "channel_endpoints.txt"),
-                         os.path.join(os.path.dirname(record), "model_trim_record.txt"))
+                         os.path.join(os.path.dirname(record), "model_trim_record.txt"),
+                         os.path.join(os.path.dirname(record), "model_gain_record.txt"))
         values["input_step_mv"] = input_step_mv(
             read_waveform(os.path.join(work, "integrator", "integrator.txt"), INTEGRATOR_COLUMNS))
     except (BenchError, ExtractionError, WaveformError, OSError, ValueError) as error:

@@ -14,6 +14,9 @@ from trim_figures import CODES, level, levels, selftest_error_pct, steps_of  # n
 
 RECORD_COLUMNS = ["frame", "sweep_ff", "sweep_v", "sweep_settle_ns", "sine_ff", "sine_v"]
 TRIM_COLUMNS = ["frame", "code", "st_p", "st_n", "delta_ff", "vout"]
+GAIN_COLUMNS = ["frame", "code", "delta_ff", "vout"]
+GAIN_CODES = range(32)
+UNTRIMMED_CODE = 16
 ENDPOINT_COLUMNS = ["time", "v(vout)", "v(valid)", "v(dc)"]
 WARMUP_FRAMES = 2
 SINE_FIT_DEGREE = 7
@@ -90,13 +93,40 @@ def trim_figures(record):
     }
 
 
+def gain_codes(record):
+    """Endpoint gain in mV/fF of each gain code, from its frames at -500 fF and +500 fF."""
+    gains = []
+    for code in GAIN_CODES:
+        ends = []
+        for end in (-FULL_SCALE_FF, FULL_SCALE_FF):
+            rows = (record["code"] == code) & (record["delta_ff"] == end)
+            if not np.any(rows):
+                raise WaveformError(f"the gain record has no frame of code {code} at {end:+.0f} fF")
+            ends.append(float(np.mean(record["vout"][rows])))
+        gains.append((ends[1] - ends[0]) / (2 * FULL_SCALE_FF) * 1e3)
+    return np.array(gains)
+
+
+def gain_code_figures(record):
+    """Gain at the ends of the code range and the mean step, in % of the gain at code 16."""
+    gains = gain_codes(record)
+    untrimmed = gains[UNTRIMMED_CODE]
+    if untrimmed <= 0:
+        raise WaveformError(f"the gain at code {UNTRIMMED_CODE} is not positive")
+    return {
+        "gain_code0_pct": (gains[0] / untrimmed - 1) * 100,
+        "gain_code31_pct": (gains[-1] / untrimmed - 1) * 100,
+        "gain_step_pct": (gains[-1] - gains[0]) / (len(gains) - 1) / untrimmed * 100,
+    }
+
+
 def gain_error_pct(model_gain, transistor_gain):
     if transistor_gain == 0:
         raise WaveformError("the transistor channel has zero gain")
     return abs(model_gain - transistor_gain) / abs(transistor_gain) * 100
 
 
-def figures(record_path, endpoints_path, trim_path):
+def figures(record_path, endpoints_path, trim_path, gain_path):
     record = read_record(record_path)
     model_gain, model_inl = sweep_figures(record["sweep_ff"], record["sweep_v"])
     dynamic_range, noise_rms = dr_db(record["sine_ff"], record["sine_v"])
@@ -115,6 +145,7 @@ def figures(record_path, endpoints_path, trim_path):
         "noise_model_uv": noise_rms * 1e6,
     }
     values.update(trim_figures(read_record(trim_path, TRIM_COLUMNS)))
+    values.update(gain_code_figures(read_record(gain_path, GAIN_COLUMNS)))
     return values
 
 
@@ -123,9 +154,10 @@ def main(argv=None):
     parser.add_argument("record", help="record of holt_channel_model_tb")
     parser.add_argument("endpoints", help="wrdata file of the transistor channel at -500 and +500 fF")
     parser.add_argument("trim", help="trim record of holt_channel_model_tb")
+    parser.add_argument("gain", help="gain-code record of holt_channel_model_tb")
     args = parser.parse_args(argv)
     try:
-        values = figures(args.record, args.endpoints, args.trim)
+        values = figures(args.record, args.endpoints, args.trim, args.gain)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
