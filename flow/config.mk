@@ -20,9 +20,9 @@ export CORE_AREA = 20.16 22.68 120.48 124.74
 export MAKE_TRACKS = $(DESIGN_DIR)/tracks.tcl
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 holds on the clock too. The 58 flip-flops make
-# 16 sink clusters, and with buffers 100 um apart the root drove all 16 alone.
-# Buffers every 40 um add a level of four between them.
+# Liberty's fanout limit of 8 holds on the clock too. With 58 flip-flops in 16
+# sink clusters and buffers 100 um apart, the root drove all 16 alone. Buffers
+# every 40 um add a level between them. The gain code brought 83 flip-flops.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 40
 

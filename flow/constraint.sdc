@@ -9,7 +9,7 @@ set_timing_derate -early 0.95 -cell_delay -net_delay
 set_timing_derate -late 1.05 -cell_delay -net_delay
 
 # INPUTS
-set asynchronous [get_ports {clk_frame rst_n trim[*] st st_neg}]
+set asynchronous [get_ports {clk_frame rst_n trim[*] st st_neg gain[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $asynchronous
 
@@ -33,7 +33,7 @@ set_output_delay -clock clk -min 0 $phases
 # discharges the shifter's latch node from vdd, which draws about 110 fF worth
 # of charge at vddd (39 fF on the rise), so each carries 130 fF with its wire.
 # They keep the output delay of the phases.
-set settings [get_ports {trim_q[*] st_p st_n}]
+set settings [get_ports {trim_q[*] st_p st_n gain_q[*]}]
 set_load 0.130 $settings
 set_output_delay -clock clk -max 20 $settings
 set_output_delay -clock clk -min 0 $settings

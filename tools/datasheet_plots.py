@@ -235,6 +235,23 @@ def trim(results, out):
     save(figure, os.path.join(out, "datasheet_trim.png"), results)
 
 
+# GAIN CODES OF THE MODEL
+
+def gain_codes(results, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        path = os.path.join(run_folder(os.path.join(results, "spec", "model"), corner), "model", "model_gain_record.txt")
+        gains = model_figures.gain_codes(model_figures.read_record(path, model_figures.GAIN_COLUMNS))
+        axes.plot(list(model_figures.GAIN_CODES), gains, ".-", color=COLOURS[corner], label=corner)
+        print(f"model gain at {corner}: code 0 {gains[0]:.4f}, code 16 {gains[16]:.4f}, code 31 {gains[-1]:.4f} mV/fF")
+    axes.axhline(2.0, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("gain code")
+    axes.set_ylabel("gain (mV/fF)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, os.path.join(out, "datasheet_gain_codes.png"), results)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("results", help="out folder of signoff run signoff/holt.toml")
@@ -248,6 +265,7 @@ def main(argv=None):
         gain(args.results, args.sweeps, args.out)
         pad(args.results, args.sweeps)
         trim(args.results, args.out)
+        gain_codes(args.results, args.out)
     except figures.WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
