@@ -16,7 +16,7 @@ from channel_figures import WaveformError, read_waveform  # noqa: E402
 from model_figures import GAIN_COLUMNS, TRIM_COLUMNS, figures, gain_code_figures, gain_codes, read_record, \
     trim_figures  # noqa: E402
 from model_parameters import (INTEGRATOR_COLUMNS, STAGE_COLUMNS, ExtractionError,  # noqa: E402
-                              charge_gain_v_per_ff, gain_stage_parameters, input_step_mv,
+                              charge_gain_v_per_ff, gain_code_parameters, gain_stage_parameters, input_step_mv,
                               integrator_parameters, log_figure, parameter_include)
 
 
@@ -113,6 +113,34 @@ def test_include_rejects_a_value_that_is_not_finite():
         parameter_include({"FeedbackPf": math.nan}, 250.0, 1)
     with pytest.raises(ExtractionError):
         parameter_include({"FeedbackPf": 3.3}, -1.0, 1)
+
+
+# GAIN CODE
+
+GAIN_LOG = """c1_pf = 4.0
+c1_code0_pf = 3.5
+c1_bit0_pf = 3.53
+c1_bit1_pf = 3.5625
+c1_bit2_pf = 3.625
+c1_bit3_pf = 3.75
+"""
+
+
+def test_gain_code_shares_of_a_known_log():
+    values = gain_code_parameters(GAIN_LOG)
+    assert values["GainFixedShare"] == pytest.approx(0.875, rel=1e-12)
+    assert values["GainBit0Share"] == pytest.approx(0.03 / 4.0, rel=1e-9)
+    assert values["GainBit1Share"] == pytest.approx(1 / 64, rel=1e-9)
+    assert values["GainBit2Share"] == pytest.approx(1 / 32, rel=1e-9)
+    assert values["GainBit3Share"] == pytest.approx(1 / 16, rel=1e-9)
+    assert values["GainBit4Share"] == pytest.approx(1 / 8, rel=1e-9)
+
+
+def test_gain_code_log_with_a_bit_missing_or_shrinking_fails():
+    with pytest.raises(ExtractionError, match="c1_bit2_pf"):
+        gain_code_parameters(GAIN_LOG.replace("c1_bit2_pf = 3.625\n", ""))
+    with pytest.raises(ExtractionError, match="does not grow"):
+        gain_code_parameters(GAIN_LOG.replace("c1_bit3_pf = 3.75", "c1_bit3_pf = 3.45"))
 
 
 # FIGURES

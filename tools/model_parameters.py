@@ -251,6 +251,25 @@ def trim_parameters(text):
     return {name: log_figure(text, figure) for name, figure in TRIM_WEIGHTS.items()}
 
 
+# GAIN CODE
+# The gain-stage run measures C1 at code 16 (c1_pf, bit 4 alone), at code 0 and with each
+# of the lower bits alone.
+GAIN_BITS = 5
+
+
+def gain_code_parameters(text):
+    """C1 at code 0 and each bit's weight, as shares of C1 at code 16, from the gain-stage run's log."""
+    base = log_figure(text, "c1_code0_pf")
+    alone = [log_figure(text, f"c1_bit{bit}_pf") for bit in range(GAIN_BITS - 1)] + [log_figure(text, "c1_pf")]
+    untrimmed = alone[-1]
+    weights = [value - base for value in alone]
+    if not base > 0 or any(weight <= 0 for weight in weights):
+        raise ExtractionError(f"C1 does not grow with every gain bit: {base} pF at code 0, {alone} pF")
+    parameters = {"GainFixedShare": base / untrimmed}
+    parameters.update({f"GainBit{bit}Share": weight / untrimmed for bit, weight in enumerate(weights)})
+    return parameters
+
+
 # LOG FIGURES
 
 def log_figure(text, name):
@@ -294,6 +313,7 @@ def extract(folder):
     parameters = integrator_parameters(integrator)
     parameters.update(trim_parameters(trim_log))
     parameters.update(gain_stage_parameters(stage, log_figure(stage_log, "c1_pf"), log_figure(stage_log, "c2_pf")))
+    parameters.update(gain_code_parameters(stage_log))
     return parameters
 
 
