@@ -23,9 +23,9 @@ xm7 vout isrc vss vss sg13_hv_nmos w=180u l=2u ng=36   $ 18x the diode, 0.2 V sa
 * A larger Rz puts the zero under the crossing, which lifts the loop bandwidth and the
 * sampled noise with it. 1.65 kohm keeps the zero near the second pole.
 xrz n1 nc vss rppd w=1u l=6.3u                         $ 1.65 kohm
-xcc nc vout cap_cmim w=109.5u l=109.5u                 $ 18 pF
-
-* WIRING
-xwn1 n1 vss cparasitic c=20f                           $ Miller node route
-xwout vout vss cparasitic c=30f                        $ output route to the network and the sampler
+* Four equal units, because MIM.g allows at most 5625 um^2 a device
+xcc1 nc vout cap_cmim w=54.75u l=54.75u                $ 4.5 pF each, 18 pF in all
+xcc2 nc vout cap_cmim w=54.75u l=54.75u
+xcc3 nc vout cap_cmim w=54.75u l=54.75u
+xcc4 nc vout cap_cmim w=54.75u l=54.75u
 .ends holt_amp
