@@ -1,4 +1,6 @@
 Gain-stage amplifier loop gain in autozero and amplify
+.include $ROOT/ip/holt_bias.sp
+.include $ROOT/ip/holt_gain_network.sp
 
 * One copy of the stage for each configuration and each injection, so that
 * a single AC run holds all four solutions of the double injection.
