@@ -44,7 +44,7 @@ doc/holt_ota_layout.png: build/gds/holt_ota.gds layout/layout_png.py
 	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 640 820
 
 doc/holt_amp_layout.png: build/gds/holt_amp.gds layout/layout_png.py
-	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 900 450
+	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 520 840
 
 SEQUENCER_GDS = build/flow/results/ihp-sg13g2/holt_sequencer/base/6_final.gds
 

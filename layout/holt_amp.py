@@ -55,7 +55,7 @@ PORTS = "vp vn vout isrc vdd vss".split()
 # Metal4 trunks right of the rows. vp and vn only ever run in C1, which holds no
 # track of vout, n1 or nc. Right of the trunks, the zero resistor stands on the
 # n1 track of C4, and its far end climbs to TopMetal1 and the top plates of the
-# Miller capacitor, a 2 x 2 array over the rows. Its bottom plates are one Metal5
+# Miller capacitor, a 2 x 2 array above the rows. Its bottom plates are one Metal5
 # sheet, fed from the top of the vout trunk.
 
 # ROWS
