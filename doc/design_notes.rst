@@ -561,3 +561,69 @@ of common-mode margin, and leaves the channel figures where they were. These
 runs are of the channel before the input common-mode hold. ``holt_ota`` did
 not change with it, and every bench of the present channel simulates its
 extraction.
+
+Drawn gain-stage amplifier
+--------------------------
+
+``holt_amp`` is drawn by ``layout/holt_amp.py`` in the same style as the OTA
+(``doc/holt_amp_layout.png``). Four device rows sit at the bottom with a
+routing channel under each, and the Miller capacitor is placed above the top
+channel as a 2 x 2 array of MIM units.
+
+- The input pair is one row of four-finger units in the order ABBAABBA with a
+  dummy at each end. The tail runs in the row above with its reference diode
+  in the middle, and the output sink has a row of its own.
+- The mirror load shares the PMOS row with the output device. It is ABBAABBA
+  as well, and both groups have dummies at their ends.
+- ``vp`` and ``vn`` run only in the channel just above the pair, which holds
+  no track of ``vout``, ``n1`` or ``nc``. The zero resistor stands right of the
+  trunks on the ``n1`` track of the top channel, and its far end climbs to
+  TopMetal1 and the top plates. The bottom plates are one Metal5 sheet fed
+  from the top of the ``vout`` trunk.
+- MIM.g allows at most 5625 um^2 a device, so Cc is four units of 54.75 um
+  square in the schematic and the layout alike.
+
+The cell is 116.7 um by 189.2 um (22,085 um^2) and holds 735.5 fF of wiring
+(``signoff run signoff/holt_amp.toml`` at commit 0089892, SIGNOFF PASS). Most
+of it is on ``vout`` (242 fF, 137 fF of it to vss), ``isrc`` (177 fF) and
+``n1`` (103 fF), against the 50 fF that the schematic had estimated on
+``vout`` and ``n1``. The extraction has no coupling from ``vout`` or
+``nc`` to either input. Each input has about 9 fF to ``tail`` and 9 fF to its
+own drain, equal on the two sides within 0.3 fF.
+
+Loop margin of ``amp_loop`` on the schematic without wire loads (``signoff
+sim signoff/holt_amp.toml amp_loop --schematic --corner CORNER``) and on the
+extracted amplifier (``signoff run signoff/holt_amp.toml``), both at commit
+0089892 on 2026-12-23. The crossing is that of the autozero loop.
+
+=========  ================  ================  ==================  ==================
+Corner     Margin, schem.    Margin, extr.     Crossing, schem.    Crossing, extr.
+=========  ================  ================  ==================  ==================
+typical    102.07 deg        101.63 deg        8.71 MHz            8.65 MHz
+slow_hot   92.66 deg         92.22 deg         5.23 MHz            5.20 MHz
+slow_cold  108.88 deg        108.43 deg        9.54 MHz            9.46 MHz
+fast_cold  106.31 deg        105.93 deg        13.35 MHz           13.24 MHz
+=========  ================  ================  ==================  ==================
+
+The row asks for 50 deg, and the wiring costs under 0.5 deg. The channel at
+typical with both the OTA and the amplifier extracted (``signoff sim
+signoff/holt.toml channel --corner typical`` at commit 0089892) gives a gain of
+1.9913 mV/fF, an INL of 0.0013 % of span and 0.774 us of settling, against
+1.9917 mV/fF, 0.0012 % and 0.769 us with the amplifier's schematic and its
+wire loads (``.ci/run`` at commit 65bad90).
+
+The first ``signoff run`` of the drawn amplifier passed DRC and LVS, so no
+rule or mismatch had to be fixed. Two things were found on the way.
+
+Floor plan of the amplifier
+   The first floor plan put the capacitor array beside the rows, which are
+   only about 70 um tall, and the cell took 26,303 um^2 (``signoff run
+   signoff/holt_amp.toml`` on the working tree before commit 211a7ad). The
+   array is now placed above the rows, and the margins moved by less than
+   0.01 deg.
+
+Resistor body in the extraction
+   Magic gives the body of the rppd resistor a node of its own with 1.1 fF to
+   vss and about 0.1 fF to each end, which sign-off ties to ground through
+   1e15 ohm. It is left as extracted, because it carries no current and its
+   load is far below that of ``n1``.
