@@ -30,7 +30,7 @@ sequencer-reset:
 	vvp -n $(SIM_DIR)/sequencer_reset_tb.vvp
 
 # Drawn blocks, each from its own script
-DRAWN = holt_ota
+DRAWN = holt_ota holt_bias
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -42,6 +42,9 @@ layout-png: $(DRAWN:%=doc/%_layout.png)
 
 doc/holt_ota_layout.png: build/gds/holt_ota.gds layout/layout_png.py
 	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 640 820
+
+doc/holt_bias_layout.png: build/gds/holt_bias.gds layout/layout_png.py
+	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 800 640
 
 SEQUENCER_GDS = build/flow/results/ihp-sg13g2/holt_sequencer/base/6_final.gds
 

@@ -1,4 +1,7 @@
 Bias generator start-up on a supply ramp
+.include $ROOT/ip/holt_ota.sp
+.include $ROOT/ip/holt_caps.sp
+.include $ROOT/ip/holt_amp.sp
 
 * SUPPLY RAMP
 vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})

@@ -10,7 +10,7 @@
 * the bias_loop bench can open it at the follower's gate.
 xmp_master  drain_master gate_p vdd vdd sg13_hv_pmos w=6u l=5u ng=3      $ 3 uA, 1 uA a unit
 xmpc_master gate_p casc_p drain_master vdd sg13_hv_pmos w=12u l=1u ng=3  $ cascode, wide for headroom
-xmn_follow  gate_p loop_gate ref vss sg13_hv_nmos w=20u l=1u ng=2        $ wide, low gate voltage for headroom
+xmn_follow  gate_p loop_gate ref vss sg13_hv_nmos w=20u l=1u ng=5        $ wide, low gate voltage for headroom; 4 um fingers as in its row
 xr_ref      ref vss vss rppd w=0.5e-6 l=790e-6                          $ 1.18 V at 2.94 uA
 
 xmp_mirror  drain_mirror gate_p vdd vdd sg13_hv_pmos w=6u l=5u ng=3
@@ -50,11 +50,5 @@ xmp_amp     drain_amp gate_p vdd vdd sg13_hv_pmos w=20u l=5u ng=10        $ 10 u
 xmpc_amp    isrc_amp casc_p drain_amp vdd sg13_hv_pmos w=40u l=1u ng=10
 xmn_sink    drain_sink ref vss vss sg13_hv_nmos w=10u l=15u ng=10         $ 10 uA sunk
 xmnc_sink   isnk_ota casc_n drain_sink vss sg13_hv_nmos w=40u l=1u ng=10
-
-* WIRING
-xc_ref      ref vss cparasitic c=20f                                    $ long resistor routing
-xc_gate_p   gate_p vss cparasitic c=30f                                 $ runs to both output mirrors
-xc_casc_p   casc_p vss cparasitic c=30f
-xc_casc_n   casc_n vss cparasitic c=20f
 
 .ends holt_bias
