@@ -70,21 +70,23 @@ CAPACITOR = ("xc_comp", "loop", "vss", 30, 30)
 PORTS = "vdd vss isrc_ota isnk_ota isrc_amp loop loop_gate".split()
 
 # FLOORPLAN
-# Bottom to top, with routing channels C0..C6 between the device rows:
+# The resistor and the capacitor stand in a column on the left. The device rows, bottom
+# to top, with routing channels C0..C7 between them:
 #   C0  sources and drains of N1
-#   N1  NMOS mirror, first half: xmn_sink, xmn_ref and xmn_cp interdigitated
+#   N1  NMOS mirror, first third: xmn_sink, xmn_ref and xmn_cp interdigitated
 #   C1  gates of N1, sources and drains of N2
-#   N2  NMOS mirror, second half
+#   N2  NMOS mirror, second third
 #   C2  gates of N2, sources and drains of N3
-#   N3  NMOS cascodes, follower, start-up devices, casc_n diode
-#   C3  gates of N3, sources and drains of P1 (NWell from here up)
+#   N3  NMOS mirror, last third
+#   C3  gates of N3, sources and drains of N4, both plates of the capacitor
+#   N4  NMOS cascodes, follower, start-up devices, casc_n diode
+#   C4  gates of N4, sources and drains of P1, both ends of the resistor (NWell from here up)
 #   P1  PMOS cascodes, casc_p diode, start-up pull-up
-#   C4  gates of P1, sources and drains of P2
+#   C5  gates of P1, sources and drains of P2
 #   P2  PMOS mirror, first half: master, mirror, xmp_cn and both outputs
-#   C5  gates of P2, sources and drains of P3
+#   C6  gates of P2, sources and drains of P3
 #   P3  PMOS mirror, second half
-#   C6  gates of P3, both ends of the resistor, both plates of the capacitor
-#   R   the resistor as equal straight rppd segments in series, then the capacitor
+#   C7  gates of P3
 # As in the OTA, sources and drains go down on Metal2 and gates go up on Metal4, each
 # channel carries one horizontal Metal3 track per net, and nets in more than one
 # channel join on Metal4 trunks right of the rows. Each row has a tap strip along its
@@ -92,18 +94,15 @@ PORTS = "vdd vss isrc_ota isnk_ota isrc_amp loop loop_gate".split()
 
 # ROWS
 # Each group is a list of units (instance, fingers); "D" is a dummy of the group's
-# finger size with every terminal on the rail. The mirrors are split over two rows
-# each, with every unit of one finger, so that each row is centred on its own.
+# finger size with every terminal on the rail. The mirrors are spread over rows of
+# one-finger units, and every device of more than one unit is centred in its row.
 SINK, REF, CP = ("xmn_sink", 1), ("xmn_ref", 1), ("xmn_cp", 1)
 OTA, AMP, MASTER, MIRROR, CN = ("xmp_ota", 1), ("xmp_amp", 1), ("xmp_master", 1), ("xmp_mirror", 1), ("xmp_cn", 1)
 ROWS = [
-    ("N1", "n", [
-        ["D", SINK, REF, SINK, CP, SINK, REF, SINK, "D"],
-    ]),
-    ("N2", "n", [
-        ["D", SINK, SINK, SINK, REF, SINK, SINK, SINK, "D"],
-    ]),
-    ("N3", "n", [
+    ("N1", "n", [["D", SINK, REF, CP, REF, SINK, "D"]]),
+    ("N2", "n", [["D", SINK, SINK, REF, SINK, SINK, "D"]]),
+    ("N3", "n", [["D", SINK, SINK, SINK, SINK, "D"]]),
+    ("N4", "n", [
         ["D", ("xmnc_ref", 3), ("xmnc_sink", 10), ("xmnc_cp", 1), "D"],
         [("xmn_follow", 5), ("xmn_sense", 1)],
         [("xmn_kick", 1), ("xmn_kickc", 1)],
@@ -114,26 +113,25 @@ ROWS = [
         [("xmp_cp", 1)],
         [("xmp_pull", 1)],
     ]),
-    ("P2", "p", [
-        ["D", OTA, AMP, OTA, MASTER, MIRROR, AMP, CN, AMP, MIRROR, MASTER, OTA, AMP, OTA, "D"],
-    ]),
-    ("P3", "p", [
-        ["D", OTA, AMP, OTA, AMP, OTA, AMP, MASTER, MIRROR, AMP, OTA, AMP, OTA, AMP, OTA, "D"],
-    ]),
+    ("P2", "p", [["D", OTA, AMP, OTA, MASTER, MIRROR, AMP, CN, AMP, MIRROR, MASTER, OTA, AMP, OTA, "D"]]),
+    ("P3", "p", [["D", OTA, AMP, OTA, AMP, OTA, AMP, MASTER, MIRROR, AMP, OTA, AMP, OTA, AMP, OTA, "D"]]),
 ]
 
 # TRACKS, bottom to top in each channel
 CHANNELS = [
     ["vss", "drain_sink", "drain_ref", "drain_cp"],
     ["vss", "ref", "drain_sink", "drain_ref"],
+    ["vss", "ref", "drain_sink"],
     ["vss", "ref", "drain_ref", "drain_sink", "drain_cp", "loop", "isnk_ota", "casc_p", "gate_p", "start", "casc_n"],
     ["vss", "casc_n", "loop_gate", "ref", "start", "gate_p", "loop", "casc_p", "isrc_ota", "isrc_amp",
      "drain_master", "drain_mirror", "drain_cn", "drain_ota", "drain_amp", "vdd"],
     ["vss", "casc_p", "drain_master", "drain_mirror", "drain_cn", "drain_ota", "drain_amp", "vdd"],
     ["gate_p", "drain_master", "drain_mirror", "drain_ota", "drain_amp", "vdd"],
-    ["gate_p", "vdd", "loop", "ref", "vss"],
+    ["gate_p", "vdd"],
 ]
-PORT_CHANNEL = {"vss": 0, "isnk_ota": 2, "loop": 2, "loop_gate": 3, "isrc_ota": 3, "isrc_amp": 3, "vdd": 6}
+PORT_CHANNEL = {"vss": 0, "isnk_ota": 3, "loop": 3, "loop_gate": 4, "isrc_ota": 4, "isrc_amp": 4, "vdd": 7}
+CAPACITOR_CHANNEL = 3
+RESISTOR_CHANNEL = 4
 
 # GEOMETRY (um)
 FINGER_PITCH_EXTRA = 0.38     # stripe pitch is l plus this
@@ -143,7 +141,7 @@ UNIT_GAP = 0.6                # active to active inside a group
 GROUP_GAP = 2.0
 TAP_WIDTH = 1.0               # ntap1 needs 1 um for NBL.a
 TAP_GAP = 1.2                 # tap strip to device active
-ROW_START = 0.0
+ROW_START = 37.2             # right of the passive column
 TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.4
 RAIL_WIDTH = 0.6
@@ -164,12 +162,15 @@ IMPLANT_MARGIN = 0.5
 NARROW = 0.5                  # below this the stripe Metal1 is under M1.d
 
 SEGMENTS = 20                 # resistor pieces, 39.5 um each
-SEGMENT_PITCH = 0.9
+SEGMENT_PITCH = 0.85          # pSD and SalBlock of neighbours overlap (pSD.b)
+RESISTOR_X = 0.5
 HEAD = 0.28                   # Metal1 head centre beyond the body end
 JUMPER = 0.3
-PASSIVE_GAP = 2.0             # top channel to resistor heads, resistor to capacitor
+HEAD_RISE = 1.2               # highest track of the channel to the resistor body
 PLATE_MARGIN = 0.6            # cmim Metal5 beyond its MIM
-STRAP = 2.0                   # TopMetal1 and Metal5 straps of the capacitor
+STRAP = 2.0                   # TopMetal1 strap of the capacitor
+BOTTOM_VIA_X = 33.0           # capacitor strap stacks, between the column and the rows
+PLATE_VIA_X = 35.4
 
 
 def micron(text):
@@ -283,7 +284,6 @@ def build(layout):
             y += TAP_WIDTH + TAP_GAP
             row_base.append(y)
             y += row_heights[index] + BAR_GAP + BAR_HEIGHT + CHANNEL_MARGIN
-    passive_base = y
 
     # DEVICE ROWS
     track_ends = {}    # (channel, net) -> [x min, x max]
@@ -402,63 +402,63 @@ def build(layout):
     # RESISTOR
     # Equal straight segments in series, which LVS merges into the schematic's one
     # resistor, with a dummy segment tied to vss at each end. Both ends of the chain
-    # are at the bottom, over the last channel.
-    top = len(CHANNELS) - 1
+    # are at the bottom, over their channel.
     name, first_net, last_net, res_width, res_length = RESISTOR
     piece = res_length / SEGMENTS
     if SEGMENTS % 2 or abs(piece * 200 - round(piece * 200)) > 1e-6:
         raise SystemExit(f"{SEGMENTS} segments of {piece} um do not give an even, on-grid chain")
-    capacitor_side = CAPACITOR[3] + 2 * PLATE_MARGIN
-    res_right = row_right - PASSIVE_GAP - capacitor_side
-    res_left = res_right - (SEGMENTS + 2) * SEGMENT_PITCH
-    body_bottom = passive_base + PASSIVE_GAP
+    res_channel = tracks[RESISTOR_CHANNEL]
+    body_bottom = max(res_channel[first_net], res_channel[last_net]) + HEAD_RISE
     body_top = body_bottom + piece
     heads = []
     for segment in range(SEGMENTS + 2):
-        left = res_left + segment * SEGMENT_PITCH
+        left = RESISTOR_X + segment * SEGMENT_PITCH
         variant = draw.pcell("rppd", {"w": f"{res_width:g}u", "l": f"{piece:g}u", "b": "0"}, left, body_bottom)
         body = draw.box_of(variant, "PolyRes")
         if body != db.Box(0, 0, um(res_width), um(piece)):
             raise SystemExit(f"rppd segment {segment}: body {body} is not {res_width} x {piece} um")
-        centre = left + res_width / 2
-        heads.append((centre, body_bottom - HEAD, body_top + HEAD))
+        heads.append((left + res_width / 2, body_bottom - HEAD, body_top + HEAD))
     res_end = heads[-1][0] + res_width / 2
-    draw.rect("EXTBlock", res_left - 0.2, body_bottom - 0.61, res_end + 0.2, body_top + 0.61)
-    draw.rect("pSD", res_left - 0.18, body_bottom - 0.61, res_end + 0.18, body_top + 0.61)
+    draw.rect("EXTBlock", RESISTOR_X - 0.2, body_bottom - 0.61, res_end + 0.2, body_top + 0.61)
+    draw.rect("pSD", RESISTOR_X - 0.18, body_bottom - 0.61, res_end + 0.18, body_top + 0.61)
 
     chain = heads[1:-1]
     for index in range(SEGMENTS - 1):
         (left_x, left_low, left_high), (right_x, _, _) = chain[index], chain[index + 1]
         jumper_y = left_high if index % 2 == 0 else left_low
         draw.rect("Metal1", left_x - 0.2, jumper_y - JUMPER / 2, right_x + 0.2, jumper_y + JUMPER / 2)
-    ends = [(chain[0], first_net), (chain[-1], last_net)]
-    ends += [(heads[0], "vss"), (heads[-1], "vss")]
+    ends = [(chain[0], first_net), (chain[-1], last_net), (heads[0], "vss"), (heads[-1], "vss")]
     for (head_x, low, high), net in ends:
         draw.via("Metal1", "Metal2", head_x, low)
-        track_y = land(top, net, head_x, True)
+        track_y = land(RESISTOR_CHANNEL, net, head_x, True)
         draw.rect("Metal2", head_x - STUB_WIDTH / 2, track_y - 0.2, head_x + STUB_WIDTH / 2, low)
     for head_x, low, high in (heads[0], heads[-1]):
         draw.rect("Metal1", head_x - 0.2, low, head_x + 0.2, high)
 
     # CAPACITOR
-    # The top plate (loop) leaves on TopMetal1 and the bottom plate (vss) on Metal5,
-    # each down to its track in the last channel.
+    # Centred on its two tracks. The top plate (loop) leaves on TopMetal1 and the
+    # bottom plate (vss) on Metal5, each to a stack in the gap before the rows.
     name, plate_net, bottom_net, cap_width, cap_length = CAPACITOR
-    cap_x = res_right + PASSIVE_GAP + PLATE_MARGIN
-    cap_y = body_bottom + PLATE_MARGIN + STRAP
+    cap_channel = tracks[CAPACITOR_CHANNEL]
+    plate_y, bottom_y = cap_channel[plate_net], cap_channel[bottom_net]
+    cap_x = PLATE_MARGIN
+    cap_y = (plate_y + bottom_y - cap_length) / 2
+    cap_right = cap_x + cap_width
+    if cap_y < PLATE_MARGIN or cap_y + cap_length + PLATE_MARGIN > body_bottom - 1.0:
+        raise SystemExit("capacitor does not fit below the resistor")
+    if not cap_right + PLATE_MARGIN + 1.0 < BOTTOM_VIA_X < PLATE_VIA_X - 2.0 < ROW_START - 3.0:
+        raise SystemExit("capacitor strap stacks do not fit before the rows")
     variant = draw.pcell("cmim", {"w": f"{cap_width:g}u", "l": f"{cap_length:g}u"}, cap_x, cap_y)
     if draw.box_of(variant, "MIM") != db.Box(0, 0, um(cap_width), um(cap_length)):
         raise SystemExit("cmim is not the schematic's size")
-    plate_x = cap_x + cap_width / 4
-    bottom_x = cap_x + 3 * cap_width / 4
-    plate_track = land(top, plate_net, plate_x, False)
-    draw.via("Metal4", "TopMetal1", plate_x, plate_track)
-    draw.rect("Metal4", plate_x - PAD, plate_track - PAD, plate_x + PAD, plate_track + PAD)
-    draw.rect("TopMetal1", plate_x - STRAP / 2, plate_track - STRAP / 2, plate_x + STRAP / 2, cap_y + 1.0)
-    bottom_track = land(top, bottom_net, bottom_x, False)
-    draw.via("Metal4", "Metal5", bottom_x, bottom_track)
-    draw.rect("Metal4", bottom_x - PAD, bottom_track - PAD, bottom_x + PAD, bottom_track + PAD)
-    draw.rect("Metal5", bottom_x - STRAP / 2, bottom_track - 0.3, bottom_x + STRAP / 2, cap_y)
+    land(CAPACITOR_CHANNEL, plate_net, PLATE_VIA_X, False)
+    draw.via("Metal4", "TopMetal1", PLATE_VIA_X, plate_y)
+    draw.rect("Metal4", PLATE_VIA_X - PAD, plate_y - PAD, PLATE_VIA_X + PAD, plate_y + PAD)
+    draw.rect("TopMetal1", cap_right - 2.0, plate_y - STRAP / 2, PLATE_VIA_X + STRAP / 2, plate_y + STRAP / 2)
+    land(CAPACITOR_CHANNEL, bottom_net, BOTTOM_VIA_X, False)
+    draw.via("Metal4", "Metal5", BOTTOM_VIA_X, bottom_y)
+    draw.rect("Metal4", BOTTOM_VIA_X - PAD, bottom_y - PAD, BOTTOM_VIA_X + PAD, bottom_y + PAD)
+    draw.rect("Metal5", cap_right, bottom_y - 0.5, BOTTOM_VIA_X + 0.5, bottom_y + 0.5)
 
     # TRACKS AND TRUNKS
     trunk_nets = sorted({net for (channel, net) in track_ends
