@@ -44,7 +44,7 @@ doc/holt_ota_layout.png: build/gds/holt_ota.gds layout/layout_png.py
 	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 640 820
 
 doc/holt_bias_layout.png: build/gds/holt_bias.gds layout/layout_png.py
-	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 800 640
+	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 800 560
 
 SEQUENCER_GDS = build/flow/results/ihp-sg13g2/holt_sequencer/base/6_final.gds
 

@@ -561,3 +561,112 @@ of common-mode margin, and leaves the channel figures where they were. These
 runs are of the channel before the input common-mode hold. ``holt_ota`` did
 not change with it, and every bench of the present channel simulates its
 extraction.
+
+Layout of the bias generator
+----------------------------
+
+``holt_bias`` is drawn by ``layout/holt_bias.py`` in the same manner as the
+OTA. The resistor and the loop capacitor stand in a column on the left, and
+the transistors fill seven rows to their right, NMOS at the bottom and PMOS at
+the top under one NWell. Sources and drains go down on Metal2 and gates go up
+on Metal4 to horizontal Metal3 tracks, one a net in each channel, and nets in
+more than one channel join on Metal4 trunks along the right edge.
+
+- The NMOS mirror (``xmn_ref``, ``xmn_sink``, ``xmn_cp``, 1 um by 15 um a
+  finger) takes three rows and the PMOS mirror (``xmp_master``,
+  ``xmp_mirror``, ``xmp_cn``, ``xmp_ota``, ``xmp_amp``, 2 um by 5 um) two.
+  Every finger is a unit of its own, the units are interdigitated with a dummy
+  at each end of the row, and the script stops if a device of more than one
+  unit is not centred in its row.
+- The cascodes sit in one row a polarity beside the start-up devices and the
+  two cascode-bias diodes, with a dummy at each end of the cascode group.
+- ``xmn_follow`` is drawn as five 4 um fingers instead of two of 10 um, so its
+  row is no taller than the cascodes. The schematic has the same grouping.
+- The 790 um rppd resistor is 20 straight segments of 39.5 um in series, with
+  Metal1 jumpers at alternate ends and a dummy segment tied to vss on each
+  side. LVS merges the segments into the schematic's one resistor. Each extra
+  pair of heads adds about 140 Ohm (rzspec/w twice), and the 20 segments
+  measure 0.66 % above one 790 um piece at typical (403.97 against 401.31
+  kOhm, ngspice operating point, scratch). Most of the 0.9 % that the outputs
+  lose after extraction comes from these heads.
+- The 30 um square cap_cmim has its top plate (``loop``) on TopMetal1 and its
+  bottom plate on Metal5, each strapped to a stack just left of the rows.
+
+The block is 18211 um^2 and its extraction holds 830 fF of wiring
+(``holt_bias.area_um2`` and ``holt_bias.wiring_fF`` from ``signoff run
+signoff/holt_bias.toml`` at commit 0a46a47, which passed DRC, LVS and the
+startup row at the four corners). The schematic had estimated 100 fF, on
+``ref``, ``gate_p``, ``casc_p`` and ``casc_n`` alone. Most of the extracted
+wiring is on the rails and on the long tracks that run to the trunks, and
+``ref`` and ``gate_p`` carry 152 fF and 138 fF. The first cut, with the NMOS
+mirror in two rows and the passives above the rows, was 23908 um^2 (the same
+checks at commit b909900). The column on the left and the third mirror row
+took 24 % off.
+
+Before and after extraction, from ``signoff sim signoff/holt_bias.toml
+startup --at ramp_us=1,100`` and ``signoff sim signoff/holt.toml bias_loop``
+at the four corners, once with ``--schematic`` at commit b909900 (the
+schematic without wire loads) and once extracted at commit 0a46a47. Each cell
+gives the schematic figure, then the extracted one. Start-up is counted from
+the end of a 1 us ramp. After a 100 us ramp the outputs are already settled
+when the ramp ends, at all eight points. The currents are those of
+``startup``, where ``isrc_amp`` equals ``isrc_ota``, and ``bias_loop`` reads
+the same currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Start-up (us)
+     - 1.87 / 1.93
+     - 2.85 / 2.80
+     - 2.09 / 2.20
+     - 1.29 / 1.40
+   * - isrc_ota (uA)
+     - 9.80 / 9.71
+     - 9.06 / 8.99
+     - 9.37 / 9.29
+     - 10.60 / 10.49
+   * - isnk_ota (uA)
+     - 9.80 / 9.71
+     - 9.06 / 8.99
+     - 9.37 / 9.29
+     - 10.60 / 10.50
+   * - pm_bias (deg)
+     - 67.8 / 65.0
+     - 71.4 / 68.8
+     - 69.0 / 66.2
+     - 64.0 / 61.1
+   * - Loop crossing (MHz)
+     - 0.69 / 0.66
+     - 0.45 / 0.43
+     - 0.72 / 0.69
+     - 0.97 / 0.92
+
+The schematic with its estimated wire loads and two-finger follower gave
+start-up times of 1.82, 2.77, 2.05 and 1.30 us at the same corners
+(``.ci/run`` at commit 65bad90). The extracted wiring costs 2.6 to 2.8 deg of
+loop margin. The channel at typical with both the OTA
+and the bias generator extracted (``signoff sim signoff/holt.toml channel
+--corner typical`` at commit 0a46a47) has a gain of 1.9916 mV/fF, an INL of
+0.0012 % of span, settles in 0.774 us and draws 2.149 mW, against 1.9917
+mV/fF, 0.0012 %, 0.769 us and 2.168 mW with the bias generator's schematic
+(``.ci/run`` at commit 65bad90). The power falls with the bias currents.
+
+Layout failures met on the way, each with its fix:
+
+- The first cut placed the resistor segments at a 0.9 um pitch, which left
+  0.04 um between the pSD of neighbouring segments (pSD.b, 63 places). One
+  pSD rectangle now covers the whole array, and the pitch is 0.85 um, so the
+  segments' own pSD and SalBlock overlap as well. EXTBlock is drawn over the
+  array by the script too.
+- The 0.3 um finger of ``xmp_pull`` gets too little stripe Metal1 from the
+  PCell and its via (M1.d). Fingers under 0.5 um get a 0.3 um Metal1 pad.
+- The Metal4 of the capacitor's strap stacks is under the Metal4 minimum
+  area (M4.d). Each stack has a 0.8 um square Metal4 pad.
+- LVS matched at the first run, with the 20 segments merged into one
+  resistor and the two dummy segments dropped.

@@ -10,7 +10,7 @@
 * the bias_loop bench can open it at the follower's gate.
 xmp_master  drain_master gate_p vdd vdd sg13_hv_pmos w=6u l=5u ng=3      $ 3 uA, 1 uA a unit
 xmpc_master gate_p casc_p drain_master vdd sg13_hv_pmos w=12u l=1u ng=3  $ cascode, wide for headroom
-xmn_follow  gate_p loop_gate ref vss sg13_hv_nmos w=20u l=1u ng=5        $ wide, low gate voltage for headroom; 4 um fingers as in its row
+xmn_follow  gate_p loop_gate ref vss sg13_hv_nmos w=20u l=1u ng=5        $ wide for a low gate voltage, in 4 um fingers like the cascodes
 xr_ref      ref vss vss rppd w=0.5e-6 l=790e-6                          $ 1.18 V at 2.94 uA
 
 xmp_mirror  drain_mirror gate_p vdd vdd sg13_hv_pmos w=6u l=5u ng=3

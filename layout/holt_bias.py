@@ -173,6 +173,9 @@ BOTTOM_VIA_X = 33.0           # capacitor strap stacks, between the column and t
 PLATE_VIA_X = 35.4
 
 
+MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic")
+
+
 def micron(text):
     match = re.fullmatch(r"([0-9.]+)(u|n|e-6|e-9)?", text)
     if match is None:
@@ -188,8 +191,7 @@ def read_schematic():
             fields = line.split("$")[0].split()
             if not fields or not fields[0].startswith("x"):
                 continue
-            model = next((index for index, field in enumerate(fields) if "=" not in field and index > 0
-                          and field in ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic")), None)
+            model = next((index for index, field in enumerate(fields) if field in MODELS), None)
             if model is None:
                 raise SystemExit(f"cannot read device line {line.strip()} in {SCHEMATIC}")
             params = dict(item.split("=") for item in fields[model + 1:] if "=" in item)
@@ -403,7 +405,7 @@ def build(layout):
     # Equal straight segments in series, which LVS merges into the schematic's one
     # resistor, with a dummy segment tied to vss at each end. Both ends of the chain
     # are at the bottom, over their channel.
-    name, first_net, last_net, res_width, res_length = RESISTOR
+    _, first_net, last_net, res_width, res_length = RESISTOR
     piece = res_length / SEGMENTS
     if SEGMENTS % 2 or abs(piece * 200 - round(piece * 200)) > 1e-6:
         raise SystemExit(f"{SEGMENTS} segments of {piece} um do not give an even, on-grid chain")
@@ -428,7 +430,7 @@ def build(layout):
         jumper_y = left_high if index % 2 == 0 else left_low
         draw.rect("Metal1", left_x - 0.2, jumper_y - JUMPER / 2, right_x + 0.2, jumper_y + JUMPER / 2)
     ends = [(chain[0], first_net), (chain[-1], last_net), (heads[0], "vss"), (heads[-1], "vss")]
-    for (head_x, low, high), net in ends:
+    for (head_x, low, _), net in ends:
         draw.via("Metal1", "Metal2", head_x, low)
         track_y = land(RESISTOR_CHANNEL, net, head_x, True)
         draw.rect("Metal2", head_x - STUB_WIDTH / 2, track_y - 0.2, head_x + STUB_WIDTH / 2, low)
@@ -438,7 +440,7 @@ def build(layout):
     # CAPACITOR
     # Centred on its two tracks. The top plate (loop) leaves on TopMetal1 and the
     # bottom plate (vss) on Metal5, each to a stack in the gap before the rows.
-    name, plate_net, bottom_net, cap_width, cap_length = CAPACITOR
+    _, plate_net, bottom_net, cap_width, cap_length = CAPACITOR
     cap_channel = tracks[CAPACITOR_CHANNEL]
     plate_y, bottom_y = cap_channel[plate_net], cap_channel[bottom_net]
     cap_x = PLATE_MARGIN
