@@ -657,6 +657,16 @@ and the bias generator extracted (``signoff sim signoff/holt.toml channel
 mV/fF, 0.0012 %, 0.769 us and 2.168 mW with the bias generator's schematic
 (``.ci/run`` at commit 65bad90). The power falls with the bias currents.
 
+The configuration of the corner crossings simulates the extracted bias
+generator too. At its three crossings the outputs are 11.96, 7.71 and 11.90
+uA, start-up after the 1 us ramp takes 1.58, 2.72 and 2.01 us and the loop
+margin is 63.0, 67.9 and 70.2 deg (slow_cold_fast_passives,
+fast_hot_slow_passives and slow_hot_fast_passives, ``signoff sim
+crossings/holt_crossings.toml startup --at ramp_us=1,100`` and ``bias_loop``
+at commit ac110d0). The schematic gave 12.08, 7.77 and 12.01 uA (Corner
+crossings, Bias outputs), so the lowest output is now 0.21 uA inside the
+7.5 uA edge of the band.
+
 Layout failures met on the way, each with its fix:
 
 - The first cut placed the resistor segments at a 0.9 um pitch, which left
