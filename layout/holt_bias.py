@@ -421,6 +421,9 @@ def build(layout):
             raise SystemExit(f"rppd segment {segment}: body {body} is not {res_width} x {piece} um")
         heads.append((left + res_width / 2, body_bottom - HEAD, body_top + HEAD))
     res_end = heads[-1][0] + res_width / 2
+
+    # Magic writes rppd without EXTBlock, so the array gets its own, and one pSD
+    # that closes the gaps between segments.
     draw.rect("EXTBlock", RESISTOR_X - 0.2, body_bottom - 0.61, res_end + 0.2, body_top + 0.61)
     draw.rect("pSD", RESISTOR_X - 0.18, body_bottom - 0.61, res_end + 0.18, body_top + 0.61)
 
