@@ -1,8 +1,8 @@
 Gain-stage amplifier loop gain in autozero and amplify
 
-* One copy of the stage for each configuration and each injection, so that
-* a single AC run holds all four solutions of the double injection.
-.subckt probe_copy vdd az az_b amp amp_b vac=0 iac=0
+* One copy of the stage for each configuration, gain code and injection, so that
+* a single AC run holds all twelve solutions of the double injection.
+.subckt probe_copy vdd az az_b amp amp_b g0 g1 g2 g3 g4 g0_b g1_b g2_b g3_b g4_b vac=0 iac=0
 
 * BIAS
 * The OTA outputs of holt_bias see the OTA's own diode sizes.
@@ -25,7 +25,7 @@ vinj y x dc 0 ac {vac}
 iinj 0 x dc 0 ac {iac}
 
 * NETWORK AND SAMPLING LOAD
-xnet outp outn vp vn y vcm az az_b amp amp_b vdd 0 holt_gain_network
+xnet outp outn vp vn y vcm az az_b amp amp_b g0 g1 g2 g3 g4 g0_b g1_b g2_b g3_b g4_b vdd 0 holt_gain_network
 cload y 0 5p
 
 * vn and vp float in amplify, so these only set the operating point
@@ -37,26 +37,37 @@ rdcp vcm vp 10g
 vsup vdd 0 {vdd}
 vlo lo 0 0
 
-xazv vdd vdd lo lo vdd probe_copy vac=1
-xazi vdd vdd lo lo vdd probe_copy iac=1
-xampv vdd lo vdd vdd lo probe_copy vac=1
-xampi vdd lo vdd vdd lo probe_copy iac=1
+* GAIN CODES
+* Code 16 is the untrimmed ratio, and codes 0 and 31 put the fewest and the most C1 units on
+* the integrator outputs. The unselected units stay on vn and vp through their vss tie, so the
+* feedback factor hardly moves with the code, and the copies at both ends hold that.
+xaz16v vdd vdd lo lo vdd lo lo lo lo vdd vdd vdd vdd vdd lo probe_copy vac=1
+xaz16i vdd vdd lo lo vdd lo lo lo lo vdd vdd vdd vdd vdd lo probe_copy iac=1
+xamp16v vdd lo vdd vdd lo lo lo lo lo vdd vdd vdd vdd vdd lo probe_copy vac=1
+xamp16i vdd lo vdd vdd lo lo lo lo lo vdd vdd vdd vdd vdd lo probe_copy iac=1
+xaz0v vdd vdd lo lo vdd lo lo lo lo lo vdd vdd vdd vdd vdd probe_copy vac=1
+xaz0i vdd vdd lo lo vdd lo lo lo lo lo vdd vdd vdd vdd vdd probe_copy iac=1
+xamp0v vdd lo vdd vdd lo lo lo lo lo lo vdd vdd vdd vdd vdd probe_copy vac=1
+xamp0i vdd lo vdd vdd lo lo lo lo lo lo vdd vdd vdd vdd vdd probe_copy iac=1
+xaz31v vdd vdd lo lo vdd vdd vdd vdd vdd vdd lo lo lo lo lo probe_copy vac=1
+xaz31i vdd vdd lo lo vdd vdd vdd vdd vdd vdd lo lo lo lo lo probe_copy iac=1
+xamp31v vdd lo vdd vdd lo vdd vdd vdd vdd vdd lo lo lo lo lo probe_copy vac=1
+xamp31i vdd lo vdd vdd lo vdd vdd vdd vdd vdd lo lo lo lo lo probe_copy iac=1
 
 .control
 set num_threads=1
 ac dec 40 1 1g
 
 * MIDDLEBROOK DOUBLE INJECTION
-let tv_az = -v(xazv.x)/v(xazv.y)
-let ti_az = (1 + i(v.xazi.vinj))/(-i(v.xazi.vinj))
-let t_az = (tv_az*ti_az - 1)/(tv_az + ti_az + 2)
-let tv_amp = -v(xampv.x)/v(xampv.y)
-let ti_amp = (1 + i(v.xampi.vinj))/(-i(v.xampi.vinj))
-let t_amp = (tv_amp*ti_amp - 1)/(tv_amp + ti_amp + 2)
+foreach cfg az16 amp16 az0 amp0 az31 amp31
+  let tv_{$cfg} = -v(x{$cfg}v.x)/v(x{$cfg}v.y)
+  let ti_{$cfg} = (1 + i(v.x{$cfg}i.vinj))/(-i(v.x{$cfg}i.vinj))
+  let t_{$cfg} = (tv_{$cfg}*ti_{$cfg} - 1)/(tv_{$cfg} + ti_{$cfg} + 2)
+end
 
 * FIRST 0 DB CROSSING OF EACH LOOP
 let found = 1
-foreach cfg az amp
+foreach cfg az16 amp16 az0 amp0 az31 amp31
   let mag = db(t_{$cfg})
   let ph = 180/pi*cph(t_{$cfg})
   let n = length(mag)
@@ -80,22 +91,38 @@ foreach cfg az amp
 end
 
 * A loop that starts near 180 degrees is positive feedback, and its margin means nothing.
-if real(t_az[0]) < 0 | real(t_amp[0]) < 0
-  let found = 0
+foreach cfg az16 amp16 az0 amp0 az31 amp31
+  let start = real(t_{$cfg}[0])
+  if start < 0
+    let found = 0
+  end
 end
 
 * REPORT
+* pm_deg is the worst of the six loops, the other figures are those of code 16.
 if found > 0
-  let pm = pm_az
-  if pm_amp < pm_az
-    let pm = pm_amp
+  let pm = 1000
+  foreach cfg az16 amp16 az0 amp0 az31 amp31
+    let fu_mhz = fu_{$cfg}/1e6
+    let margin = pm_{$cfg}
+    echo "$cfg: margin $&margin deg at $&fu_mhz MHz"
+    if margin < pm
+      let pm = margin
+    end
   end
-  let dc_gain = db(t_az[0])
-  let gbw = fu_az/1e6
-  let fu_amp_mhz = fu_amp/1e6
-  echo "autozero: margin $&pm_az deg at $&gbw MHz"
-  echo "amplify: margin $&pm_amp deg at $&fu_amp_mhz MHz"
+  let pm_code0 = pm_az0
+  if pm_amp0 < pm_code0
+    let pm_code0 = pm_amp0
+  end
+  let pm_code31 = pm_az31
+  if pm_amp31 < pm_code31
+    let pm_code31 = pm_amp31
+  end
+  let dc_gain = db(t_az16[0])
+  let gbw = fu_az16/1e6
   echo pm_deg = $&pm
+  echo pm_code0_deg = $&pm_code0
+  echo pm_code31_deg = $&pm_code31
   echo dc_gain_db = $&dc_gain
   echo gbw_mhz = $&gbw
 else

@@ -34,7 +34,7 @@ vintp intp 0 pwl(0 1.52 1875n 1.52 1895n {1.52 + step/2})
 vintn intn 0 pwl(0 1.49 1875n 1.49 1895n {1.49 - step/2})
 xrintp intp outp 0 rppd w=1u l=11.5u $ about 3 kohm, integrator output
 xrintn intn outn 0 rppd w=1u l=11.5u
-xstage outp outn vout vcm isrc az az_b amp amp_b vdd 0 holt_gain_stage
+xstage outp outn vout vcm isrc az az_b amp amp_b 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd 0 holt_gain_stage $ gain code 16
 cload vout 0 5p
 .ends step_copy
 

@@ -66,7 +66,7 @@ xdiode_snk isnk_ota isnk_ota vdd vdd sg13_hv_pmos w=10u l=1u
 vcm_source vcm_source 0 1.5 ac 0
 xr_vcm vcm_source vcm 0 rppd w=1u l=3.6u
 vint int 0 1.5
-xstage int int vout vcm isrc az az_b amp amp_b vdd 0 holt_gain_stage
+xstage int int vout vcm isrc az az_b amp amp_b 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd 0 holt_gain_stage $ gain code 16
 cload vout 0 5p
 .ends stage_alone
 
@@ -79,10 +79,12 @@ rhold_amp_vn xalone_amp.xstage.vn vout_amp 10G
 * C1 AND C2 OF THE NETWORK
 * One network in amplify with vp held at 1.5 V. An AC volt on outp draws
 * j w C1 through the holding source, and one on vcm draws j w C2 through fb.
+* The probe is at gain code 31, so c1 is the whole C1 array. The unselected trim units
+* stay on vn at every code, and the stored sample reaches vout through all of them.
 .subckt network_probe drive_c1 drive_c2 vdd low
 vquiet quiet 0 1.5
 vhold hold 0 1.5
-xnetwork drive_c1 quiet hold quiet quiet drive_c2 low vdd vdd low vdd 0 holt_gain_network
+xnetwork drive_c1 quiet hold quiet quiet drive_c2 low vdd vdd low vdd vdd vdd vdd vdd low low low low low vdd 0 holt_gain_network
 .ends network_probe
 vdrive_c1 drive_c1 0 dc 1.5 ac 0
 vdrive_c2 drive_c2 0 dc 1.5 ac 0

@@ -79,8 +79,23 @@ xraz az_src az 0 rppd w=2u l=7.5u
 xrazb azb_src az_b 0 rppd w=2u l=7.5u
 xramp amp_src amp 0 rppd w=2u l=7.5u
 xrampb ampb_src amp_b 0 rppd w=2u l=7.5u
-xgain outp outn vout vcm isrc_amp az az_b amp amp_b vdd 0 holt_gain_stage
+xgain outp outn vout vcm isrc_amp az az_b amp amp_b g0 g1 g2 g3 g4 g0_b g1_b g2_b g3_b g4_b vdd 0 holt_gain_stage
 cload vout 0 5p
+
+* GAIN CODE
+* Code 16 unless a run sets gain_code. C1 on each output is 3.5 pF + code x 31.25 fF.
+.param gain_code=16
+.func gain_bit(k) {floor(gain_code/2^k) - 2*floor(gain_code/2^(k+1))}
+vg0 g0 0 {vdd*gain_bit(0)}
+vg1 g1 0 {vdd*gain_bit(1)}
+vg2 g2 0 {vdd*gain_bit(2)}
+vg3 g3 0 {vdd*gain_bit(3)}
+vg4 g4 0 {vdd*gain_bit(4)}
+vg0b g0_b 0 {vdd*(1 - gain_bit(0))}
+vg1b g1_b 0 {vdd*(1 - gain_bit(1))}
+vg2b g2_b 0 {vdd*(1 - gain_bit(2))}
+vg3b g3_b 0 {vdd*(1 - gain_bit(3))}
+vg4b g4_b 0 {vdd*(1 - gain_bit(4))}
 
 * DC PATHS FOR FLOATING NODES
 * In the amplify loads the OTA inputs are held by capacitors only. 1 Gohm across Cfb

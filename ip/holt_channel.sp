@@ -40,5 +40,6 @@ xintegrator sen inn outp outn exp exn vex vcm isrc_ota isnk_ota vdd vss
 + t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b stp stp_b stn stn_b holt_integrator
 
 * GAIN STAGE
-xgain outp outn vout vcm isrc_amp az_h az_hb amp_h amp_hb vdd vss holt_gain_stage
+xgain outp outn vout vcm isrc_amp az_h az_hb amp_h amp_hb
++ g0 g1 g2 g3 g4 g0_b g1_b g2_b g3_b g4_b vdd vss holt_gain_stage
 .ends holt_channel

@@ -49,7 +49,7 @@ xrintp intp outp 0 rppd w=1u l=11.5u $ about 3 kohm, integrator output
 xrintn intn outn 0 rppd w=1u l=11.5u
 
 * GAIN STAGE
-xstage outp outn vout vcm isrc az az_b amp amp_b vdd 0 holt_gain_stage
+xstage outp outn vout vcm isrc az az_b amp amp_b 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd 0 holt_gain_stage
 cload vout 0 5p
 
 * C1 AND C2 OF A SECOND NETWORK
@@ -58,7 +58,7 @@ cload vout 0 5p
 .subckt network_probe drive_c1 drive_c2 vdd low
 vquiet quiet 0 1.5
 vhold hold 0 1.5
-xnetwork drive_c1 quiet hold quiet quiet drive_c2 low vdd vdd low vdd 0 holt_gain_network
+xnetwork drive_c1 quiet hold quiet quiet drive_c2 low vdd vdd low low low low low vdd vdd vdd vdd vdd low vdd 0 holt_gain_network
 .ends network_probe
 vlow low 0 0
 vdrive_c1 drive_c1 0 dc 1.5 ac 1

@@ -53,7 +53,7 @@ xintegrator sen inn outp outn exp exn vex vcm isrc_ota isnk_ota vdd 0
 * integrator output sees C1 to a fixed node as it does in the channel.
 vquiet quiet 0 1.5
 vlow low 0 0
-xload outp outn quiet quiet quiet quiet low vdd vdd low vdd 0 holt_gain_network
+xload outp outn quiet quiet quiet quiet low vdd vdd low low low low low vdd vdd vdd vdd vdd low vdd 0 holt_gain_network
 
 .control
 set num_threads=1
