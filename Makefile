@@ -58,6 +58,7 @@ cases:
 	$(PYTHON) tests/make_cases.py
 	$(PYTHON) tests/make_model_cases.py
 	$(PYTHON) tests/make_trim_cases.py
+	$(PYTHON) tests/make_gain_trim_cases.py
 
 channel: rtl layout
 	signoff sim signoff/holt.toml channel --corner $(CORNER)
