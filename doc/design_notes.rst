@@ -561,3 +561,226 @@ of common-mode margin, and leaves the channel figures where they were. These
 runs are of the channel before the input common-mode hold. ``holt_ota`` did
 not change with it, and every bench of the present channel simulates its
 extraction.
+
+Gain trim
+---------
+
+The channel gain is 2 VEX/Cfb x C1/C2, so it follows the absolute value of
+the MIM capacitance while the sensor sits off the chip. The clean-clone run
+at commit 65bad90 gave 1.9917, 1.8091, 1.8143 and 2.2121 mV/fF at typical,
+slow_hot, slow_cold and fast_cold. A user who calibrates each part now has a
+5-bit code ``gain[4:0]`` that trims C1 of the gain stage on both sides, and
+the ``gain_trim`` bench shows at each corner that a search over the code
+lands within 0.5 % of 2.00 mV/fF.
+
+Place of the trim
+~~~~~~~~~~~~~~~~~
+
+Three capacitors set the gain, and we trim C1:
+
+- Cfb is the whole feedback capacitor on ``inp`` and sets k_p, and with it the
+  common-mode coefficient c. A trim of +-12 % there moves c with the code. We
+  measured it with the noise bench at fast_cold, 125 C, with a 2.4 pF base and
+  2.0 pF on ``sen``, on scratch copies whose twelve Cfb units were scaled:
+  c was -0.316 and the noise 391.6 uV as built, -0.500 and 481.7 uV (row
+  missed) with Cfb 12.5 % smaller, and -0.177 and 340.6 uV with Cfb 12 %
+  larger. The other end of the sensor range moves the opposite way, so a
+  trim of Cfb widens the spread of c that the noise row already feels.
+- C2 closes the amplifier's loop, so its selects would sit inside that loop,
+  and the gain goes as 1/C2. Equal units with code 16 at 2 pF would give
+  steps from 0.79 % at code 0 to 1.03 % at code 31.
+- The gain is linear in C1, so equal units give equal steps. A unit's select
+  sits on the driven side (``outn`` or ``outp``), outside every feedback
+  loop, and it is static, so it moves no charge within a frame.
+
+C1 is now 3.5 pF + code x 31.25 fF a side, so code 0 is -12.5 %, code 31 is
++11.7 % and a step is 0.781 % of the gain. Both sides take the same lines, so
+the ``vp`` path keeps matching the ``vn`` path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of C1 (each side)
+     - Units
+     - Capacitance
+     - Select (NMOS / PMOS, um)
+   * - Fixed
+     - 7 of 18.2 um
+     - 3.5 pF
+     - none
+   * - Bit 4
+     - 1 of 18.2 um
+     - 0.5 pF
+     - 2 / 6
+   * - Bit 3
+     - 8 of 4.51 um
+     - 250 fF
+     - 1 / 3
+   * - Bits 2, 1, 0
+     - 4, 2, 1 of 4.51 um
+     - 125, 62.5, 31.2 fF
+     - 1 / 3
+
+- Bit 4 is one more 0.5 pF unit, so code 16 is the 4 pF network of before at
+  every corner and in every mismatch sample. The 4.51 um unit is one
+  sixteenth of it with the kit's area and edge terms (31.24 fF at typical).
+  The edge term does not follow the MIM corner, which moves the carry from
+  code 15 to 16 by about 0.03 step at +-10 % of area capacitance.
+- A selected group follows its integrator output through a transmission
+  gate, because the outputs swing from about 1.1 V to 1.9 V. The 1/3 um gate
+  has 3.4 kOhm at most and the 2/6 um gate 1.7 kOhm over 1.0 V to 2.0 V at
+  ss, -40 C and 3.0 V (scratch operating points), about 0.9 ns with 250 fF
+  and 500 fF.
+- An unselected group is tied to vss by a 1 um NMOS (1.3 kOhm), so ``vn`` and
+  ``vp`` carry the whole 4.47 pF array at every code and no bottom plate
+  floats. The price is noise. The sample that autozero stores and the
+  amplifier's own noise reach ``vout`` through (array + C2)/C2, 3.23 instead
+  of 3.0, and the noise at the worst sensor combination (fast_cold, 2.4 pF
+  base, 2.0 pF on ``sen``) rose from 379.2 uV to 391.6 uV against the 400 uV
+  row. The noise bench's capacitor probe now holds its network at code 31, so
+  that the referral counts every unit on ``vn``.
+- The code reaches the network like the offset trim: the sequencer takes it
+  when two frame captures agree and applies it in slot 4, with ``rst`` and
+  ``az`` high. Reset sets code 16.
+- The channel grew by 30 MOS. Two ``signoff sim`` channel runs at typical
+  started together, one at commit b5f9b33 and one at commit 6be024d, took
+  182.1 s and 204.7 s of CPU for 53 us, so a channel microsecond costs
+  3.86 s instead of 3.44 s (+12 %).
+
+Search
+~~~~~~
+
+``gain_trim`` is a command bench of two channel transients, one after the
+other:
+
+- The search run holds code 16 at -500 fF and +500 fF after two warm-up
+  frames, then writes code 0 in slot 10 of frame 2. The code is applied in
+  slot 4 of frame 4, and frames 4 and 5 give the gain at code 0 (24.75 us).
+  Codes 0 and 16 differ by bit 4 alone.
+- The picked code is the one nearest 2.00 mV/fF on the line through the two
+  gains, clamped to 0 and 31.
+- The check run sets the picked code from the start, so it is applied in
+  frame 1, and measures the gain after two warm-up frames (16.75 us).
+- The bench prints ``error_pct`` (the distance of the checked gain from
+  2.00 mV/fF), ``code``, the three gains, the untrimmed error and the step.
+  It fails when a higher code does not raise the gain, when a code lacks a
+  frame at either end of the range, or when the check run does not hold the
+  picked code.
+
+The line through codes 0 and 16 predicted the gain of the picked code within
+0.02 % at the four corners, so a second search step is not needed. The
+remaining error is the rounding to a whole code, at most half a step
+(0.39 %).
+
+Figures of the ``signoff run`` below at commit 6be024d, equal to those of
+``signoff sim signoff/holt.toml gain_trim --corner CORNER`` on the same
+circuit, which gave the times (gains in mV/fF):
+
+=========  =========  ======  ========  ====  =======  =========  ========
+Corner     Code 16    Code 0  Step (%)  Code  Trimmed  Error (%)  Time (s)
+=========  =========  ======  ========  ====  =======  =========  ========
+typical    1.9916     1.7427  0.781     17    2.0072   0.360      177
+slow_hot   1.8091     1.5830  0.781     30    2.0066   0.332      173
+slow_cold  1.8142     1.5875  0.781     29    1.9982   0.092      171
+fast_cold  2.2120     1.9356  0.781     4     2.0048   0.240      173
+=========  =========  ======  ========  ====  =======  =========  ========
+
+The times are wall-clock for the whole bench, one ngspice run at a time.
+The planted fault
+``gain_bits_reversed`` (the five gain lines in reverse order in
+``holt_channel``) was caught there by ``gain_trimmed`` at every corner: the
+search saw a step of 0.055 %, picked code 31, and the error was 11.2 % /
+1.04 % / 1.32 % / 23.6 %.
+
+Figures of the channel and its blocks with the trim at code 16 come from
+``signoff run --only spec,faults`` of a scratch configuration that holds the
+channel, gain_trim, noise, ota_loop and amp_loop benches of
+``signoff/holt.toml`` and the new fault, at commit 6be024d on 2026-12-23.
+Every row of those benches was met at the four corners. The figures before
+are those of the clean-clone run at commit 65bad90.
+The gain_stage figures come from ``signoff sim signoff/holt.toml gain_stage``
+at commits b5f9b33 and 6be024d, since no row reads that bench. Each cell gives
+typical / slow_hot / slow_cold / fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Gain (mV/fF)
+     - 1.9917 / 1.8091 / 1.8143 / 2.2121
+     - 1.9916 / 1.8091 / 1.8142 / 2.2120
+   * - INL (% of span)
+     - 0.0012 / 0.0013 / 0.0014 / 0.0026
+     - 0.0013 / 0.0013 / 0.0016 / 0.0027
+   * - Settling (us)
+     - 0.769 / 0.997 / 0.809 / 0.622
+     - 0.804 / 1.044 / 0.842 / 0.649
+   * - Power at typical (mW)
+     - 2.168
+     - 2.168
+   * - Noise at 125 C, bench sensor (uV rms)
+     - 281.0 / 281.4 / 281.4 / 290.6
+     - 298.8 / 297.4 / 297.4 / 309.5
+   * - Noise at 125 C, worst sensor combination (uV rms)
+     - 334.9 / 344.9 / 344.9 / 379.2
+     - 348.2 / 356.0 / 356.0 / 391.6
+   * - pm_amp, worst of autozero and amplify (deg)
+     - 101.9 / 92.5 / 108.7 / 106.2
+     - 99.2 / 89.9 / 105.3 / 103.5
+   * - pm_ota (deg)
+     - 84.7 / 83.1 / 83.1 / 85.5
+     - 84.7 / 83.2 / 83.1 / 85.6
+   * - pm_cmfb (deg)
+     - 81.6 / 82.0 / 82.3 / 81.0
+     - 82.1 / 82.6 / 82.9 / 81.5
+   * - Gain-stage gain alone (V/V)
+     - 1.9993 / 1.9992 / 1.9993 / 1.9993
+     - 1.9992 / 1.9992 / 1.9992 / 1.9992
+   * - Gain-stage offset (mV)
+     - 0.68 / 0.70 / 0.65 / -0.04
+     - 0.52 / 0.63 / 0.53 / 0.01
+   * - Gain-stage settling alone (us)
+     - 0.647 / 0.856 / 0.709 / 0.511
+     - 0.678 / 0.901 / 0.743 / 0.535
+
+- The amplifier's worst margin is now at code 0 in autozero, 2.6 deg to
+  3.4 deg below the margin before, and code 31 gives the margins of before
+  (101.95 deg at typical). We take this to be the load of the array on the
+  amplifier's output in autozero, where ``vn`` is that output: at code 0 the
+  0.97 pF of trim units reach vss through their 1 um ties rather than the
+  integrator outputs.
+  ``amp_loop`` runs codes 0, 16 and 31 in its one AC run and prints the worst
+  as ``pm_deg``, with ``pm_code0_deg`` and ``pm_code31_deg`` beside it.
+- ``ota_loop`` at codes 0 and 31 (``signoff sim ... ota_loop --at
+  gain_code=0`` and ``31`` at commit 6be024d) gave pm_ota 83.9 / 82.2 / 82.3
+  / 84.9 deg and 85.4 / 84.1 / 83.9 / 86.3 deg, and pm_cmfb 82.7 / 83.1 /
+  83.5 / 82.1 deg and 81.5 / 81.9 / 82.2 / 81.0 deg. Only code 16 runs in
+  CI.
+- Settling grew by 27 ns to 47 ns because the gain stage's loop now carries
+  the whole array, and the noise by 11 uV to 19 uV for the same reason. The
+  worst noise case keeps 8 uV (2 %) to the row.
+
+Failures and fixes of the gain trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Trim on Cfb
+   Scaling the twelve Cfb units by -12.5 % moved c from -0.316 to -0.500 at
+   fast_cold with a 2.4 pF base and 2.0 pF on ``sen``, and the noise there
+   reached 481.7 uV against the 400 uV row (noise bench on a scratch copy).
+   The trim went on C1 instead, which leaves c where it was.
+
+Loop bench with twelve copies
+   The first ``amp_loop`` with codes 0 and 31 printed no margin. Its copies
+   were named ``xazv16`` while the control loop built ``xaz16v``, and
+   ngspice's ``if`` does not expand ``{$cfg}`` in its condition, so every
+   comparison read a missing vector. The copies now follow the loop's names,
+   and each value is copied to a plain vector before it is compared.
+
+Noise referral of the unselected units
+   The noise bench referred the sample stored at autozero to ``vout`` by
+   (C1 + C2)/C2 with C1 read from a network at code 16. The unselected units
+   stay on ``vn``, so at code 16 that undercounts the referral by 0.47 pF of
+   4.47 pF. The probe's network is now held at code 31, which reads the whole
+   array.
