@@ -758,6 +758,11 @@ typical / slow_hot / slow_cold / fast_cold.
   / 84.9 deg and 85.4 / 84.1 / 83.9 / 86.3 deg, and pm_cmfb 82.7 / 83.1 /
   83.5 / 82.1 deg and 81.5 / 81.9 / 82.2 / 81.0 deg. Only code 16 runs in
   CI.
+- The offset trim bench at typical (its three transients run one after
+  another by a scratch driver of ``tools/trim_bench.py``'s own functions,
+  with the corner header and cells of the gain_trim run at commit 6be024d)
+  gave a step of 3.981 mV, a DNL of 0.006 step and a self-test error of
+  0.41 %, the figures of before.
 - Settling grew by 27 ns to 47 ns because the gain stage's loop now carries
   the whole array, and the noise by 11 uV to 19 uV for the same reason. The
   worst noise case keeps 8 uV (2 %) to the row.
