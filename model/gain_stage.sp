@@ -52,19 +52,26 @@ xrintn intn outn 0 rppd w=1u l=11.5u
 xstage outp outn vout vcm isrc az az_b amp amp_b 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd 0 holt_gain_stage
 cload vout 0 5p
 
-* C1 AND C2 OF A SECOND NETWORK
+* C1 AND C2 OF MORE NETWORKS
 * Held in amplify with vp at 1.5 V. An AC volt on outp draws j w C1 through the holding
-* source, and one on vcm draws j w C2 through fb.
-.subckt network_probe drive_c1 drive_c2 vdd low
+* source, and one on vcm draws j w C2 through fb. C1 is read at gain code 16, at code 0
+* and with each lower gain bit alone, for the model's gain code.
+.subckt network_probe drive_c1 drive_c2 vdd low g0 g1 g2 g3 g4 g0_b g1_b g2_b g3_b g4_b
 vquiet quiet 0 1.5
 vhold hold 0 1.5
-xnetwork drive_c1 quiet hold quiet quiet drive_c2 low vdd vdd low low low low low vdd vdd vdd vdd vdd low vdd 0 holt_gain_network
+xnetwork drive_c1 quiet hold quiet quiet drive_c2 low vdd vdd low g0 g1 g2 g3 g4 g0_b g1_b g2_b g3_b g4_b vdd 0
++ holt_gain_network
 .ends network_probe
 vlow low 0 0
 vdrive_c1 drive_c1 0 dc 1.5 ac 1
 vdrive_c2 drive_c2 0 dc 1.5 ac 1
-xprobe_c1 drive_c1 quiet_c1 vdd low network_probe
-xprobe_c2 quiet_c2 drive_c2 vdd low network_probe
+xprobe_c1 drive_c1 quiet_c1 vdd low low low low low vdd vdd vdd vdd vdd low network_probe
+xprobe_c2 quiet_c2 drive_c2 vdd low low low low low vdd vdd vdd vdd vdd low network_probe
+xprobe_code0 drive_c1 quiet_c1 vdd low low low low low low vdd vdd vdd vdd vdd network_probe
+xprobe_bit0 drive_c1 quiet_c1 vdd low vdd low low low low low vdd vdd vdd vdd network_probe
+xprobe_bit1 drive_c1 quiet_c1 vdd low low vdd low low low vdd low vdd vdd vdd network_probe
+xprobe_bit2 drive_c1 quiet_c1 vdd low low low vdd low low vdd vdd low vdd vdd network_probe
+xprobe_bit3 drive_c1 quiet_c1 vdd low low low low vdd low vdd vdd vdd low vdd network_probe
 vquiet_c1 quiet_c1 0 1.5
 vquiet_c2 quiet_c2 0 1.5
 
@@ -77,7 +84,12 @@ set wr_vecnames
 ac lin 1 100k 100k
 let c1_pf = mag(i(v.xprobe_c1.vhold)) / (2 * pi * 100k) * 1e12
 let c2_pf = mag(i(v.xprobe_c2.vhold)) / (2 * pi * 100k) * 1e12
-print c1_pf c2_pf
+let c1_code0_pf = mag(i(v.xprobe_code0.vhold)) / (2 * pi * 100k) * 1e12
+let c1_bit0_pf = mag(i(v.xprobe_bit0.vhold)) / (2 * pi * 100k) * 1e12
+let c1_bit1_pf = mag(i(v.xprobe_bit1.vhold)) / (2 * pi * 100k) * 1e12
+let c1_bit2_pf = mag(i(v.xprobe_bit2.vhold)) / (2 * pi * 100k) * 1e12
+let c1_bit3_pf = mag(i(v.xprobe_bit3.vhold)) / (2 * pi * 100k) * 1e12
+print c1_pf c2_pf c1_code0_pf c1_bit0_pf c1_bit1_pf c1_bit2_pf c1_bit3_pf
 
 * FRAMES
 save v(vout) v(outp) v(outn) v(vcm)
