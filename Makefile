@@ -6,7 +6,7 @@ RTL = rtl/holt_sequencer.sv
 COSIM = build/rtl/holt_sequencer.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png sequencer-flow sequencer-png test cases channel crossings datasheet-runs datasheet sequencer-bench sequencer-reset signoff check clean
+.PHONY: all rtl layout extracted layout-png sequencer-flow sequencer-png test cases channel crossings datasheet-runs datasheet sequencer-bench sequencer-reset signoff check clean
 
 all: rtl
 
@@ -38,6 +38,15 @@ build/gds/%.gds: layout/%.py layout/kit.py ip/%.sp
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
+# The channel benches simulate each drawn block's extraction with its parallel
+# fingers merged. Magic gives one device a finger, and the amplifier's 185
+# devices alone doubled the cost of a channel microsecond.
+extracted: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/gds/%.gds ip/%.sp signoff/%.toml tools/merge_devices.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_devices.py build/extracted/$*.spice $@
+
 layout-png: $(DRAWN:%=doc/%_layout.png)
 
 doc/holt_ota_layout.png: build/gds/holt_ota.gds layout/layout_png.py
@@ -66,7 +75,7 @@ cases:
 	$(PYTHON) tests/make_trim_cases.py
 	$(PYTHON) tests/make_gain_trim_cases.py
 
-channel: rtl layout
+channel: rtl layout extracted
 	signoff sim signoff/holt.toml channel --corner $(CORNER)
 
 CROSSINGS = slow_cold_fast_passives fast_hot_slow_passives slow_hot_fast_passives
@@ -75,7 +84,7 @@ CROSSING_BENCHES = shifter static_shifter ota_loop amp_loop gain_stage bias_loop
 # The noise row is held at 125 C and the startup row at both ramps, so these take --at.
 JOBS ?= $(shell nproc)
 
-crossings: rtl layout
+crossings: rtl layout extracted
 	@for corner in $(CROSSINGS); do \
 	  signoff sim crossings/holt_crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner/benches || exit 1; \
 	  signoff sim crossings/holt_crossings.toml noise --corner $$corner --at temp=125 --out build/crossings/$$corner/noise || exit 1; \
@@ -83,7 +92,7 @@ crossings: rtl layout
 	done
 
 # Gain against temperature, supply and the capacitance on sen, at the typical corner.
-datasheet-runs: rtl layout
+datasheet-runs: rtl layout extracted
 	signoff sim signoff/holt.toml channel --corner typical --at temp=-40,125 --out build/datasheet/temp
 	signoff sim signoff/holt.toml channel --corner typical --at vdd=3.0,3.6 --out build/datasheet/vdd
 	signoff sim signoff/holt.toml channel --corner typical --at sen_pad=0.5p,2p --out build/datasheet/pad
@@ -92,7 +101,7 @@ datasheet-runs: rtl layout
 datasheet:
 	$(PYTHON) tools/datasheet_plots.py build/signoff/holt build/datasheet doc
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

@@ -19,7 +19,9 @@ follows only the output common mode, so the input common mode stays where the
 reset left it. The gain then depends on the feedback capacitor alone, not on
 the sensor's base capacitance, its pads or the sum C+ + C- of a membrane
 sensor. A 6-bit offset trim and a self-test add charge on ``sen`` through
-capacitors that follow the plate drive.
+capacitors that follow the plate drive, and a 5-bit gain trim sets C1 of the
+gain stage, so that a user can bring each part to 2.00 mV/fF whatever the
+absolute value of the MIM capacitors.
 
 Block diagram
 -------------
@@ -30,14 +32,15 @@ Block diagram
                   |                                |
       exp --+  +----------------+  outp  +-------------------+
     sensor  +--| holt_switches  |------->| holt_gain_network |
-      exn --+  | holt_caps      |  outn  | C1 4 pF, C2 2 pF  |---> vout
-      sen -----| holt_trim      |------->| holt_amp          |
-               | holt_ota       |        +-------------------+
-               +----------------+          holt_gain_stage
-                holt_integrator                    ^
-                 ^   ^      ^                      |
-     holt_bias --+   |      +-- holt_shifter x5 ---+--- sg13g2_buf_2 x5 ---+
-                     +-- holt_static_shifter x8 --------------------------+--- holt_sequencer
+      exn --+  | holt_caps      |  outn  | C1 3.5 to 4.48 pF |---> vout
+      sen -----| holt_trim      |------->| C2 2 pF           |
+               | holt_ota       |        | holt_amp          |
+               +----------------+        +-------------------+
+                holt_integrator             holt_gain_stage
+                 ^   ^      ^                     ^   ^
+     holt_bias --+   |      +-- holt_shifter x5 --|---+--- sg13g2_buf_2 x5 ---+
+                     |                            |                           |
+                     +-- holt_static_shifter x13 -+---------------------------+--- holt_sequencer
 
 =========================  ==========================================================
 Block                      Contents
@@ -51,12 +54,16 @@ Block                      Contents
                            self-test capacitor on ``inp``, with NMOS selections
 ``holt_ota``               folded-cascode OTA with continuous-time current-summing
                            common-mode feedback, drawn (89.9 um x 116 um)
-``holt_gain_network``      C1 and C2 with their autozero and amplify switches
-``holt_amp``               two-stage Miller OTA, 160 uA tail, Cc 18 pF
-``holt_bias``              self-biased cascode reference with start-up, 10 uA outputs
+``holt_gain_network``      C1 of 3.5 pF plus five binary groups of 31.25 fF units
+                           selected by the gain code, C2 2 pF, with their autozero
+                           and amplify switches
+``holt_amp``               two-stage Miller OTA, 160 uA tail, Cc 18 pF, drawn
+                           (116.7 um x 189.2 um)
+``holt_bias``              self-biased cascode reference with start-up, 10 uA
+                           outputs, drawn
 ``holt_shifter``           1.2 V to 3.3 V level shifter with complementary outputs
-``holt_static_shifter``    4-transistor latch for the static trim and self-test
-                           selections
+``holt_static_shifter``    4-transistor latch for the static trim, self-test and
+                           gain selections
 ``holt_sequencer``         phase sequencer on sg13g2_stdcell (RTL, routed)
 =========================  ==========================================================
 
@@ -98,6 +105,7 @@ Port           Direction  Level             Function
 ``trim[5:0]``  input      ``vddd``          offset trim, two's complement, static
 ``st``         input      ``vddd``          self-test on, static
 ``st_neg``     input      ``vddd``          with ``st``, the self-test lowers ``vout``
+``gain[4:0]``  input      ``vddd``          gain trim, 0 to 31, code 16 untrimmed, static
 ``vout``       output     0.5 V to 2.5 V    channel output, valid at the fall of ``valid``
 ``valid``      output     ``vddd``          sample strobe
 =============  =========  ================  =================================================
@@ -142,13 +150,14 @@ starts on the edge after it. In that first frame ``rst`` stays high through
 slot 0 and ``exh`` stays low until slot 15, because no excitation came before
 it.
 
-``trim``, ``st`` and ``st_neg`` pass a two-stage synchroniser and are sampled
-at every frame start. A setting is taken only when two successive samples
+``trim``, ``st``, ``st_neg`` and ``gain`` pass a two-stage synchroniser and
+are sampled at every frame start. A setting is taken only when two successive samples
 agree, so a bus caught in the middle of a write is never applied, and it
 reaches the analog side in slot 4, while ``rst`` and ``exl`` are high. A
 setting written in frame k therefore applies from frame k+2. On a change of
 the self-test's sign the old select opens in slot 4 and the new one closes in
-slot 5. Reset clears the setting to code 0 with the self-test off.
+slot 5. Reset clears the setting to trim code 0 with the self-test off, and
+sets gain code 16.
 
 Performance
 -----------
@@ -558,8 +567,9 @@ a 4 fF unit on the reference plate, which moves ``vout`` by
 +124 mV at code +31. A positive code raises ``vout``. With ``st`` high a
 500 fF capacitor moves ``vout`` by +500 mV, or by -500 mV with ``st_neg`` high
 as well. Point the test toward mid-scale, so that it never clips at an end of
-the range. Both steps are ratios of MIM capacitors, so they hold at ``vout``
-at every corner while the gain moves with the MIM's absolute value.
+the range. Both steps are ratios of MIM capacitors, so at gain code 16 they
+hold at ``vout`` at every corner while the gain moves with the MIM's absolute
+value. The section on the gain trim gives them at other codes.
 
 Bit weights at ``vout`` from the trim bench of the sign-off run above, in mV:
 
@@ -586,6 +596,44 @@ sign-off run above. The model takes each bit's weight from an AC run of
 sequencer. Its DNL stays under 1e-4 step, because the kit's model gives the
 units exactly binary ratios without mismatch. The DNL of the transistor
 channel is in the table above.
+
+Gain trim
+---------
+
+The gain is 2 VEX/Cfb x C1/C2, and Cfb is a MIM capacitor on the chip while
+the sensor is not, so the gain follows the MIM's absolute value, about 10 %
+at its corners. The gain code ``gain[4:0]`` sets C1 on both sides of the gain
+stage to 3.5 pF + code x 31.25 fF. Code 16 is the 4 pF of the untrimmed
+network, at which every other row is held, and reset loads it. Each step adds
+0.781 % of the gain at code 16, from -12.5 % at code 0 to +11.7 % at code 31.
+A selected group of units follows its integrator output through a
+transmission gate, and an unselected one is tied to vss, so the code moves
+no charge within a frame. A new code is applied like the offset trim, in
+slot 4 of the second frame after it is written.
+
+To trim a part, measure its gain G16 at code 16 with two known imbalances and
+write code 16 + round((2.00 mV/fF / G16 - 1) / 0.00781), clamped to 0 to 31.
+The ``gain_trim`` bench does the same with the whole channel at each corner:
+it measures the gain at codes 16 and 0 with the bench sensor at -500 fF and
++500 fF, picks the code nearest 2.00 mV/fF on the line through the two, and
+measures the gain again at that code. The rounding leaves at most half a step,
+0.39 %.
+
+GAIN_TRIM_TABLE
+
+The offset-trim step and the self-test step are charges set by on-chip MIM
+capacitors on ``inp``, so they scale with C1 like the signal: at gain code c
+each is its value at code 16 times C1(c)/C1(16). Referred to the input they
+stay 2 fF a step and 250 fF of on-chip MIM. On a trimmed part, whose gain no
+longer follows the MIM, their size at ``vout`` therefore does, by about 10 %
+at the MIM corners. The trim and self-test rows are held at code 16.
+
+.. image:: datasheet_gain_codes.png
+
+Gain of the model against the gain code at the four corners, from the model
+bench of the sign-off run above. The model takes C1 at code 0 and each bit's
+weight from AC runs of ``holt_gain_network`` at the same corner, and runs
+every code through the sequencer. The dashed line is 2.00 mV/fF.
 
 Drawn integrator OTA
 --------------------

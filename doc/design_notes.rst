@@ -974,3 +974,36 @@ Noise referral of the unselected units
    stay on ``vn``, so at code 16 that undercounts the referral by 0.47 pF of
    4.47 pF. The probe's network is now held at code 31, which reads the whole
    array.
+
+Gain code in the sequencer and the model
+----------------------------------------
+
+The gain code is a static input like the offset trim, so it joins the same
+setting register. The sequencer synchronises ``gain[4:0]`` with ``trim``,
+``st`` and ``st_neg``, takes the 13-bit setting only when two frame captures
+agree, and releases ``gain_q`` to the static shifters in slot 4. A new code
+therefore moves the C1 bottom plates while ``az`` holds the amplifier in unity
+feedback and ``rst`` holds the integrator, and a code written in frame k
+applies from frame k+2. Reset loads code 16, the untrimmed ratio, rather
+than 0, so that a part that is never trimmed has the gain of the rows.
+
+- The sequencer grew from 58 to 83 flip-flops. The flow still routes it with
+  no violation on the same 140.6 um by 147.4 um die, with 103.36 ns and
+  0.373 ns of setup and hold slack at the slow corner and 104.26 ns and
+  0.097 ns at the fast one (``make sequencer-flow`` at commit a1749a6).
+- The sequencer bench draws its random settings from all 13 bits, so gain
+  codes are written at random slots and torn across captures like the trim,
+  and it scales the expected ``vout`` by 1 + (code - 16)/128. The reset test
+  counts the five new output bits among its unknowns and holds code 7 at its
+  inputs, so the setting path is taken after each release. A copy of the RTL
+  with the gain bits applied in reverse order gave setting failures from the
+  first frame on (scratch run of the sequencer bench).
+- The model scales the gain stage's ratio by C1 at the code over C1 at code
+  16. The ``model`` bench reads C1 from five more AC probes of the network
+  (code 0 and bits 0 to 3 alone) in its gain-stage deck, and gives the model
+  C1 at code 0 and each bit's weight as shares of C1 at code 16 (0.875 and
+  0.00781, 0.0156, 0.0312, 0.0625, 0.125 at typical, ``signoff sim
+  signoff/holt.toml model --corner typical`` at commit 9a480f0). The model
+  testbench then runs every code through the sequencer at -500 fF and
+  +500 fF after the offset-trim record. At typical the model gives -12.50 %
+  at code 0, +11.72 % at code 31 and a mean step of 0.781 % (same run).

@@ -8,12 +8,13 @@ import re
 import sys
 
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
-EXTRACTED = "transistors, extracted OTA"
-SCHEMATIC = "transistors, schematic"
+EXTRACTED = "transistors, three blocks extracted"
 MODEL = "model"
 
 # ANALOG ROWS
-# figure: (label, limit, source, digits); a figure is ROW from values.csv or BENCH.NAME from a run log.
+# figure: (label, limit, source, digits); a figure is ROW from values.csv, CONFIG:ROW from the
+# values.csv of a drawn block's configuration, or BENCH.NAME from a run log. A row with more
+# than two figures at a corner (one for each sensor) shows its worst.
 ANALOG = [
     ("channel.gain_mv_ff", "Gain (mV/fF)", "1.94 to 2.06 at typical", EXTRACTED, 4),
     ("function", "Function error (% of span)", "3 at typical, 10 elsewhere", EXTRACTED, 3),
@@ -24,15 +25,22 @@ ANALOG = [
     ("power", "Power at 3.3 V and 27 C (mW)", "2.6 at typical", EXTRACTED, 3),
     ("pm_ota", "Integrator OTA phase margin (deg)", "60", EXTRACTED, 1),
     ("pm_cmfb", "Common-mode loop phase margin (deg)", "50", EXTRACTED, 1),
-    ("pm_amp", "Gain-stage amplifier phase margin (deg)", "50", SCHEMATIC, 1),
-    ("startup", "Bias start-up after a 1 us ramp (us)", "20", SCHEMATIC, 2),
-    ("pm_bias", "Bias reference loop phase margin (deg)", "50", SCHEMATIC, 1),
+    ("pm_amp", "Gain-stage amplifier phase margin (deg)", "50", EXTRACTED, 1),
+    ("startup", "Bias start-up after a 1 us ramp (us)", "20", EXTRACTED, 2),
+    ("pm_bias", "Bias reference loop phase margin (deg)", "50", EXTRACTED, 1),
+    ("gain_trim.gain_untrimmed_mv_ff", "Gain at gain code 16 (mV/fF)", "", EXTRACTED, 4),
+    ("gain_trim.code", "Gain code picked by the trim search", "", EXTRACTED, 0),
+    ("gain_trim.gain_mv_ff", "Gain at the picked code (mV/fF)", "", EXTRACTED, 4),
+    ("gain_trimmed", "Trimmed gain from 2.00 mV/fF (%)", "0.5", EXTRACTED, 3),
+    ("noise_sensor_range", "Noise at 125 C, worst of four sensors, estimate (uV rms)", "400", EXTRACTED, 1),
     ("inl_membrane", "INL with a membrane sensor (% of span)", "0.1", EXTRACTED, 4),
     ("gain_sensor_range", "Gain change over the sensor range (%)", "0.5", EXTRACTED, 3),
     ("trim_step", "Offset-trim step (mV)", "3.6 to 4.4", EXTRACTED, 3),
     ("trim_dnl", "Offset-trim DNL (step)", "0.5", EXTRACTED, 3),
     ("self_test", "Self-test step error (%)", "3", EXTRACTED, 2),
     ("holt_ota:pm_ota_drawn", "Drawn OTA phase margin (deg)", "60", "extracted OTA alone", 1),
+    ("holt_amp:pm_amp_drawn", "Drawn amplifier phase margin (deg)", "50", "extracted amplifier alone", 1),
+    ("holt_bias:startup_drawn", "Drawn bias start-up after a 1 us ramp (us)", "20", "extracted bias alone", 2),
     ("model.gain_transistor_mv_ff", "Gain at the endpoints, model bench (mV/fF)", "", EXTRACTED, 4),
     ("model.gain_model_mv_ff", "Gain of the model (mV/fF)", "", MODEL, 4),
     ("model_gain", "Model gain against transistors (%)", "1", MODEL, 4),
@@ -42,6 +50,9 @@ ANALOG = [
     ("model.trim_step_mv", "Offset-trim step of the model, 64 codes (mV)", "", MODEL, 3),
     ("model.trim_dnl_lsb", "Offset-trim DNL of the model (step)", "", MODEL, 4),
     ("model.selftest_error_pct", "Self-test step error of the model (%)", "", MODEL, 2),
+    ("model.gain_code0_pct", "Gain at code 0 of the model (% from code 16)", "", MODEL, 2),
+    ("model.gain_code31_pct", "Gain at code 31 of the model (% from code 16)", "", MODEL, 2),
+    ("model.gain_step_pct", "Gain step of the model (% of the gain at code 16)", "", MODEL, 3),
 ]
 
 # LOGIC ROWS, one run each
@@ -101,6 +112,8 @@ def corner_cells(values, row, corner, digits):
     if len(found) == 2:
         low, high = sorted(found)
         return f"{low:.{digits}f} to {high:.{digits}f}"
+    if len(found) > 2:
+        return f"{max(found):.{digits}f}"
     if len(found) != 1:
         raise ResultError(f"row {row}: {len(found)} figures at {corner}")
     return f"{found[0]:.{digits}f}"
@@ -124,13 +137,16 @@ def markdown_table(header, rows, widths):
 
 def analog_table(channel, drawn, table=list_table):
     values = read_values(channel)
-    drawn_values = read_values(drawn)
+    drawn_values = {os.path.basename(os.path.normpath(folder)): read_values(folder) for folder in drawn}
     rows = []
     for figure, label, limit, source, digits in ANALOG:
         cells = []
         for corner in CORNERS:
-            if figure.startswith("holt_ota:"):
-                cells.append(corner_cells(drawn_values, figure.split(":")[1], corner, digits))
+            if ":" in figure:
+                config, row = figure.split(":")
+                if config not in drawn_values:
+                    raise ResultError(f"{figure}: no results of configuration {config} given")
+                cells.append(corner_cells(drawn_values[config], row, corner, digits))
             elif "." in figure:
                 bench, name = figure.split(".")
                 cells.append(f"{logged(channel, bench, corner, name):.{digits}f}")
@@ -157,7 +173,7 @@ def logic_table(channel, table=list_table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("channel", help="out folder of signoff run signoff/holt.toml")
-    parser.add_argument("drawn", help="out folder of signoff run signoff/holt_ota.toml")
+    parser.add_argument("drawn", nargs="+", help="out folders of signoff run on the drawn blocks' configurations")
     parser.add_argument("--markdown", action="store_true", help="tables for the README")
     args = parser.parse_args(argv)
     table = markdown_table if args.markdown else list_table
