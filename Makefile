@@ -38,10 +38,13 @@ build/gds/%.gds: layout/%.py layout/kit.py ip/%.sp
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
-# The channel benches simulate each drawn block's extraction with its parallel
-# fingers merged. Magic gives one device a finger, and the amplifier's 185
-# devices alone doubled the cost of a channel microsecond.
-extracted: $(DRAWN:%=build/extracted/%.merged.spice)
+# The channel benches simulate the amplifier's and the bias generator's
+# extractions with their parallel fingers merged. Magic gives one device a
+# finger, and the amplifier's 185 devices alone doubled the cost of a channel
+# microsecond. The OTA keeps Magic's netlist (design notes).
+MERGED = holt_amp holt_bias
+
+extracted: $(MERGED:%=build/extracted/%.merged.spice)
 
 build/extracted/%.merged.spice: build/gds/%.gds ip/%.sp signoff/%.toml tools/merge_devices.py
 	signoff extract signoff/$*.toml $*
@@ -79,7 +82,7 @@ channel: rtl layout extracted
 	signoff sim signoff/holt.toml channel --corner $(CORNER)
 
 CROSSINGS = slow_cold_fast_passives fast_hot_slow_passives slow_hot_fast_passives
-CROSSING_BENCHES = shifter static_shifter ota_loop amp_loop gain_stage bias_loop channel trim sensor_range membrane
+CROSSING_BENCHES = shifter static_shifter ota_loop amp_loop gain_stage bias_loop channel trim gain_trim sensor_range membrane
 
 # The noise row is held at 125 C and the startup row at both ramps, so these take --at.
 JOBS ?= $(shell nproc)
@@ -101,10 +104,23 @@ datasheet-runs: rtl layout extracted
 datasheet:
 	$(PYTHON) tools/datasheet_plots.py build/signoff/holt build/datasheet doc
 
+# The drawn blocks' configurations are short, so they run on two cores beside the
+# channel's, one after another, and their reports follow the channel's.
+DRAWN_CONFIGS = $(filter-out signoff/holt.toml,$(CONFIGS))
+
 signoff: rtl layout extracted
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@( for config in $(DRAWN_CONFIGS); do \
+	     signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 || exit 1; \
+	   done ) & drawn=$$!; \
+	echo "== signoff run signoff/holt.toml"; signoff run signoff/holt.toml; channel=$$?; \
+	wait $$drawn; blocks=$$?; \
+	for config in $(DRAWN_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log || blocks=1; \
+	done; \
+	test $$channel -eq 0 && test $$blocks -eq 0
 
 check: test signoff
 

@@ -651,6 +651,38 @@ the row ``pm_ota_drawn`` on it alone, listed in the performance table.
 .. image:: holt_ota_layout.png
    :width: 320
 
+Drawn amplifier and bias generator
+----------------------------------
+
+``holt_amp`` is drawn by ``layout/holt_amp.py``. Its input pair and its
+mirror load are each one row of four-finger units in the order ABBAABBA with
+dummies at the ends, the tail and the output sink have rows of their own, and
+the 18 pF Miller capacitor is four equal MIM units above the rows, because
+the kit's MIM.g rule allows at most 5625 um^2 a device. ``vp`` and ``vn`` run
+only in the channel above the pair, away from ``vout`` and the Miller node.
+The block is 116.7 um by 189.2 um (22,085 um^2) and its extraction carries
+AMP_WIRING of wiring.
+
+``holt_bias`` is drawn by ``layout/holt_bias.py``. The NMOS and PMOS mirrors
+are interdigitated units with dummies, the cascodes and start-up devices
+have rows of their own, and the 790 um rppd resistor is 20 straight segments
+in series with a dummy segment at each side, beside the 1.35 pF loop
+capacitor. The block is 170.3 um by 107.0 um (18,211 um^2) and its extraction
+carries BIAS_WIRING of wiring.
+
+Both pass the kit's DRC with no error and match their schematics in LVS in
+their own configurations, which hold the rows ``pm_amp_drawn`` and
+``startup_drawn`` on the extracted block alone. Every channel bench
+simulates their extractions with the OTA's. The channel benches take each
+extraction with its parallel fingers merged into multi-finger devices
+(``make extracted``), which sign-off matches against the schematic again.
+
+.. image:: holt_amp_layout.png
+   :width: 240
+
+.. image:: holt_bias_layout.png
+   :width: 400
+
 Sequencer
 ---------
 

@@ -1007,3 +1007,32 @@ than 0, so that a part that is never trimmed has the gain of the rows.
   testbench then runs every code through the sequencer at -500 fF and
   +500 fF after the offset-trim record. At typical the model gives -12.50 %
   at code 0, +11.72 % at code 31 and a mean step of 0.781 % (same run).
+
+Cost of the drawn blocks in the channel benches
+-----------------------------------------------
+
+Magic extracts one device for each finger. With the amplifier and the bias
+generator drawn, the channel carried 185 amplifier devices where the
+schematic had 8, and 130 bias devices where it had 25, and PSP evaluation
+sets the time of a step. One nominal run of the ``offset`` bench at typical
+(17 us of channel) took 85 s with only the OTA extracted, 136 s with the
+amplifier as well, 111 s with the bias generator as well, and 171 s with both
+(``signoff sim`` of copies of ``signoff/holt.toml`` with ``--samples 0``, run
+side by side at commit 9a480f0). A first clean-clone CI run at that commit
+was stopped after 20 minutes, with the offset bench's samples taking 160 s
+each.
+
+Fix: ``make extracted`` runs ``signoff extract`` on each drawn block and
+``tools/merge_devices.py`` merges the fingers that share model, nets, length
+and finger width into one device with ``ng`` fingers and the summed junction
+areas and perimeters, exchanging drain and source where a finger is written
+the other way. Shorted dummies, whose four terminals are one net, are left
+out. The wire capacitors are kept as extracted. ``signoff/holt.toml`` gives
+these netlists as the blocks' ``extracted`` netlists, so sign-off still
+matches them against the schematics and checks their capacitance against
+Magic's, and the blocks' own configurations keep Magic's netlists. The OTA
+went from 84 devices to 27, the amplifier to 8 and the bias generator to 23
+(20, 10 and 14 shorted dummies). The same offset run took 87 s and gave
+-0.825 fF against -0.821 fF with Magic's netlists (commit 83c7d4f). The
+mismatch draw of a merged device is that of its whole area, as it is for the
+schematic's multi-finger devices.

@@ -93,7 +93,7 @@ print c1_pf c2_pf c1_code0_pf c1_bit0_pf c1_bit1_pf c1_bit2_pf c1_bit3_pf
 
 * FRAMES
 save v(vout) v(outp) v(outn) v(vcm)
-tran 1n 36u
+tran 1n 36u 0 2n
 wrdata gain_stage.txt v(vout) v(outp) v(outn) v(vcm)
 .endc
 .end

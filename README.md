@@ -4,21 +4,22 @@ HOLT is a correlated-double-sampling readout for a differential capacitive press
 
 The sensor's outer plates are driven in opposite phase by 1.65 V steps, so only the imbalance ΔC puts charge on the common electrode. A fully differential charge integrator turns that charge into a differential voltage. A switched-capacitor gain stage samples the integrator after its reset and again after the excitation edge, and drives the difference to one output. The integrator's offset, its flicker noise and its reset noise are in both samples and cancel. The gain-stage amplifier stores its own offset in the same reset phase.
 
-The whole feedback capacitor of the integrator sits on `sen`, and the other input follows only the output common mode, so the input common mode stays put and the gain does not depend on the sensor's base capacitance, its pads or the sum C+ + C- of a membrane sensor. A 6-bit offset trim moves `vout` by 4 mV a step, and a self-test moves it by 500 mV toward mid-scale.
+The whole feedback capacitor of the integrator sits on `sen`, and the other input follows only the output common mode, so the input common mode stays put and the gain does not depend on the sensor's base capacitance, its pads or the sum C+ + C- of a membrane sensor. A 6-bit offset trim moves `vout` by 4 mV a step, and a self-test moves it by 500 mV toward mid-scale. A 5-bit gain trim sets C1 of the gain stage in steps of 0.78 %, so that each part can be brought to 2.00 mV/fF whatever the absolute value of its MIM capacitors.
 
 ```
-            vex 1.65 V                     vcm 1.5 V
-               |                               |
-   exp --+  +--------------+   outp   +------------------+
- sensor  +--| holt_switches|--------->| holt_gain_network|
-   exn --+  | holt_caps    |   outn   |  C1 4 pF, C2 2 pF|---> vout
-   sen -----| holt_trim    |--------->| holt_amp         |
-            | holt_ota     |          +------------------+
-            +--------------+            holt_gain_stage
-             holt_integrator                  ^
-              ^   ^     ^                     |
-  holt_bias --+   |     +-- holt_shifter x5 --+--- sg13g2_buf_2 x5 ---+
-                  +-- holt_static_shifter x8 -------------------------+--- holt_sequencer (rtl/)
+               vex 1.65 V                      vcm 1.5 V
+                  |                                |
+      exp --+  +----------------+  outp  +-------------------+
+    sensor  +--| holt_switches  |------->| holt_gain_network |
+      exn --+  | holt_caps      |  outn  | C1 3.5 to 4.48 pF |---> vout
+      sen -----| holt_trim      |------->| C2 2 pF           |
+               | holt_ota       |        | holt_amp          |
+               +----------------+        +-------------------+
+                holt_integrator             holt_gain_stage
+                 ^   ^      ^                     ^   ^
+     holt_bias --+   |      +-- holt_shifter x5 --|---+--- sg13g2_buf_2 x5 ---+
+                     |                            |                           |
+                     +-- holt_static_shifter x13 -+---------------------------+--- holt_sequencer (rtl/)
 ```
 
 ## Ports
@@ -38,6 +39,7 @@ The whole feedback capacitor of the integrator sits on `sen`, and the other inpu
 | trim[5:0] | input | vddd | offset trim, two's complement, -32 to +31, 4 mV a step at `vout`, static |
 | st | input | vddd | self-test, moves `vout` by 500 mV, static |
 | st_neg | input | vddd | with `st`, the self-test step lowers `vout`, static |
+| gain[4:0] | input | vddd | gain trim, 0 to 31, code 16 untrimmed, 0.78 % a step, static |
 | vout | output | 0.5 V to 2.5 V | channel output, valid at the falling edge of `valid` |
 | valid | output | vddd | sample strobe |
 
@@ -54,7 +56,7 @@ A frame is 32 slots of 125 ns and starts on each rising edge of `clk_frame`. The
 
 While `rst_n` is low, `rst` is high and every other phase is low. After release the sequencer starts at slot 0 on the next frame edge that comes at least three `clk` periods later. In that first frame `rst` stays high through slot 0 and `exh` stays low until slot 15.
 
-`trim`, `st` and `st_neg` are sampled at every frame start. A new setting is taken only when two successive samples agree, and it reaches the analog side in slot 4 of the next frame, while the integrator is reset and the plates rest, so a setting written in frame k applies from frame k+2. Reset clears the setting to code 0 with the self-test off, the state at which every row is held.
+`trim`, `st`, `st_neg` and `gain` are sampled at every frame start. A new setting is taken only when two successive samples agree, and it reaches the analog side in slot 4 of the next frame, while the integrator is reset and the plates rest, so a setting written in frame k applies from frame k+2. Reset clears the setting to trim code 0 with the self-test off and gain code 16, the state at which every row is held.
 
 ## Results
 
@@ -118,7 +120,8 @@ Open items, including every part of the specification that is not built, are lis
 ## Commands
 
 ```
-make layout           # build/gds/holt_ota.gds from the layout script
+make layout           # build/gds/CELL.gds of the OTA, the amplifier and the bias generator
+make extracted        # their extractions with parallel fingers merged, for the channel benches
 make channel          # the whole channel at the typical corner
 make sequencer-bench  # the sequencer's self-checking bench, in Icarus
 make sequencer-reset  # the reset test, in Icarus
@@ -129,11 +132,11 @@ make datasheet        # the datasheet's curves, from make signoff and make datas
 make check            # unit tests, then signoff run on every configuration
 ```
 
-`make check` is the test command of this project and the one that CI (`.ci/run`) runs. It builds the OTA's GDS and the sequencer's co-simulation first, because the configurations simulate both. `make layout-png` and `make sequencer-png` redraw the layout pictures in `doc/`. `make cases` rewrites the generated test inputs in `tests/cases/`.
+`make check` is the test command of this project and the one that CI (`.ci/run`) runs. It builds the drawn blocks' GDS, their merged extractions and the sequencer's co-simulation first, because the configurations simulate them. `make layout-png` and `make sequencer-png` redraw the layout pictures in `doc/`. `make cases` rewrites the generated test inputs in `tests/cases/`.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at the corners and with mismatch and judges each figure against the locked limits in `signoff/holt.limits.toml` and `signoff/holt_ota.limits.toml` (the lock also holds `signoff/holt_amp.limits.toml` and `signoff/holt_bias.limits.toml`, whose blocks are not drawn yet). For the drawn OTA it also runs the kit's KLayout DRC, LVS with Magic and Netgen, and capacitance extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, which runs the benches at the corners and with mismatch and judges each figure against the locked limits in `signoff/holt.limits.toml` and in `signoff/holt_ota.limits.toml`, `signoff/holt_amp.limits.toml` and `signoff/holt_bias.limits.toml` of the drawn blocks (the lock also holds the limits of the blocks that are not drawn yet). For each drawn block it also runs the kit's KLayout DRC, LVS with Magic and Netgen, and capacitance extraction, and `signoff extract` gives the extractions that `make extracted` merges. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 It also needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, KLayout, Magic, Netgen, Yosys with its built-in slang front end, OpenROAD and OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and a Python with the `klayout` module for the layout scripts (`$PYTHON_EXE`, or python3 with the `klayout` package from PyPI). `make datasheet` also needs Matplotlib, which CI does not install because CI draws no curves.
 
@@ -142,13 +145,13 @@ It also needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icaru
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block; parents hold instances only |
-| `layout/` | the layout script of `holt_ota` and the script that draws layout pictures |
+| `layout/` | the layout scripts of `holt_ota`, `holt_amp` and `holt_bias`, their shared layer table and PCell loading, and the script that draws layout pictures |
 | `rtl/` | the phase sequencer in SystemVerilog |
 | `model/` | the real-number model of the channel, its record testbench and the block decks of the `model` bench |
 | `bench/` | ngspice decks, the bench and membrane sensors, the `d_cosim` wrapper and the sequencer's Icarus benches |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that runs and times it |
-| `tools/` | figures from waveforms, the trim and model benches and the model's parameter extraction, the flow's figures and the datasheet's tables and curves |
+| `tools/` | figures from waveforms, the trim, gain-trim and model benches and the model's parameter extraction, the merging of extracted fingers, the flow's figures and the datasheet's tables and curves |
 | `tests/` | tests of the tools, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configurations of the channel and the drawn OTA, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the channel and the drawn blocks, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, which CI does not run |
 | `doc/` | datasheet, design review, design notes, the crossing runs, the record of the INL attempts and the pictures |
