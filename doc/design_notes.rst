@@ -1022,17 +1022,39 @@ side by side at commit 9a480f0). A first clean-clone CI run at that commit
 was stopped after 20 minutes, with the offset bench's samples taking 160 s
 each.
 
-Fix: ``make extracted`` runs ``signoff extract`` on each drawn block and
-``tools/merge_devices.py`` merges the fingers that share model, nets, length
-and finger width into one device with ``ng`` fingers and the summed junction
-areas and perimeters, exchanging drain and source where a finger is written
-the other way. Shorted dummies, whose four terminals are one net, are left
-out. The wire capacitors are kept as extracted. ``signoff/holt.toml`` gives
-these netlists as the blocks' ``extracted`` netlists, so sign-off still
-matches them against the schematics and checks their capacitance against
-Magic's, and the blocks' own configurations keep Magic's netlists. The OTA
-went from 84 devices to 27, the amplifier to 8 and the bias generator to 23
-(20, 10 and 14 shorted dummies). The same offset run took 87 s and gave
--0.825 fF against -0.821 fF with Magic's netlists (commit 83c7d4f). The
-mismatch draw of a merged device is that of its whole area, as it is for the
-schematic's multi-finger devices.
+Fix: ``make extracted`` runs ``signoff extract`` on the amplifier and the bias
+generator, and ``tools/merge_devices.py`` merges the fingers that share model,
+nets, length and finger width into one device with ``ng`` fingers and the
+summed junction areas and perimeters, exchanging drain and source where a
+finger is written the other way. Shorted dummies, whose four terminals are
+one net, are left out. The wire capacitors are kept as extracted.
+``signoff/holt.toml`` gives these netlists as the blocks' ``extracted``
+netlists, so sign-off still matches them against the schematics and checks
+their capacitance against Magic's, and the blocks' own configurations keep
+Magic's netlists. The amplifier went from 185 devices to 8 and the bias
+generator from 130 to 23 (10 and 14 shorted dummies). With the OTA merged as
+well, one nominal offset run took 87 s and gave -0.825 fF against -0.821 fF
+with Magic's netlists (commit 83c7d4f). The mismatch draw of a merged device
+is that of its whole area, as it is for the schematic's multi-finger devices.
+
+Merged OTA and the noise bench
+   The first clean-clone run with all three blocks merged (commit 83c7d4f)
+   found no operating point for the ``noise`` bench at slow_hot and
+   slow_cold (125 C) with the bench sensor, and the sensor-range runs there
+   converged only by ngspice's transient fallback, to a state that gave
+   196 uV for every sensor. Merging the amplifier alone or the bias
+   generator alone kept the operating point: the noise row gave 294.4 uV
+   and 287.8 uV and the worst sensor 353.0 uV and 347.6 uV, against
+   287.7 uV and 347.5 uV with Magic's netlists (``signoff sim ... noise
+   --corner slow_hot --at temp=125`` on copies of ``signoff/holt.toml``).
+   The merged amplifier carries less junction capacitance, for the reason
+   below, and its stored noise grows by about 2 %. Keeping the
+   shorted dummies, or keeping drain and source as written, did not help,
+   and nor did ``.nodeset`` guesses on the held nodes. Magic gives a finger
+   whose diffusion it counted on its neighbour an area of zero, and the
+   kit's model then computes a default area for it, so the merged devices
+   carry less junction area than Magic's fingers, and with it less leakage
+   at 125 C against the 10 GOhm that hold the amplify-phase nodes. We did not
+   find the node that loses its solution. The OTA keeps Magic's netlist,
+   which costs little time (85 s against 87 s for the run above), and the
+   fragility of the held nodes stays open in the pending list.
