@@ -162,19 +162,22 @@ sets gain code 16.
 Performance
 -----------
 
-Every figure below comes from ``signoff run signoff/holt.toml`` and
-``signoff run signoff/holt_ota.toml``, run by ``.ci/run`` in a clean clone at
-commit 65bad90 on 2026-12-23 (24 min 33 s on 8 cores). The drawn OTA's
-configuration ended SIGNOFF PASS, and the channel's SIGNOFF OPEN with the
-gain-trim row as its only open item (below). The tables were written by
-``tools/datasheet_table.py`` from the results of that run. The source column
-says what was simulated.
+Every figure below comes from ``signoff run`` on ``signoff/holt.toml`` and on
+the configurations of the three drawn blocks, run by ``.ci/run`` in a clean
+clone at commit 545d17c on 2026-12-23 (43 min 40 s on 8 cores). The drawn
+blocks' configurations ended SIGNOFF PASS, and the channel's SIGNOFF OPEN,
+with the sequencer's layout checks as its open items (below). The tables were
+written by ``tools/datasheet_table.py`` from the results of that run. The
+source column says what was simulated.
 
-- transistors, extracted OTA: the whole channel or the integrator at
-  transistor level, with ``holt_ota`` as its capacitance-only extraction and
-  every other block as its schematic, and the sequencer in Icarus through
-  ``d_cosim`` where the bench runs frames.
-- transistors, schematic: a bench that holds no ``holt_ota``.
+- transistors, three blocks extracted: the whole channel or a block bench at
+  transistor level, with ``holt_ota``, ``holt_amp`` and ``holt_bias`` as
+  their capacitance-only extractions and every other block as its schematic,
+  and the sequencer in Icarus through ``d_cosim`` where the bench runs
+  frames. The amplifier's and the bias generator's extractions have their
+  parallel fingers merged (``make extracted``, design notes).
+- extracted block alone: the row of a drawn block's own configuration, with
+  Magic's extraction of that block and the schematics of the blocks around it.
 - model: the real-number model, with parameters from block runs that the
   ``model`` bench made at the same corner.
 
@@ -183,7 +186,9 @@ sigma range of ten mismatch samples about their mean. The noise is an
 estimate, because ngspice has no periodic noise analysis: ``.noise`` in the
 amplify and autozero phases, weighted by the double sampling, plus the
 sample that autozero stores. It is run at 125 C at every corner, so slow_hot
-and slow_cold give the same figure. The trim step and DNL come from the six bit
+and slow_cold give the same figure, and the sensor-range row takes the worst
+of a 1.6 pF or 2.4 pF base with 0.5 pF or 2.0 pF on ``sen``. Every row but the
+gain-trim rows is held at gain code 16. The trim step and DNL come from the six bit
 weights measured in the whole channel, and the self-test error is the largest
 departure of the step from 500 mV at dC = 0 and at the far end of the range. The start-up after a 100 us supply ramp
 is zero at every corner and is left out of the table. Blank cells are rows
@@ -202,178 +207,227 @@ that the specification binds at typical alone.
      - Source
    * - Gain (mV/fF)
      - 1.94 to 2.06 at typical
-     - 1.9917
-     - 1.8091
-     - 1.8143
-     - 2.2121
-     - transistors, extracted OTA
+     - 1.9912
+     - 1.8088
+     - 1.8139
+     - 2.2115
+     - transistors, three blocks extracted
    * - Function error (% of span)
      - 3 at typical, 10 elsewhere
-     - 0.291
-     - 4.825
-     - 4.696
-     - 5.442
-     - transistors, extracted OTA
+     - 0.300
+     - 4.833
+     - 4.704
+     - 5.426
+     - transistors, three blocks extracted
    * - INL (% of span)
      - 0.1
-     - 0.0012
-     - 0.0013
      - 0.0014
-     - 0.0026
-     - transistors, extracted OTA
+     - 0.0012
+     - 0.0017
+     - 0.0028
+     - transistors, three blocks extracted
    * - Offset, 3 sigma of 10 samples (fF)
      - -10 to 10
-     - -0.87 to -0.79
-     - -0.60 to -0.54
-     - -0.60 to -0.54
-     - -1.33 to -1.22
-     - transistors, extracted OTA
+     - -0.85 to -0.80
+     - -0.59 to -0.54
+     - -0.58 to -0.54
+     - -1.29 to -1.22
+     - transistors, three blocks extracted
    * - Output noise at 125 C, estimate (uV rms)
      - 400
-     - 281.0
-     - 281.4
-     - 281.4
-     - 290.6
-     - transistors, extracted OTA
+     - 295.6
+     - 294.4
+     - 294.4
+     - 306.1
+     - transistors, three blocks extracted
    * - Settling to 0.05 % (us)
      - 1.5
-     - 0.769
-     - 0.997
      - 0.809
-     - 0.622
-     - transistors, extracted OTA
+     - 1.049
+     - 0.852
+     - 0.654
+     - transistors, three blocks extracted
    * - Power at 3.3 V and 27 C (mW)
      - 2.6 at typical
-     - 2.168
+     - 2.149
      - 
      - 
      - 
-     - transistors, extracted OTA
+     - transistors, three blocks extracted
    * - Integrator OTA phase margin (deg)
      - 60
-     - 84.7
-     - 83.1
-     - 83.1
-     - 85.5
-     - transistors, extracted OTA
+     - 84.8
+     - 83.3
+     - 83.2
+     - 85.7
+     - transistors, three blocks extracted
    * - Common-mode loop phase margin (deg)
      - 50
+     - 82.2
+     - 82.6
+     - 82.9
      - 81.6
-     - 82.0
-     - 82.3
-     - 81.0
-     - transistors, extracted OTA
+     - transistors, three blocks extracted
    * - Gain-stage amplifier phase margin (deg)
      - 50
-     - 101.9
-     - 92.5
-     - 108.7
-     - 106.2
-     - transistors, schematic
+     - 98.7
+     - 89.4
+     - 104.8
+     - 103.0
+     - transistors, three blocks extracted
    * - Bias start-up after a 1 us ramp (us)
      - 20
-     - 1.82
-     - 2.77
-     - 2.05
-     - 1.30
-     - transistors, schematic
+     - 1.93
+     - 2.80
+     - 2.20
+     - 1.40
+     - transistors, three blocks extracted
    * - Bias reference loop phase margin (deg)
      - 50
-     - 67.3
-     - 71.0
-     - 68.5
-     - 63.5
-     - transistors, schematic
+     - 65.0
+     - 68.8
+     - 66.3
+     - 61.2
+     - transistors, three blocks extracted
+   * - Gain at gain code 16 (mV/fF)
+     - 
+     - 1.9912
+     - 1.8088
+     - 1.8139
+     - 2.2115
+     - transistors, three blocks extracted
+   * - Gain code picked by the trim search
+     - 
+     - 17
+     - 30
+     - 29
+     - 4
+     - transistors, three blocks extracted
+   * - Gain at the picked code (mV/fF)
+     - 
+     - 2.0068
+     - 2.0063
+     - 1.9978
+     - 2.0044
+     - transistors, three blocks extracted
+   * - Trimmed gain from 2.00 mV/fF (%)
+     - 0.5
+     - 0.340
+     - 0.314
+     - 0.110
+     - 0.218
+     - transistors, three blocks extracted
+   * - Noise at 125 C, worst of four sensors, estimate (uV rms)
+     - 400
+     - 345.1
+     - 353.2
+     - 353.2
+     - 388.8
+     - transistors, three blocks extracted
    * - INL with a membrane sensor (% of span)
      - 0.1
      - 0.0022
      - 0.0024
-     - 0.0021
+     - 0.0020
      - 0.0040
-     - transistors, extracted OTA
+     - transistors, three blocks extracted
    * - Gain change over the sensor range (%)
      - 0.5
      - 0.048
-     - 0.066
-     - 0.034
-     - 0.058
-     - transistors, extracted OTA
+     - 0.068
+     - 0.035
+     - 0.059
+     - transistors, three blocks extracted
    * - Offset-trim step (mV)
      - 3.6 to 4.4
-     - 3.981
-     - 3.955
-     - 3.963
-     - 4.006
-     - transistors, extracted OTA
+     - 3.980
+     - 3.954
+     - 3.962
+     - 4.005
+     - transistors, three blocks extracted
    * - Offset-trim DNL (step)
      - 0.5
-     - 0.006
-     - 0.032
-     - 0.057
+     - 0.007
+     - 0.035
+     - 0.060
      - 0.000
-     - transistors, extracted OTA
+     - transistors, three blocks extracted
    * - Self-test step error (%)
      - 3
-     - 0.41
-     - 0.51
-     - 0.29
-     - 0.42
-     - transistors, extracted OTA
+     - 0.43
+     - 0.53
+     - 0.31
+     - 0.44
+     - transistors, three blocks extracted
    * - Drawn OTA phase margin (deg)
      - 60
      - 84.7
+     - 83.2
      - 83.1
-     - 83.1
-     - 85.5
+     - 85.6
      - extracted OTA alone
+   * - Drawn amplifier phase margin (deg)
+     - 50
+     - 98.9
+     - 89.6
+     - 105.1
+     - 103.3
+     - extracted amplifier alone
+   * - Drawn bias start-up after a 1 us ramp (us)
+     - 20
+     - 1.93
+     - 2.80
+     - 2.20
+     - 1.40
+     - extracted bias alone
    * - Gain at the endpoints, model bench (mV/fF)
      - 
-     - 1.9917
-     - 1.8092
-     - 1.8143
-     - 2.2121
-     - transistors, extracted OTA
+     - 1.9912
+     - 1.8088
+     - 1.8139
+     - 2.2115
+     - transistors, three blocks extracted
    * - Gain of the model (mV/fF)
      - 
-     - 1.9917
-     - 1.8092
-     - 1.8143
-     - 2.2121
+     - 1.9912
+     - 1.8088
+     - 1.8139
+     - 2.2115
      - model
    * - Model gain against transistors (%)
      - 1
-     - 0.0005
-     - 0.0010
-     - 0.0008
+     - 0.0003
+     - 0.0011
+     - 0.0011
      - 0.0005
      - model
    * - INL of the model (% of span)
      - 0.05, stretch
-     - 0.0006
-     - 0.0017
-     - 0.0007
-     - 0.0028
+     - 0.0014
+     - 0.0018
+     - 0.0008
+     - 0.0027
      - model
    * - Dynamic range (dB)
      - 66, stretch
-     - 68.8
-     - 66.9
-     - 68.8
-     - 70.3
+     - 68.3
+     - 66.5
+     - 68.5
+     - 69.9
      - model
    * - Settling of the model (us)
      - 
-     - 0.754
-     - 0.982
-     - 0.818
-     - 0.604
+     - 0.795
+     - 1.040
+     - 0.859
+     - 0.635
      - model
    * - Offset-trim step of the model, 64 codes (mV)
      - 
-     - 3.981
+     - 3.980
      - 3.956
-     - 3.965
-     - 4.006
+     - 3.964
+     - 4.005
      - model
    * - Offset-trim DNL of the model (step)
      - 
@@ -384,10 +438,31 @@ that the specification binds at typical alone.
      - model
    * - Self-test step error of the model (%)
      - 
-     - 0.41
-     - 0.51
-     - 0.28
-     - 0.42
+     - 0.43
+     - 0.53
+     - 0.30
+     - 0.44
+     - model
+   * - Gain at code 0 of the model (% from code 16)
+     - 
+     - -12.50
+     - -12.50
+     - -12.50
+     - -12.50
+     - model
+   * - Gain at code 31 of the model (% from code 16)
+     - 
+     - 11.72
+     - 11.70
+     - 11.70
+     - 11.74
+     - model
+   * - Gain step of the model (% of the gain at code 16)
+     - 
+     - 0.781
+     - 0.781
+     - 0.781
+     - 0.782
      - model
 
 The model's gain is compared with the transistor channel run at -500 fF and
@@ -423,19 +498,19 @@ The logic rows are run once, because no transistor corner bears on them.
      - RTL in Icarus
    * - Setup slack, slow corner (ns)
      - at least 0
-     - 103.373
+     - 103.361
      - routed netlist, OpenSTA
    * - Hold slack, slow corner (ns)
      - at least 0
-     - 0.3711
+     - 0.3728
      - routed netlist, OpenSTA
    * - Setup slack, fast corner (ns)
      - at least 0
-     - 104.264
+     - 104.258
      - routed netlist, OpenSTA
    * - Hold slack, fast corner (ns)
      - at least 0
-     - 0.0965
+     - 0.0968
      - routed netlist, OpenSTA
    * - Detailed-route violations
      - 0
@@ -445,37 +520,48 @@ The logic rows are run once, because no transistor corner bears on them.
 Misses
 ~~~~~~
 
-The configuration of the drawn OTA ends SIGNOFF PASS. That of the channel ends
-SIGNOFF OPEN, because the row ``gain_trimmed`` (the gain within 0.5 % of
-2.00 mV/fF after a gain-trim search) has no gain trim to judge yet. Every other
-locked row, the two stretch rows among them, is met at every corner where it
-applies. The five planted faults of the channel and the one of the drawn OTA
-are caught in the same run: the early excitation edge by the sequencer bench
-(345 failed checks), the reversed common-mode feedback by ``pm_cmfb``
-(-180 deg at every corner), the crossed gain-stage inputs by ``model_gain``
-(200 % at every corner), the sign bit's trim group on ``refp`` by
-``trim_dnl`` (3824 to 3969 steps), both ``inn`` capacitors on ``outp`` by
-``gain_sensor_range`` (6.0 % to 7.0 %), and the open unit of the OTA's input
-pair by LVS.
+The configurations of the drawn OTA, amplifier and bias generator end
+SIGNOFF PASS. That of the channel ends SIGNOFF OPEN, because the rows
+``sequencer_drc`` and ``sequencer_gate_level`` (the kit's DRC on the
+sequencer's routed GDS and its bench on the routed netlist) have no bench yet.
+Every other locked row, ``gain_trimmed``, ``noise_sensor_range`` and the two
+stretch rows among them, is met at every corner where it applies.
+Every planted fault is caught in the same run: the reversed common-mode feedback by ``pm_cmfb``, the crossed gain-stage inputs by ``model_gain``, the sign bit's trim group on ``refp`` by ``trim_dnl``, both ``inn`` capacitors on ``outp`` by ``gain_sensor_range``, the gain bits wired in reverse order by ``gain_trimmed``, the early excitation edge by the sequencer bench, and the open unit of the OTA's input pair by LVS in the OTA's configuration.
 
 What is not met or not done:
 
-- The gain trim and its search are not built, so ``gain_trimmed`` stands open.
-  The gain-stage amplifier and the bias generator are not drawn, so the rows of
-  their own configurations (``pm_amp_drawn`` and ``startup_drawn``) are not run,
-  and every block but ``holt_ota`` is simulated from its schematic.
+- The sequencer's routed GDS was not run through DRC or LVS and its routed
+  netlist was not simulated, so ``sequencer_drc`` and
+  ``sequencer_gate_level`` stand open. Its parasitics are one nominal
+  extraction used at both Liberty corners, and the hold slack at the fast
+  corner is about 0.1 ns, the flow's own repair margin.
+- The capacitor arrays, the switches and the shifters are not drawn, so the
+  rows of their own configurations are not run, and the channel is not yet
+  one extracted macro.
+- CI took 43 min 40 s on 8 cores, against the 30 minutes that the specification
+  aims at. The channel's transients cost more with the gain trim's 30 MOS and
+  the drawn blocks' wiring, and the ``gain_trim`` bench and its fault add
+  eight channel runs.
+- The noise bench's operating point at 125 C rests on 10 GOhm against
+  junction leakage. With the OTA's extracted fingers merged it was lost at
+  slow_hot, so the OTA stays Magic's netlist in the channel benches.
 - The plan's block budgets are not all kept. The integrator OTA's DC gain in
-  the channel is 58.3 dB to 63.8 dB at the four corners and 55.5 dB at the
-  hottest crossing, against 70 dB, because the common-mode sense network
-  loads its outputs. The gain-stage amplifier draws about 340 uA against
-  150 uA, crosses at 5.2 MHz to 13.4 MHz in autozero against 10 MHz, and
-  slews at about 9 V/us against 10 V/us (160 uA into 18 pF). The gains and
-  crossings come from ``ota_loop`` and ``amp_loop`` in the sign-off run above,
-  and the crossing's gain from ``doc/crossings.rst``. Every channel row
+  the channel is 58.2 dB to 63.8 dB at the four corners and 55.5 dB at the
+  hottest crossing (before the gain trim), against 70 dB, because the
+  common-mode sense network loads its outputs. The gain-stage amplifier draws
+  about 340 uA against 150 uA, crosses at 5.1 MHz to 12.8 MHz in autozero at
+  gain code 0 against 10 MHz, and slews at about 9 V/us against 10 V/us
+  (160 uA into 18 pF). The gains and crossings come from ``ota_loop`` and
+  ``amp_loop`` in the sign-off run above, and the crossing's gain from
+  ``doc/crossings.rst``. Every channel row
   is met with these values, and the reasons are in ``doc/design_notes.rst``.
-- The common-mode term of the noise is 147 uV to 233 uV at the ends of the
+- The common-mode term of the noise is up to about 230 uV at the ends of the
   sensor range, against the plan's aim of about 100 uV, because the OTA's own
-  common-mode noise dominates it. Every noise total holds the 400 uV row.
+  common-mode noise dominates it. The worst total is 388.8 uV, at fast_cold
+  with a 2.4 pF base and 2.0 pF on ``sen``, 3 % under the 400 uV row.
+- The crossings of ``make crossings`` were last run before the gain trim and
+  the drawn amplifier and bias generator (``doc/crossings.rst``). Only the
+  bias generator's start-up and loop margin were run there since.
 - The sequencer's routed GDS was not run through DRC or LVS, its routed
   netlist was not simulated, and its parasitics are one nominal extraction
   used at both Liberty corners. The hold slack at the fast corner is about
@@ -490,10 +576,14 @@ What is not met or not done:
 Curves
 ------
 
-The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet``)
-from the waveforms of the sign-off run above and of the three commands of
-``make datasheet-runs``, run at commit 65bad90 on 2026-12-23 between 09:36
-and 09:39 UTC, whose circuits and benches are those of the sign-off run.
+The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet``).
+The four below come from the clean-clone sign-off run at commit 65bad90 and
+from the three commands of ``make datasheet-runs`` at the same commit (on
+2026-12-23 between 09:36 and 09:39 UTC), before the gain trim and with the
+amplifier and the bias generator as schematics. They were not drawn again
+for the present channel, whose gain, INL, settling and noise at the four
+corners are in the performance table. The curves of the offset trim and of
+the gain codes, further down, are of the present channel.
 
 .. image:: datasheet_transfer.png
 
@@ -539,10 +629,10 @@ Gain (mV/fF) of the ``sensor_range`` bench in the sign-off run above:
 =========  ===================  =======================  =======================  ==========
 Corner     2.0 pF base, 1.0 pF  1.6 pF base, 0.5 pF pad  2.4 pF base, 2.0 pF pad  Change (%)
 =========  ===================  =======================  =======================  ==========
-typical    1.9916               1.9924                   1.9906                   0.048
-slow_hot   1.8088               1.8100                   1.8081                   0.066
-slow_cold  1.8140               1.8147                   1.8137                   0.034
-fast_cold  2.2121               2.2129                   2.2108                   0.058
+typical    1.9911               1.9920                   1.9902                   0.048
+slow_hot   1.8084               1.8096                   1.8077                   0.068
+slow_cold  1.8137               1.8143                   1.8134                   0.035
+fast_cold  2.2116               2.2124                   2.2102                   0.059
 =========  ===================  =======================  =======================  ==========
 
 The gain at the other corners follows Cfb, whose MIM corner moves it by about
@@ -571,16 +661,17 @@ the range. Both steps are ratios of MIM capacitors, so at gain code 16 they
 hold at ``vout`` at every corner while the gain moves with the MIM's absolute
 value. The section on the gain trim gives them at other codes.
 
-Bit weights at ``vout`` from the trim bench of the sign-off run above, in mV:
+Bit weights at ``vout`` from the trim bench of the sign-off run above, at gain
+code 16, in mV:
 
 =========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
 Corner     Bit 0   Bit 1   Bit 2    Bit 3    Bit 4    Bit 5     Step (mV)  DNL        Self-test
                                                                            (step)     error (%)
 =========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
-typical    3.977   7.958   15.920   31.843   63.690   -127.393  3.981      0.006      0.41
-slow_hot   3.936   7.892   15.804   31.630   63.280   -126.624  3.955      0.032      0.51
-slow_cold  3.930   7.892   15.823   31.686   63.403   -126.920  3.963      0.057      0.29
-fast_cold  4.006   8.013   16.026   32.051   64.102   -128.205  4.006      0.000      0.42
+typical    3.976   7.956   15.916   31.836   63.676   -127.366  3.980      0.007      0.43
+slow_hot   3.934   7.888   15.799   31.622   63.265   -126.601  3.954      0.035      0.53
+slow_cold  3.927   7.889   15.817   31.677   63.389   -126.899  3.962      0.060      0.31
+fast_cold  4.005   8.011   16.022   32.044   64.087   -128.174  4.005      0.000      0.44
 =========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
 
 Mismatch of the 4 fF units (about 0.6 % a unit in the kit's model) is not in
@@ -590,8 +681,9 @@ the major carry, one sigma.
 .. image:: datasheet_trim.png
 
 The model's output against the trim code at the four corners, left, and the
-step of each code against the mean step, right, from the model bench of the
-sign-off run above. The model takes each bit's weight from an AC run of
+step of each code against the mean step, right, from the model bench of a
+clean-clone sign-off run at commit 19b8afe, whose circuits and benches are
+those of the run above. The model takes each bit's weight from an AC run of
 ``holt_trim`` at the same corner and sweeps all 64 codes through the
 sequencer. Its DNL stays under 1e-4 step, because the kit's model gives the
 units exactly binary ratios without mismatch. The DNL of the transistor
@@ -619,7 +711,16 @@ it measures the gain at codes 16 and 0 with the bench sensor at -500 fF and
 measures the gain again at that code. The rounding leaves at most half a step,
 0.39 %.
 
-GAIN_TRIM_TABLE
+Gains in mV/fF from the ``gain_trim`` bench of the sign-off run above:
+
+=========  ==========  =========  ========  ====  ==========  =========
+Corner     Code 16     Code 0     Step (%)  Code  Trimmed     Error (%)
+=========  ==========  =========  ========  ====  ==========  =========
+typical    1.9912      1.7424     0.781     17    2.0068      0.340
+slow_hot   1.8088      1.5828     0.781     30    2.0063      0.314
+slow_cold  1.8139      1.5872     0.781     29    1.9978      0.110
+fast_cold  2.2115      1.9351     0.781     4     2.0044      0.218
+=========  ==========  =========  ========  ====  ==========  =========
 
 The offset-trim step and the self-test step are charges set by on-chip MIM
 capacitors on ``inp``, so they scale with C1 like the signal: at gain code c
@@ -631,7 +732,8 @@ at the MIM corners. The trim and self-test rows are held at code 16.
 .. image:: datasheet_gain_codes.png
 
 Gain of the model against the gain code at the four corners, from the model
-bench of the sign-off run above. The model takes C1 at code 0 and each bit's
+bench of the clean-clone sign-off run at commit 19b8afe, whose circuits and
+benches are those of the run above. The model takes C1 at code 0 and each bit's
 weight from AC runs of ``holt_gain_network`` at the same corner, and runs
 every code through the sequencer. The dashed line is 2.00 mV/fF.
 
@@ -661,14 +763,14 @@ the 18 pF Miller capacitor is four equal MIM units above the rows, because
 the kit's MIM.g rule allows at most 5625 um^2 a device. ``vp`` and ``vn`` run
 only in the channel above the pair, away from ``vout`` and the Miller node.
 The block is 116.7 um by 189.2 um (22,085 um^2) and its extraction carries
-AMP_WIRING of wiring.
+736 fF of wiring.
 
 ``holt_bias`` is drawn by ``layout/holt_bias.py``. The NMOS and PMOS mirrors
 are interdigitated units with dummies, the cascodes and start-up devices
 have rows of their own, and the 790 um rppd resistor is 20 straight segments
 in series with a dummy segment at each side, beside the 1.35 pF loop
 capacitor. The block is 170.3 um by 107.0 um (18,211 um^2) and its extraction
-carries BIAS_WIRING of wiring.
+carries 830 fF of wiring.
 
 Both pass the kit's DRC with no error and match their schematics in LVS in
 their own configurations, which hold the rows ``pm_amp_drawn`` and
