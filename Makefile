@@ -38,11 +38,10 @@ build/gds/%.gds: layout/%.py layout/kit.py ip/%.sp
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
-# The channel benches simulate the amplifier's and the bias generator's
-# extractions with their parallel fingers merged. Magic gives one device a
-# finger, and the amplifier's 185 devices alone doubled the cost of a channel
-# microsecond. The OTA keeps Magic's netlist (design notes).
-MERGED = holt_amp holt_bias
+# The channel benches simulate the drawn blocks' extractions with their parallel
+# fingers merged. Magic gives one device a finger, and the amplifier's 185
+# devices alone doubled the cost of a channel microsecond (design notes).
+MERGED = holt_ota holt_amp holt_bias
 
 extracted: $(MERGED:%=build/extracted/%.merged.spice)
 

@@ -52,6 +52,14 @@ rhold_n xchannel.inn xchannel.outp 10G
 rhold_vp xchannel.xgain.vp vcm 10G
 rhold_vn xchannel.xgain.vn vout 10G
 
+* OPERATING POINT
+* The held loop closes through 10 GOhm, and with the OTA's extracted fingers merged
+* ngspice's Newton, gmin and source stepping all failed at slow_hot. Its transient
+* fallback stopped long before these nodes settle and left vout at the rail. 100 TOhm
+* from every node to ground lets gmin stepping finish. It moves a held node by under
+* 1 mV and adds a noise current 100 times below that of a hold resistor.
+.option rshunt=1e14
+
 * GAIN STAGE ALONE
 * Two copies of the gain stage, each with its own bias and vcm resistor, fed from
 * quiet integrator outputs at 1.5 V. One is held in amplify and gives the
@@ -154,7 +162,14 @@ let c1_pf = ac1.c1 * 1e12
 let c2_pf = ac1.c2 * 1e12
 let kelvin = op1.v(celsius) + 273.15
 let ktc_uv = sqrt(2 * 1.380649e-23 * kelvin * (ac1.c1 + ac1.c2)) / ac1.c2 * 1e6
-print c1_pf c2_pf noise_integrator_uv noise_amplifier_uv noise_sampled_uv ktc_uv noise_uv
+print c1_pf c2_pf noise_amplifier_uv noise_sampled_uv ktc_uv
+* A channel quieter at vout than its gain stage alone has lost its operating point, and
+* then neither the integrator term nor the total is printed, so the row is not measured.
+if integrator[last] >= 0
+  print noise_integrator_uv noise_uv
+else
+  echo no noise_uv: the channel is quieter than its gain stage alone, its operating point is lost
+end
 
 * COMMON-MODE TERM
 * The spectrum of d times the transfer from the sense node to vout, weighted as the
