@@ -121,7 +121,14 @@ signoff: rtl layout extracted
 	done; \
 	test $$channel -eq 0 && test $$blocks -eq 0
 
-check: test signoff
+# The tests run on one core beside the sign-off, and their report follows its reports.
+check: rtl layout extracted
+	@mkdir -p build/logs
+	@$(PYTHON) -m pytest -q tests > build/logs/test.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff=$$?; \
+	wait $$tests; result=$$?; \
+	echo "== $(PYTHON) -m pytest -q tests"; cat build/logs/test.log; \
+	test $$signoff -eq 0 && test $$result -eq 0
 
 clean:
 	rm -rf build

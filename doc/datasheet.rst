@@ -174,8 +174,8 @@ source column says what was simulated.
   transistor level, with ``holt_ota``, ``holt_amp`` and ``holt_bias`` as
   their capacitance-only extractions and every other block as its schematic,
   and the sequencer in Icarus through ``d_cosim`` where the bench runs
-  frames. The amplifier's and the bias generator's extractions have their
-  parallel fingers merged (``make extracted``, design notes).
+  frames. The three extractions have their parallel fingers merged
+  (``make extracted``, design notes).
 - extracted block alone: the row of a drawn block's own configuration, with
   Magic's extraction of that block and the schematics of the blocks around it.
 - model: the real-number model, with parameters from block runs that the
@@ -542,9 +542,6 @@ What is not met or not done:
   aims at. The channel's transients cost more with the gain trim's 30 MOS and
   the drawn blocks' wiring, and the ``gain_trim`` bench and its fault add
   eight channel runs.
-- The noise bench's operating point at 125 C rests on 10 GOhm against
-  junction leakage. With the OTA's extracted fingers merged it was lost at
-  slow_hot, so the OTA stays Magic's netlist in the channel benches.
 - The plan's block budgets are not all kept. The integrator OTA's DC gain in
   the channel is 58.2 dB to 63.8 dB at the four corners and 55.5 dB at the
   hottest crossing (before the gain trim), against 70 dB, because the

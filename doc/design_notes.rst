@@ -1055,6 +1055,61 @@ Merged OTA and the noise bench
    kit's model then computes a default area for it, so the merged devices
    carry less junction area than Magic's fingers, and with it less leakage
    at 125 C against the 10 GOhm that hold the amplify-phase nodes. We did not
-   find the node that loses its solution. The OTA keeps Magic's netlist,
-   which costs little time (85 s against 87 s for the run above), and the
-   fragility of the held nodes stays open in the pending list.
+   find the node that loses its solution, and the OTA kept Magic's netlist
+   for a while (85 s against 87 s for the run above).
+
+   Fix: the noise deck carries ``.option rshunt=1e14``, 100 TOhm from every
+   node to ground. With it, dynamic gmin stepping finds the operating point of
+   every noise run with all three blocks merged, and the OTA is merged too.
+   The shunts move a held node by about 0.15 mV (10 GOhm against 100 TOhm)
+   and add a noise current 100 times below that of a hold resistor. With
+   the shunts, the merged OTA and ngspice's own tolerance (next section), the
+   noise row at slow_hot gave 295.12 uV against 294.44 uV before, and the
+   worst sensor 353.71 uV against 353.16 uV; at fast_cold the worst sensor
+   gave 389.74 uV against 388.79 uV in the CI run at commit 545d17c (``signoff sim
+   signoff/holt.toml noise --corner slow_hot`` and ``--corner fast_cold`` at
+   commit 622ee59, against a copy of ``signoff/holt.toml`` at 5cf89e8). The
+   runs take 30 s instead of 116 s, because the transient fallback is gone.
+
+   The same runs showed a fault of the noise bench itself. When the
+   operating point was lost, the channel was quieter at ``vout`` than the
+   gain stage alone, the integrator term was the square root of a negative
+   number, and the deck still printed a total of about 196 uV, which the row
+   read as met. The deck now prints neither the integrator term nor the
+   total in that case, so the row is not measured and fails.
+
+Simulator tolerance and the time of CI
+--------------------------------------
+
+The clean-clone CI at commit 545d17c took 43 min 40 s: 26 minutes for the
+specification's rows and 17 for the planted faults, with the machine loaded
+throughout. Nearly all of it is channel transients, about 2,700 us of channel
+in all: per corner 53 us each for ``channel`` and ``membrane``, 170 us for the
+ten offset samples, 110 us for ``trim``, 42 us for ``gain_trim``, 29 us for
+``sensor_range`` and 18 us in ``model``, and the faults run ``trim``,
+``gain_trim``, ``model`` and ``sensor_range`` again at four corners.
+
+The benches had run at ``reltol=1e-4``, ten times tighter than ngspice's own
+1e-3, since the first channel deck, with no reason written down. Four
+copies of ``signoff/holt.toml`` at commit 5cf89e8 ran the ``channel`` bench
+at typical side by side:
+
+==========================  ========  ========  ========  =========
+Options                     Time (s)  Gain      INL (%)   Error (%)
+==========================  ========  ========  ========  =========
+reltol 1e-4, Magic's OTA    299       1.99125   0.00143   0.30005
+reltol 1e-4, OTA merged     255       1.99125   0.00141   0.30011
+reltol 1e-3, Magic's OTA    200       1.9913    0.00232   0.30127
+reltol 1e-3, OTA merged     164       1.9913    0.00196   0.30086
+==========================  ========  ========  ========  =========
+
+Gain is in mV/fF, and the error is the function error in % of span. The
+settling (0.809 us) and the power (2.149 mW) did not move in the digits shown.
+One nominal ``offset`` run gave -0.8247 fF at 1e-4 (114 s) and -0.8275 fF at
+1e-3 (93 s), and the ``trim`` bench gave a DNL of 0.0067 and 0.0075 step, a
+step of 3.9798 and 3.9797 mV and a self-test error of 0.434 % and 0.430 %
+(230 s and 176 s). The largest change is that of the INL, under 1 % of its limit, so
+every configuration now runs at ``reltol=1e-3``, and the channel benches
+simulate all three drawn blocks with their fingers merged. ngspice's KLU
+solver gained nothing: 287 s against 299 s at 1e-4, and 166 s against 164 s
+at 1e-3.

@@ -1,6 +1,12 @@
 Gain stage from a differential source over the output swing, nine frames for the model
 .include $ROOT/ip/holt_gain_stage.sp
 
+* TOLERANCE
+* The model's bend of the gain stage is a fit of microvolts against a volt of swing. At the
+* sign-off's reltol of 1e-3 the model's INL at fast_cold went from 0.0027 % to 0.015 % of
+* span, against 0.0029 % for the transistor channel, so this deck keeps 1e-4.
+.option reltol=1e-4
+
 .param slot=125n
 .param edge=3n
 

@@ -60,7 +60,7 @@ While `rst_n` is low, `rst` is high and every other phase is low. After release 
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the three configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit 545d17c on 2026-12-23, which took 43 min 40 s on 8 cores. The configurations of the drawn OTA, amplifier and bias generator end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. The integrator OTA `holt_ota`, the gain-stage amplifier `holt_amp` and the bias generator `holt_bias` are their extracted layouts in every transistor bench (the amplifier and the bias generator with their parallel fingers merged, `make extracted`), and the other analog blocks are schematics. The sequencer runs in Icarus through `d_cosim` in the channel benches.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the three configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit 545d17c on 2026-12-23, which took 43 min 40 s on 8 cores. The configurations of the drawn OTA, amplifier and bias generator end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. The integrator OTA `holt_ota`, the gain-stage amplifier `holt_amp` and the bias generator `holt_bias` are their extracted layouts in every transistor bench (with their parallel fingers merged, `make extracted`), and the other analog blocks are schematics. The sequencer runs in Icarus through `d_cosim` in the channel benches.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ make sequencer-flow   # the sequencer through the stock OpenROAD flow, with its 
 make crossings        # the block benches at the three corner crossings, outside CI
 make datasheet-runs   # gain against temperature, supply and the pad capacitance on sen
 make datasheet        # the datasheet's curves, from make signoff and make datasheet-runs
-make check            # unit tests, then signoff run on every configuration
+make check            # unit tests beside signoff run on every configuration
 ```
 
 `make check` is the test command of this project and the one that CI (`.ci/run`) runs. It builds the drawn blocks' GDS, their merged extractions and the sequencer's co-simulation first, because the configurations simulate them. `make layout-png` and `make sequencer-png` redraw the layout pictures in `doc/`. `make cases` rewrites the generated test inputs in `tests/cases/`.
