@@ -164,7 +164,7 @@ Performance
 
 Every figure below comes from ``signoff run`` on ``signoff/holt.toml`` and on
 the configurations of the three drawn blocks, run by ``.ci/run`` in a clean
-clone at commit 545d17c on 2026-12-23 (43 min 40 s on 8 cores). The drawn
+clone at commit 50530cb on 2026-12-23 (26 min 14 s on 8 cores). The drawn
 blocks' configurations ended SIGNOFF PASS, and the channel's SIGNOFF OPEN,
 with the sequencer's layout checks as its open items (below). The tables were
 written by ``tools/datasheet_table.py`` from the results of that run. The
@@ -181,7 +181,8 @@ source column says what was simulated.
 - model: the real-number model, with parameters from block runs that the
   ``model`` bench made at the same corner.
 
-Limits hold at every corner unless they name one. The offset row gives the 3
+Limits hold at every corner unless they name one. INL figures under about
+0.006 % of span are at the resolution of the runs (design notes). The offset row gives the 3
 sigma range of ten mismatch samples about their mean. The noise is an
 estimate, because ngspice has no periodic noise analysis: ``.noise`` in the
 amplify and autozero phases, weighted by the double sampling, plus the
@@ -207,38 +208,38 @@ that the specification binds at typical alone.
      - Source
    * - Gain (mV/fF)
      - 1.94 to 2.06 at typical
-     - 1.9912
+     - 1.9913
      - 1.8088
-     - 1.8139
+     - 1.8140
      - 2.2115
      - transistors, three blocks extracted
    * - Function error (% of span)
      - 3 at typical, 10 elsewhere
-     - 0.300
-     - 4.833
+     - 0.301
+     - 4.834
      - 4.704
-     - 5.426
+     - 5.424
      - transistors, three blocks extracted
    * - INL (% of span)
      - 0.1
-     - 0.0014
-     - 0.0012
+     - 0.0020
      - 0.0017
-     - 0.0028
+     - 0.0027
+     - 0.0029
      - transistors, three blocks extracted
    * - Offset, 3 sigma of 10 samples (fF)
      - -10 to 10
-     - -0.85 to -0.80
-     - -0.59 to -0.54
-     - -0.58 to -0.54
-     - -1.29 to -1.22
+     - -0.87 to -0.80
+     - -0.60 to -0.54
+     - -0.60 to -0.54
+     - -1.30 to -1.20
      - transistors, three blocks extracted
    * - Output noise at 125 C, estimate (uV rms)
      - 400
-     - 295.6
-     - 294.4
-     - 294.4
-     - 306.1
+     - 296.4
+     - 295.1
+     - 295.1
+     - 307.1
      - transistors, three blocks extracted
    * - Settling to 0.05 % (us)
      - 1.5
@@ -256,10 +257,10 @@ that the specification binds at typical alone.
      - transistors, three blocks extracted
    * - Integrator OTA phase margin (deg)
      - 60
-     - 84.8
-     - 83.3
+     - 84.7
      - 83.2
-     - 85.7
+     - 83.2
+     - 85.6
      - transistors, three blocks extracted
    * - Common-mode loop phase margin (deg)
      - 50
@@ -280,7 +281,7 @@ that the specification binds at typical alone.
      - 1.93
      - 2.80
      - 2.20
-     - 1.40
+     - 1.39
      - transistors, three blocks extracted
    * - Bias reference loop phase margin (deg)
      - 50
@@ -291,9 +292,9 @@ that the specification binds at typical alone.
      - transistors, three blocks extracted
    * - Gain at gain code 16 (mV/fF)
      - 
-     - 1.9912
+     - 1.9913
      - 1.8088
-     - 1.8139
+     - 1.8140
      - 2.2115
      - transistors, three blocks extracted
    * - Gain code picked by the trim search
@@ -305,38 +306,38 @@ that the specification binds at typical alone.
      - transistors, three blocks extracted
    * - Gain at the picked code (mV/fF)
      - 
-     - 2.0068
+     - 2.0069
      - 2.0063
-     - 1.9978
+     - 1.9979
      - 2.0044
      - transistors, three blocks extracted
    * - Trimmed gain from 2.00 mV/fF (%)
      - 0.5
-     - 0.340
-     - 0.314
-     - 0.110
+     - 0.343
+     - 0.315
+     - 0.106
      - 0.218
      - transistors, three blocks extracted
    * - Noise at 125 C, worst of four sensors, estimate (uV rms)
      - 400
-     - 345.1
-     - 353.2
-     - 353.2
-     - 388.8
+     - 345.8
+     - 353.7
+     - 353.7
+     - 389.7
      - transistors, three blocks extracted
    * - INL with a membrane sensor (% of span)
      - 0.1
      - 0.0022
-     - 0.0024
-     - 0.0020
-     - 0.0040
+     - 0.0030
+     - 0.0017
+     - 0.0051
      - transistors, three blocks extracted
    * - Gain change over the sensor range (%)
      - 0.5
-     - 0.048
-     - 0.068
+     - 0.052
+     - 0.070
      - 0.035
-     - 0.059
+     - 0.060
      - transistors, three blocks extracted
    * - Offset-trim step (mV)
      - 3.6 to 4.4
@@ -347,16 +348,16 @@ that the specification binds at typical alone.
      - transistors, three blocks extracted
    * - Offset-trim DNL (step)
      - 0.5
-     - 0.007
+     - 0.008
      - 0.035
-     - 0.060
+     - 0.059
      - 0.000
      - transistors, three blocks extracted
    * - Self-test step error (%)
      - 3
      - 0.43
      - 0.53
-     - 0.31
+     - 0.30
      - 0.44
      - transistors, three blocks extracted
    * - Drawn OTA phase margin (deg)
@@ -376,48 +377,48 @@ that the specification binds at typical alone.
    * - Drawn bias start-up after a 1 us ramp (us)
      - 20
      - 1.93
-     - 2.80
+     - 2.81
      - 2.20
      - 1.40
      - extracted bias alone
    * - Gain at the endpoints, model bench (mV/fF)
      - 
-     - 1.9912
+     - 1.9913
      - 1.8088
-     - 1.8139
+     - 1.8140
      - 2.2115
      - transistors, three blocks extracted
    * - Gain of the model (mV/fF)
      - 
-     - 1.9912
-     - 1.8088
-     - 1.8139
+     - 1.9913
+     - 1.8089
+     - 1.8140
      - 2.2115
      - model
    * - Model gain against transistors (%)
      - 1
-     - 0.0003
-     - 0.0011
-     - 0.0011
+     - 0.0019
+     - 0.0053
+     - 0.0033
      - 0.0005
      - model
    * - INL of the model (% of span)
      - 0.05, stretch
-     - 0.0014
-     - 0.0018
+     - 0.0021
+     - 0.0031
      - 0.0008
      - 0.0027
      - model
    * - Dynamic range (dB)
      - 66, stretch
      - 68.3
-     - 66.5
+     - 66.4
      - 68.5
      - 69.9
      - model
    * - Settling of the model (us)
      - 
-     - 0.795
+     - 0.794
      - 1.040
      - 0.859
      - 0.635
@@ -467,7 +468,7 @@ that the specification binds at typical alone.
 
 The model's gain is compared with the transistor channel run at -500 fF and
 +500 fF inside the same bench, and it never reads the channel bench. The two
-agree within 0.001 %, because the model's charge gain comes from the same
+agree within 0.006 %, because the model's charge gain comes from the same
 integrator with the same load. What the comparison catches is a fault
 between the blocks, such as the crossed gain-stage inputs. Its
 INL comes from a sweep in steps of 1 fF, and its dynamic range from a
@@ -538,10 +539,6 @@ What is not met or not done:
 - The capacitor arrays, the switches and the shifters are not drawn, so the
   rows of their own configurations are not run, and the channel is not yet
   one extracted macro.
-- CI took 43 min 40 s on 8 cores, against the 30 minutes that the specification
-  aims at. The channel's transients cost more with the gain trim's 30 MOS and
-  the drawn blocks' wiring, and the ``gain_trim`` bench and its fault add
-  eight channel runs.
 - The plan's block budgets are not all kept. The integrator OTA's DC gain in
   the channel is 58.2 dB to 63.8 dB at the four corners and 55.5 dB at the
   hottest crossing (before the gain trim), against 70 dB, because the
@@ -554,11 +551,12 @@ What is not met or not done:
   is met with these values, and the reasons are in ``doc/design_notes.rst``.
 - The common-mode term of the noise is up to about 230 uV at the ends of the
   sensor range, against the plan's aim of about 100 uV, because the OTA's own
-  common-mode noise dominates it. The worst total is 388.8 uV, at fast_cold
-  with a 2.4 pF base and 2.0 pF on ``sen``, 3 % under the 400 uV row.
+  common-mode noise dominates it. The worst total is 389.7 uV, at fast_cold
+  with a 2.4 pF base and 2.0 pF on ``sen``, 2.6 % under the 400 uV row.
 - The crossings of ``make crossings`` were last run before the gain trim and
-  the drawn amplifier and bias generator (``doc/crossings.rst``). Only the
-  bias generator's start-up and loop margin were run there since.
+  the drawn amplifier and bias generator, with Magic's OTA netlist and at
+  reltol 1e-4 (``doc/crossings.rst``). Only the bias generator's start-up and
+  loop margin were run there since.
 - The sequencer's routed GDS was not run through DRC or LVS, its routed
   netlist was not simulated, and its parasitics are one nominal extraction
   used at both Liberty corners. The hold slack at the fast corner is about
@@ -574,19 +572,17 @@ Curves
 ------
 
 The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet``).
-The four below come from the clean-clone sign-off run at commit 65bad90 and
-from the three commands of ``make datasheet-runs`` at the same commit (on
-2026-12-23 between 09:36 and 09:39 UTC), before the gain trim and with the
-amplifier and the bias generator as schematics. They were not drawn again
-for the present channel, whose gain, INL, settling and noise at the four
-corners are in the performance table. The curves of the offset trim and of
-the gain codes, further down, are of the present channel.
+Every curve comes from the clean-clone sign-off run at commit 50530cb
+above and from the three commands of ``make datasheet-runs`` in the same
+clone (on 2026-12-23 between 23:40 and 23:47 UTC).
 
 .. image:: datasheet_transfer.png
 
 Output at the fall of ``valid`` and INL against dC at the four corners, from
 the channel bench. The INL stays within 0.003 % of span, far inside the 0.1 %
-of its row.
+of its row. INL figures under about 0.006 % of span are at the resolution of
+the simulation, whose relative tolerance is ngspice's own 1e-3 (design
+notes, Simulator tolerance and the time of CI).
 
 .. image:: datasheet_settling.png
 
@@ -626,23 +622,23 @@ Gain (mV/fF) of the ``sensor_range`` bench in the sign-off run above:
 =========  ===================  =======================  =======================  ==========
 Corner     2.0 pF base, 1.0 pF  1.6 pF base, 0.5 pF pad  2.4 pF base, 2.0 pF pad  Change (%)
 =========  ===================  =======================  =======================  ==========
-typical    1.9911               1.9920                   1.9902                   0.048
-slow_hot   1.8084               1.8096                   1.8077                   0.068
-slow_cold  1.8137               1.8143                   1.8134                   0.035
-fast_cold  2.2116               2.2124                   2.2102                   0.059
+typical    1.9912               1.9921                   1.9902                   0.052
+slow_hot   1.8084               1.8097                   1.8077                   0.070
+slow_cold  1.8138               1.8144                   1.8134                   0.035
+fast_cold  2.2115               2.2125                   2.2102                   0.060
 =========  ===================  =======================  =======================  ==========
 
 The gain at the other corners follows Cfb, whose MIM corner moves it by about
 10 %, which the function row allows. ``make datasheet-runs`` also ran the
 channel bench at typical with 0.5 pF and 2.0 pF on ``sen`` and the 2 pF bench
-sensor, which gave 1.9919 mV/fF and 1.9911 mV/fF against 1.9917 mV/fF with
-1.0 pF (at commit 65bad90 on 2026-12-23, 09:36 to 09:39 UTC, with the circuits
-and benches of the sign-off run). That is 0.003 % for each 0.1 pF, against
+sensor, which gave 1.9916 mV/fF and 1.9907 mV/fF against 1.9913 mV/fF with
+1.0 pF (at commit 50530cb on 2026-12-23, 23:40 to 23:47 UTC, in the clone of
+the sign-off run). That is 0.003 % for each 0.1 pF, against
 0.58 % before the input common-mode hold.
 
 A sensor base from 1.6 pF to 2.4 pF a side with 0.5 pF to 2.0 pF on ``sen``
 is covered by the rows. Outside it the common-mode coefficient c of the
-design notes grows and with it the noise, which is 379 uV at fast_cold and
+design notes grows and with it the noise, which is 389.7 uV at fast_cold and
 125 C with the 2.4 pF base and 2.0 pF pad.
 
 Offset trim and self-test
@@ -665,10 +661,10 @@ code 16, in mV:
 Corner     Bit 0   Bit 1   Bit 2    Bit 3    Bit 4    Bit 5     Step (mV)  DNL        Self-test
                                                                            (step)     error (%)
 =========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
-typical    3.976   7.956   15.916   31.836   63.676   -127.366  3.980      0.007      0.43
-slow_hot   3.934   7.888   15.799   31.622   63.265   -126.601  3.954      0.035      0.53
-slow_cold  3.927   7.889   15.817   31.677   63.389   -126.899  3.962      0.060      0.31
-fast_cold  4.005   8.011   16.022   32.044   64.087   -128.174  4.005      0.000      0.44
+typical    3.975   7.955   15.915   31.835   63.675   -127.365  3.980      0.008      0.43
+slow_hot   3.934   7.889   15.800   31.622   63.264   -126.601  3.954      0.035      0.53
+slow_cold  3.927   7.889   15.817   31.678   63.389   -126.897  3.962      0.059      0.30
+fast_cold  4.006   8.011   16.022   32.043   64.086   -128.174  4.005      0.000      0.44
 =========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
 
 Mismatch of the 4 fF units (about 0.6 % a unit in the kit's model) is not in
@@ -678,9 +674,8 @@ the major carry, one sigma.
 .. image:: datasheet_trim.png
 
 The model's output against the trim code at the four corners, left, and the
-step of each code against the mean step, right, from the model bench of a
-clean-clone sign-off run at commit 19b8afe, whose circuits and benches are
-those of the run above. The model takes each bit's weight from an AC run of
+step of each code against the mean step, right, from the model bench of the
+sign-off run above. The model takes each bit's weight from an AC run of
 ``holt_trim`` at the same corner and sweeps all 64 codes through the
 sequencer. Its DNL stays under 1e-4 step, because the kit's model gives the
 units exactly binary ratios without mismatch. The DNL of the transistor
@@ -713,9 +708,9 @@ Gains in mV/fF from the ``gain_trim`` bench of the sign-off run above:
 =========  ==========  =========  ========  ====  ==========  =========
 Corner     Code 16     Code 0     Step (%)  Code  Trimmed     Error (%)
 =========  ==========  =========  ========  ====  ==========  =========
-typical    1.9912      1.7424     0.781     17    2.0068      0.340
-slow_hot   1.8088      1.5828     0.781     30    2.0063      0.314
-slow_cold  1.8139      1.5872     0.781     29    1.9978      0.110
+typical    1.9913      1.7424     0.781     17    2.0069      0.343
+slow_hot   1.8088      1.5828     0.781     30    2.0063      0.315
+slow_cold  1.8140      1.5873     0.781     29    1.9979      0.106
 fast_cold  2.2115      1.9351     0.781     4     2.0044      0.218
 =========  ==========  =========  ========  ====  ==========  =========
 
@@ -729,8 +724,7 @@ at the MIM corners. The trim and self-test rows are held at code 16.
 .. image:: datasheet_gain_codes.png
 
 Gain of the model against the gain code at the four corners, from the model
-bench of the clean-clone sign-off run at commit 19b8afe, whose circuits and
-benches are those of the run above. The model takes C1 at code 0 and each bit's
+bench of the sign-off run above. The model takes C1 at code 0 and each bit's
 weight from AC runs of ``holt_gain_network`` at the same corner, and runs
 every code through the sequencer. The dashed line is 2.00 mV/fF.
 

@@ -1113,3 +1113,42 @@ every configuration now runs at ``reltol=1e-3``, and the channel benches
 simulate all three drawn blocks with their fingers merged. ngspice's KLU
 solver gained nothing: 287 s against 299 s at 1e-4, and 166 s against 164 s
 at 1e-3.
+
+The INL figures of the channel benches are a few thousandths of a percent of
+span, and at 1e-3 they carry a numerical spread of up to about 0.005 % of
+span. The channel bench at typical with 0.5 pF on ``sen`` gave 0.0061 % at
+1e-3 (``make datasheet-runs`` in the clone of the CI run at commit 50530cb)
+and 0.0010 % at 1e-4 (``signoff sim`` of a copy of ``signoff/holt.toml`` at
+reltol 1e-4, same commit), with the same gain to 0.0001 mV/fF. That is a
+sixteenth of the 0.1 % limit, so the rows keep their margin, but an INL under
+about 0.006 % of span is at the resolution of these runs, and the datasheet
+says so.
+
+The model bench did not take the looser tolerance as well. In the clean-clone
+CI run at commit 622ee59 the model's INL was 0.0096 %, 0.0029 %, 0.0048 %
+and 0.0149 % of span at typical, slow_hot, slow_cold and fast_cold, against
+0.0014 % to 0.0027 % at 545d17c and against 0.0029 % for the transistor
+channel at fast_cold in the same run. The model's bend is fitted to
+microvolts of departure over a volt of swing in its gain-stage and
+integrator decks. ``signoff sim signoff/holt.toml model --corner fast_cold``
+gave 0.0150 % with the integrator deck at 1e-4 and 0.0027 % with the
+gain-stage deck at 1e-4 (two copies of commit 622ee59, side by side), so
+``model/gain_stage.sp`` keeps ``reltol=1e-4`` with its own ``.option``
+line, which follows the corner header and overrides it.
+
+Clean-clone CI on 8 cores:
+
+==========  =========  ============  ==========  ==============================
+Commit      Total      Rows (spec)   Faults      Change
+==========  =========  ============  ==========  ==============================
+545d17c     43 min 40  1563 s        995 s       before
+622ee59     27 min 40  1018 s        568 s       reltol 1e-3, OTA merged
+50530cb     26 min 14  989 s         576 s       model gain stage at 1e-4, the
+                                                 unit tests beside the sign-off
+==========  =========  ============  ==========  ==============================
+
+The sign-off's own start fell from 79 s to about 25 s, because ``make
+check`` now runs the unit tests on one core beside ``signoff run``. The
+fault group is set by its longest fault, the crossed gain-stage inputs, which
+reruns the ``model`` bench at the four corners two at a time, beside five
+other faults.

@@ -60,41 +60,41 @@ While `rst_n` is low, `rst` is high and every other phase is low. After release 
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the three configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit 545d17c on 2026-12-23, which took 43 min 40 s on 8 cores. The configurations of the drawn OTA, amplifier and bias generator end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. The integrator OTA `holt_ota`, the gain-stage amplifier `holt_amp` and the bias generator `holt_bias` are their extracted layouts in every transistor bench (with their parallel fingers merged, `make extracted`), and the other analog blocks are schematics. The sequencer runs in Icarus through `d_cosim` in the channel benches.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the three configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit 50530cb on 2026-12-23, which took 26 min 14 s on 8 cores. The configurations of the drawn OTA, amplifier and bias generator end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. The integrator OTA `holt_ota`, the gain-stage amplifier `holt_amp` and the bias generator `holt_bias` are their extracted layouts in every transistor bench (with their parallel fingers merged, `make extracted`), and the other analog blocks are schematics. The sequencer runs in Icarus through `d_cosim` in the channel benches.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| Gain (mV/fF) | 1.94 to 2.06 at typical | 1.9912 | 1.8088 | 1.8139 | 2.2115 | transistors, three blocks extracted |
-| Function error (% of span) | 3 at typical, 10 elsewhere | 0.300 | 4.833 | 4.704 | 5.426 | transistors, three blocks extracted |
-| INL (% of span) | 0.1 | 0.0014 | 0.0012 | 0.0017 | 0.0028 | transistors, three blocks extracted |
-| Offset, 3 sigma of 10 samples (fF) | -10 to 10 | -0.85 to -0.80 | -0.59 to -0.54 | -0.58 to -0.54 | -1.29 to -1.22 | transistors, three blocks extracted |
-| Output noise at 125 C, estimate (uV rms) | 400 | 295.6 | 294.4 | 294.4 | 306.1 | transistors, three blocks extracted |
+| Gain (mV/fF) | 1.94 to 2.06 at typical | 1.9913 | 1.8088 | 1.8140 | 2.2115 | transistors, three blocks extracted |
+| Function error (% of span) | 3 at typical, 10 elsewhere | 0.301 | 4.834 | 4.704 | 5.424 | transistors, three blocks extracted |
+| INL (% of span) | 0.1 | 0.0020 | 0.0017 | 0.0027 | 0.0029 | transistors, three blocks extracted |
+| Offset, 3 sigma of 10 samples (fF) | -10 to 10 | -0.87 to -0.80 | -0.60 to -0.54 | -0.60 to -0.54 | -1.30 to -1.20 | transistors, three blocks extracted |
+| Output noise at 125 C, estimate (uV rms) | 400 | 296.4 | 295.1 | 295.1 | 307.1 | transistors, three blocks extracted |
 | Settling to 0.05 % (us) | 1.5 | 0.809 | 1.049 | 0.852 | 0.654 | transistors, three blocks extracted |
 | Power at 3.3 V and 27 C (mW) | 2.6 at typical | 2.149 |  |  |  | transistors, three blocks extracted |
-| Integrator OTA phase margin (deg) | 60 | 84.8 | 83.3 | 83.2 | 85.7 | transistors, three blocks extracted |
+| Integrator OTA phase margin (deg) | 60 | 84.7 | 83.2 | 83.2 | 85.6 | transistors, three blocks extracted |
 | Common-mode loop phase margin (deg) | 50 | 82.2 | 82.6 | 82.9 | 81.6 | transistors, three blocks extracted |
 | Gain-stage amplifier phase margin (deg) | 50 | 98.7 | 89.4 | 104.8 | 103.0 | transistors, three blocks extracted |
-| Bias start-up after a 1 us ramp (us) | 20 | 1.93 | 2.80 | 2.20 | 1.40 | transistors, three blocks extracted |
+| Bias start-up after a 1 us ramp (us) | 20 | 1.93 | 2.80 | 2.20 | 1.39 | transistors, three blocks extracted |
 | Bias reference loop phase margin (deg) | 50 | 65.0 | 68.8 | 66.3 | 61.2 | transistors, three blocks extracted |
-| Gain at gain code 16 (mV/fF) |  | 1.9912 | 1.8088 | 1.8139 | 2.2115 | transistors, three blocks extracted |
+| Gain at gain code 16 (mV/fF) |  | 1.9913 | 1.8088 | 1.8140 | 2.2115 | transistors, three blocks extracted |
 | Gain code picked by the trim search |  | 17 | 30 | 29 | 4 | transistors, three blocks extracted |
-| Gain at the picked code (mV/fF) |  | 2.0068 | 2.0063 | 1.9978 | 2.0044 | transistors, three blocks extracted |
-| Trimmed gain from 2.00 mV/fF (%) | 0.5 | 0.340 | 0.314 | 0.110 | 0.218 | transistors, three blocks extracted |
-| Noise at 125 C, worst of four sensors, estimate (uV rms) | 400 | 345.1 | 353.2 | 353.2 | 388.8 | transistors, three blocks extracted |
-| INL with a membrane sensor (% of span) | 0.1 | 0.0022 | 0.0024 | 0.0020 | 0.0040 | transistors, three blocks extracted |
-| Gain change over the sensor range (%) | 0.5 | 0.048 | 0.068 | 0.035 | 0.059 | transistors, three blocks extracted |
+| Gain at the picked code (mV/fF) |  | 2.0069 | 2.0063 | 1.9979 | 2.0044 | transistors, three blocks extracted |
+| Trimmed gain from 2.00 mV/fF (%) | 0.5 | 0.343 | 0.315 | 0.106 | 0.218 | transistors, three blocks extracted |
+| Noise at 125 C, worst of four sensors, estimate (uV rms) | 400 | 345.8 | 353.7 | 353.7 | 389.7 | transistors, three blocks extracted |
+| INL with a membrane sensor (% of span) | 0.1 | 0.0022 | 0.0030 | 0.0017 | 0.0051 | transistors, three blocks extracted |
+| Gain change over the sensor range (%) | 0.5 | 0.052 | 0.070 | 0.035 | 0.060 | transistors, three blocks extracted |
 | Offset-trim step (mV) | 3.6 to 4.4 | 3.980 | 3.954 | 3.962 | 4.005 | transistors, three blocks extracted |
-| Offset-trim DNL (step) | 0.5 | 0.007 | 0.035 | 0.060 | 0.000 | transistors, three blocks extracted |
-| Self-test step error (%) | 3 | 0.43 | 0.53 | 0.31 | 0.44 | transistors, three blocks extracted |
+| Offset-trim DNL (step) | 0.5 | 0.008 | 0.035 | 0.059 | 0.000 | transistors, three blocks extracted |
+| Self-test step error (%) | 3 | 0.43 | 0.53 | 0.30 | 0.44 | transistors, three blocks extracted |
 | Drawn OTA phase margin (deg) | 60 | 84.7 | 83.2 | 83.1 | 85.6 | extracted OTA alone |
 | Drawn amplifier phase margin (deg) | 50 | 98.9 | 89.6 | 105.1 | 103.3 | extracted amplifier alone |
-| Drawn bias start-up after a 1 us ramp (us) | 20 | 1.93 | 2.80 | 2.20 | 1.40 | extracted bias alone |
-| Gain at the endpoints, model bench (mV/fF) |  | 1.9912 | 1.8088 | 1.8139 | 2.2115 | transistors, three blocks extracted |
-| Gain of the model (mV/fF) |  | 1.9912 | 1.8088 | 1.8139 | 2.2115 | model |
-| Model gain against transistors (%) | 1 | 0.0003 | 0.0011 | 0.0011 | 0.0005 | model |
-| INL of the model (% of span) | 0.05, stretch | 0.0014 | 0.0018 | 0.0008 | 0.0027 | model |
-| Dynamic range (dB) | 66, stretch | 68.3 | 66.5 | 68.5 | 69.9 | model |
-| Settling of the model (us) |  | 0.795 | 1.040 | 0.859 | 0.635 | model |
+| Drawn bias start-up after a 1 us ramp (us) | 20 | 1.93 | 2.81 | 2.20 | 1.40 | extracted bias alone |
+| Gain at the endpoints, model bench (mV/fF) |  | 1.9913 | 1.8088 | 1.8140 | 2.2115 | transistors, three blocks extracted |
+| Gain of the model (mV/fF) |  | 1.9913 | 1.8089 | 1.8140 | 2.2115 | model |
+| Model gain against transistors (%) | 1 | 0.0019 | 0.0053 | 0.0033 | 0.0005 | model |
+| INL of the model (% of span) | 0.05, stretch | 0.0021 | 0.0031 | 0.0008 | 0.0027 | model |
+| Dynamic range (dB) | 66, stretch | 68.3 | 66.4 | 68.5 | 69.9 | model |
+| Settling of the model (us) |  | 0.794 | 1.040 | 0.859 | 0.635 | model |
 | Offset-trim step of the model, 64 codes (mV) |  | 3.980 | 3.956 | 3.964 | 4.005 | model |
 | Offset-trim DNL of the model (step) |  | 0.0000 | 0.0000 | 0.0000 | 0.0000 | model |
 | Self-test step error of the model (%) |  | 0.43 | 0.53 | 0.30 | 0.44 | model |
@@ -102,9 +102,9 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 | Gain at code 31 of the model (% from code 16) |  | 11.72 | 11.70 | 11.70 | 11.74 | model |
 | Gain step of the model (% of the gain at code 16) |  | 0.781 | 0.781 | 0.781 | 0.782 | model |
 
-The offset is the 3 sigma range of ten mismatch samples about their mean. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench runs `.noise` with the gain stage in amplify and in autozero and adds the integrator through the double sampling, the amplifier's noise at the output sample, and the sample that autozero stores. The noise rows run at 125 C at each corner, so slow_hot and slow_cold give the same figure, and the sensor-range row takes the worst of a 1.6 pF or 2.4 pF base with 0.5 pF or 2.0 pF on `sen`. The gain moves with the MIM capacitance at the other corners, which the function row allows, and the gain trim takes it out: the `gain_trim` bench measures the gain at codes 16 and 0, picks the code nearest 2.00 mV/fF and measures it again there. The start-up after a 100 us ramp is zero at every corner, because the outputs are settled when the ramp ends.
+The offset is the 3 sigma range of ten mismatch samples about their mean. INL figures under about 0.006 % of span are at the resolution of the runs, whose relative tolerance is ngspice's own 1e-3 (design notes). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench runs `.noise` with the gain stage in amplify and in autozero and adds the integrator through the double sampling, the amplifier's noise at the output sample, and the sample that autozero stores. The noise rows run at 125 C at each corner, so slow_hot and slow_cold give the same figure, and the sensor-range row takes the worst of a 1.6 pF or 2.4 pF base with 0.5 pF or 2.0 pF on `sen`. The gain moves with the MIM capacitance at the other corners, which the function row allows, and the gain trim takes it out: the `gain_trim` bench measures the gain at codes 16 and 0, picks the code nearest 2.00 mV/fF and measures it again there. The start-up after a 100 us ramp is zero at every corner, because the outputs are settled when the ramp ends.
 
-The gain no longer depends on the capacitance that `sen` carries. Over a sensor base of 1.6 pF to 2.4 pF a side with 0.5 pF to 2.0 pF on `sen` it moves by 0.068 % at most (`sensor_range`), and a membrane sensor, whose C+ + C- grows by 236 fF at full scale, keeps the INL within 0.004 % of span (`membrane`). The trim step and DNL come from the six bit weights measured in the whole channel, and the self-test error is the largest departure of the 500 mV step at dC = 0 and at the far end of the range. Both are held at gain code 16 and scale with C1 at other codes.
+The gain no longer depends on the capacitance that `sen` carries. Over a sensor base of 1.6 pF to 2.4 pF a side with 0.5 pF to 2.0 pF on `sen` it moves by 0.070 % at most (`sensor_range`), and a membrane sensor, whose C+ + C- grows by 236 fF at full scale, keeps the INL within 0.006 % of span (`membrane`). The trim step and DNL come from the six bit weights measured in the whole channel, and the self-test error is the largest departure of the 500 mV step at dC = 0 and at the far end of the range. Both are held at gain code 16 and scale with C1 at other codes.
 
 The model's parameters come from block runs that the `model` bench makes at the same corner (the integrator with the bench sensor and the gain stage's load, the gain stage from a differential source with C1 read at gain code 0, 16 and each bit alone, `.noise`, and an AC run of `holt_trim` for the trim and self-test weights). Its gain is compared with the transistor channel run at -500 fF and +500 fF in the same bench, and it never reads the channel bench.
 
