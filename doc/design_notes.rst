@@ -1068,15 +1068,18 @@ Merged OTA and the noise bench
    worst sensor 353.71 uV against 353.16 uV; at fast_cold the worst sensor
    gave 389.74 uV against 388.79 uV in the CI run at commit 545d17c (``signoff sim
    signoff/holt.toml noise --corner slow_hot`` and ``--corner fast_cold`` at
-   commit 622ee59, against a copy of ``signoff/holt.toml`` at 5cf89e8). The
-   runs take 30 s instead of 116 s, because the transient fallback is gone.
+   commit 622ee59, against a copy of ``signoff/holt.toml`` at 5cf89e8).
 
    The same runs showed a fault of the noise bench itself. When the
    operating point was lost, the channel was quieter at ``vout`` than the
    gain stage alone, the integrator term was the square root of a negative
    number, and the deck still printed a total of about 196 uV, which the row
    read as met. The deck now prints neither the integrator term nor the
-   total in that case, so the row is not measured and fails.
+   total in that case, so the row is not measured and fails. A clone of
+   commit b7305a4 with the shunt line taken out of the noise deck showed it:
+   ``signoff sim signoff/holt.toml noise --corner slow_hot`` left ``noise``
+   and ``noise_sensor_range`` not measured in three of the five runs, each
+   with the deck's line saying that the operating point is lost.
 
 Simulator tolerance and the time of CI
 --------------------------------------
@@ -1138,14 +1141,14 @@ line, which follows the corner header and overrides it.
 
 Clean-clone CI on 8 cores:
 
-==========  =========  ============  ==========  ==============================
-Commit      Total      Rows (spec)   Faults      Change
-==========  =========  ============  ==========  ==============================
-545d17c     43 min 40  1563 s        995 s       before
-622ee59     27 min 40  1018 s        568 s       reltol 1e-3, OTA merged
-50530cb     26 min 14  989 s         576 s       model gain stage at 1e-4, the
-                                                 unit tests beside the sign-off
-==========  =========  ============  ==========  ==============================
+==========  ===========  ============  ==========  ==============================
+Commit      Total        Rows (spec)   Faults      Change
+==========  ===========  ============  ==========  ==============================
+545d17c     43 min 40 s  1563 s        995 s       before
+622ee59     27 min 40 s  1018 s        568 s       reltol 1e-3, OTA merged
+50530cb     26 min 14 s  989 s         576 s       model gain stage at 1e-4, the
+                                                   unit tests beside the sign-off
+==========  ===========  ============  ==========  ==============================
 
 The sign-off's own start fell from 79 s to about 25 s, because ``make
 check`` now runs the unit tests on one core beside ``signoff run``. The
