@@ -1148,6 +1148,8 @@ Commit      Total        Rows (spec)   Faults      Change
 622ee59     27 min 40 s  1018 s        568 s       reltol 1e-3, OTA merged
 50530cb     26 min 14 s  989 s         576 s       model gain stage at 1e-4, the
                                                    unit tests beside the sign-off
+4e40a6d     24 min 31 s  919 s         544 s       comments and the pending list
+                                                   only, the same figures
 ==========  ===========  ============  ==========  ==============================
 
 The sign-off's own start fell from 79 s to about 25 s, because ``make

@@ -60,7 +60,7 @@ While `rst_n` is low, `rst` is high and every other phase is low. After release 
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the three configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit 50530cb on 2026-12-23, which took 26 min 14 s on 8 cores. The configurations of the drawn OTA, amplifier and bias generator end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. The integrator OTA `holt_ota`, the gain-stage amplifier `holt_amp` and the bias generator `holt_bias` are their extracted layouts in every transistor bench (with their parallel fingers merged, `make extracted`), and the other analog blocks are schematics. The sequencer runs in Icarus through `d_cosim` in the channel benches.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the three configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit 50530cb on 2026-12-23, which took 26 min 14 s on 8 cores. The clean-clone run at commit 4e40a6d, whose changes were comments, documents and the pending list, gave the same figures in 24 min 31 s. The configurations of the drawn OTA, amplifier and bias generator end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. The integrator OTA `holt_ota`, the gain-stage amplifier `holt_amp` and the bias generator `holt_bias` are their extracted layouts in every transistor bench (with their parallel fingers merged, `make extracted`), and the other analog blocks are schematics. The sequencer runs in Icarus through `d_cosim` in the channel benches.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
