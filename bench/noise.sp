@@ -1,4 +1,15 @@
 HOLT output noise, an estimate from .noise in the amplify and autozero phases
+* Every leaf from its schematic, so that a configuration that lists one drawn block
+* runs this deck too. Sign-off puts each listed cell's netlist in their place.
+.include $ROOT/ip/holt_bias.sp
+.include $ROOT/ip/holt_shifter.sp
+.include $ROOT/ip/holt_static_shifter.sp
+.include $ROOT/ip/holt_switches.sp
+.include $ROOT/ip/holt_caps.sp
+.include $ROOT/ip/holt_trim.sp
+.include $ROOT/ip/holt_ota.sp
+.include $ROOT/ip/holt_gain_network.sp
+.include $ROOT/ip/holt_amp.sp
 .include $ROOT/ip/holt_integrator.sp
 .include $ROOT/ip/holt_gain_stage.sp
 .include $ROOT/ip/holt_channel.sp
