@@ -63,6 +63,15 @@ rhold_n xchannel.inn xchannel.outp 10G
 rhold_vp xchannel.xgain.vp vcm 10G
 rhold_vn xchannel.xgain.vn vout 10G
 
+* HELD BIAS LINES OF THE OTA
+* With rst low the OTA's tail, folding-source and CMFB-tail gates only hold what they took
+* in the reset phase, so each needs a DC path here. 100 Mohm moves a line by under 5 mV
+* with the junction leakage at 125 C, and its corner lies near 1 kHz, far below the band
+* that the double sampling passes. It is noiseless because the circuit has no such path.
+rhold_tail xchannel.xintegrator.xota.tail_gate xchannel.isrc_ota 100meg noisy=0
+rhold_vbp xchannel.xintegrator.xota.vbp_held xchannel.xintegrator.xota.vbp 100meg noisy=0
+rhold_isnk xchannel.xintegrator.xota.isnk_held xchannel.isnk_ota 100meg noisy=0
+
 * OPERATING POINT
 * The held loop closes through 10 GOhm, and with the OTA's extracted fingers merged
 * ngspice's Newton, gmin and source stepping all failed at slow_hot. Its transient

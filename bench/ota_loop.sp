@@ -47,7 +47,7 @@ cpads inp 0 1p
 xswitches inp inn outp outn exp exn refp refn vex vdd 0 rst rst_b exh exh_b exl exl_b holt_switches
 xcaps inp inn outp outn sense 0 holt_caps
 xtrim inp refp refn 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd 0 holt_trim $ code 0, self-test off
-xota ota_inp ota_inn outp outn senp senn vcm isrc isnk vdd 0 holt_ota
+xota ota_inp ota_inn outp outn senp senn vcm isrc isnk vdd 0 rst rst_b holt_ota
 
 * DIFFERENTIAL BREAK AT THE OTA INPUTS
 * Cfb feeds inp from outn alone and inn sees only the output common mode, so the two
@@ -115,6 +115,14 @@ rflrp refp 0 10g
 rflrn refn 0 10g
 rdcvp xgain.vp vcm 10g
 rdcvn xgain.vn vout 10g
+
+* HELD BIAS LINES
+* In the amplify loads the OTA's tail, folding-source and CMFB-tail gates hold their
+* reset-phase voltages, so 100 Mohm to each diode gives them an operating point and
+* leaves them open in the band of the loops.
+rhold_tail xota.tail_gate isrc 100meg
+rhold_vbp xota.vbp_held xota.vbp 100meg
+rhold_isnk xota.isnk_held isnk 100meg
 
 
 .control

@@ -27,14 +27,15 @@ cpad_sen sen vss 1p
 .ends holt_range_sensor
 
 * FRAMES
-* One warm-up frame at dC = 0, then -500 fF and +500 fF with the bench sensor, with a
+* Two warm-up frames at dC = 0, then -500 fF and +500 fF with the bench sensor, with a
 * 1.6 pF base and 0.5 pF on sen, and with a 2.4 pF base and 2.0 pF on sen. Each step
-* is made in slot 6, while the plates rest and the integrator is reset. Without the
-* warm-up frame the first frame had not settled and the bench sensor gave 2.05 mV/fF.
-vdc dc 0 pwl(0 0 5.60u 0 5.70u -0.5 9.60u -0.5 9.70u 0.5 13.60u 0.5 13.70u -0.5
-+ 17.60u -0.5 17.70u 0.5 21.60u 0.5 21.70u -0.5 25.60u -0.5 25.70u 0.5)
-vbase dbase 0 pwl(0 0 13.60u 0 13.70u -0.4 21.60u -0.4 21.70u 0.4)
-vpad dpad 0 pwl(0 0 13.60u 0 13.70u -0.5 21.60u -0.5 21.70u 1.0)
+* is made in slot 6, while the plates rest and the integrator is reset. Without a
+* warm-up frame the bench sensor gave 2.05 mV/fF, and with one, the second frame after
+* power-up was still 2.7 mV off at slow_hot once the OTA's bias lines were held.
+vdc dc 0 pwl(0 0 9.60u 0 9.70u -0.5 13.60u -0.5 13.70u 0.5 17.60u 0.5 17.70u -0.5
++ 21.60u -0.5 21.70u 0.5 25.60u 0.5 25.70u -0.5 29.60u -0.5 29.70u 0.5)
+vbase dbase 0 pwl(0 0 17.60u 0 17.70u -0.4 25.60u -0.4 25.70u 0.4)
+vpad dpad 0 pwl(0 0 17.60u 0 17.70u -0.5 25.60u -0.5 25.70u 1.0)
 xsensor exp exn sen dc dbase dpad 0 holt_range_sensor
 
 .control
@@ -42,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(valid) v(dc) v(dbase) v(dpad)
-tran 2n 29u 0 5n uic
+tran 2n 33u 0 5n uic
 wrdata sensor_range.txt v(vout) v(valid) v(dc) v(dbase) v(dpad)
 .endc
 .end

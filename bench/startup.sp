@@ -17,7 +17,7 @@ vcm_source vcm_source 0 1.5
 xr_vcm vcm_source vcm 0 rppd w=1u l=3.6u
 vmeter_ota isrc_ota load_ota dc 0
 vmeter_sink load_sink isnk_ota dc 0
-xota vcm vcm outp outn sense sense vcm load_ota load_sink vdd 0 holt_ota
+xota vcm vcm outp outn sense sense vcm load_ota load_sink vdd 0 vdd 0 holt_ota $ held lines following, as in reset
 xcaps vcm vcm outp outn sense 0 holt_caps  $ its capacitors and common-mode sense network
 vmeter_amp isrc_amp load_amp dc 0
 xamp vcm vcm vout load_amp vdd 0 holt_amp

@@ -38,6 +38,10 @@ SIZES = {
     "xcrn": ("p", 4, 1, 1),
     "xdcm": ("n", 2.5, 2, 1),
     "xdcs": ("n", 2.5, 2, 1),
+    "xhold_tail": ("n", 1, 0.45, 1),
+    "xhold_vbp": ("p", 1, 0.4, 1),
+    "xhold_isnk": ("p", 1, 0.4, 1),
+    "xhold_cap": ("p", 10, 10, 1),
 }
 
 # name: (drain, gate, source), bulk is vss or vdd
@@ -50,39 +54,43 @@ NETS = {
     "xdcp": ("vcp", "vcp", "vdd"),
     "xpcn": ("vcn", "isnk", "vdd"),
     "xdcn": ("vcn", "vcn", "vss"),
-    "xtail": ("tail", "isrc", "vss"),
+    "xtail": ("tail", "tail_gate", "vss"),
     "xinp": ("foldn", "inp", "tail"),
     "xinn": ("foldp", "inn", "tail"),
-    "xsrcp": ("foldp", "vbp", "vdd"),
-    "xsrcn": ("foldn", "vbp", "vdd"),
+    "xsrcp": ("foldp", "vbp_held", "vdd"),
+    "xsrcn": ("foldn", "vbp_held", "vdd"),
     "xpcp": ("outp", "vcp", "foldp"),
     "xpcn2": ("outn", "vcp", "foldn"),
     "xncp2": ("outp", "vcn", "sinkp"),
     "xncn": ("outn", "vcn", "sinkn"),
     "xsnkp": ("sinkp", "vcmfb", "vss"),
     "xsnkn": ("sinkn", "vcmfb", "vss"),
-    "xtcp": ("ctp", "isnk", "vdd"),
-    "xtcn": ("ctn", "isnk", "vdd"),
+    "xtcp": ("ctp", "isnk_held", "vdd"),
+    "xtcn": ("ctn", "isnk_held", "vdd"),
     "xcsp": ("csense", "senp", "ctp"),
     "xcrp": ("vcmfb", "vcm", "ctp"),
     "xcsn": ("csense", "senn", "ctn"),
     "xcrn": ("vcmfb", "vcm", "ctn"),
     "xdcm": ("vcmfb", "vcmfb", "vss"),
     "xdcs": ("csense", "csense", "vss"),
+    "xhold_tail": ("tail_gate", "rst", "isrc"),
+    "xhold_vbp": ("vbp_held", "rst_b", "vbp"),
+    "xhold_isnk": ("isnk_held", "rst_b", "isnk"),
+    "xhold_cap": ("vdd", "isnk_held", "vdd"),
 }
 
-PORTS = "inp inn outp outn senp senn vcm isrc isnk vdd vss".split()
+PORTS = "inp inn outp outn senp senn vcm isrc isnk vdd vss rst rst_b".split()
 
 # FLOORPLAN
 # Bottom to top, with routing channels C0..C4 between the device rows:
 #   C0  Metal3 tracks for the sources and drains of row N1
 #   N1  NMOS tail and the common-centroid input pair ABBAABBA
 #   C1  gates of N1, sources and drains of N2
-#   N2  NMOS cascodes, sinks, bias mirror, CMFB loads
+#   N2  NMOS cascodes, sinks, bias mirror, CMFB loads, tail hold switch
 #   C2  gates of N2, sources and drains of P1
 #   P1  PMOS folding sources and cascodes (NWell from here up)
 #   C3  gates of P1, sources and drains of P2
-#   P2  PMOS bias mirror, CMFB tails and pairs
+#   P2  PMOS bias mirror, CMFB tails and pairs, hold switches
 #   C4  gates of P2
 # In every device row the sources and drains go down on Metal2 and the gates go up
 # on Metal4, so the two never meet in a channel. Channels carry horizontal Metal3
@@ -104,6 +112,7 @@ ROWS = [
         ["D", ("xnbp", 1), ("xdn", 1), ("xncp", 1), "D"],
         ["D", ("xdcm", 1), ("xdcs", 1), "D"],
         [("xdcn", 1)],
+        [("xhold_tail", 1)],
     ]),
     ("P1", "p", [
         ["D", ("xsrcp", 2), ("xsrcn", 2), ("xsrcn", 2), ("xsrcp", 2), "D"],
@@ -114,19 +123,22 @@ ROWS = [
         ["D", ("xcsp", 1), ("xcrp", 1), ("xcrn", 1), ("xcsn", 1), "D"],
         [("xdbp", 1)],
         [("xdcp", 1)],
+        [("xhold_vbp", 1), ("xhold_isnk", 1)],
+        [("xhold_cap", 1)],
     ]),
 ]
 
 # TRACKS, bottom to top in each channel
 CHANNELS = [
     ["vss", "tail", "foldn", "foldp"],
-    ["vss", "isrc", "inp", "inn", "sinkp", "sinkn", "outp", "outn", "vbp", "vcp", "vcn", "vcmfb", "csense"],
-    ["vss", "isrc", "vcn", "vcmfb", "csense", "foldp", "foldn", "outp", "outn", "vdd"],
-    ["vbp", "vcp", "isnk", "vcn", "ctp", "ctn", "csense", "vcmfb", "vdd"],
-    ["isnk", "senp", "vcm", "senn", "vbp", "vcp", "vdd"],
+    ["vss", "tail_gate", "isrc", "inp", "inn", "sinkp", "sinkn", "outp", "outn", "vbp", "vcp", "vcn", "vcmfb", "csense"],
+    ["vss", "rst", "isrc", "vcn", "vcmfb", "csense", "foldp", "foldn", "outp", "outn", "vdd"],
+    ["vbp_held", "vbp", "vcp", "isnk", "isnk_held", "vcn", "ctp", "ctn", "csense", "vcmfb", "vdd"],
+    ["isnk_held", "isnk", "senp", "vcm", "senn", "vbp", "vcp", "rst_b", "vdd"],
 ]
 PORT_CHANNEL = {"inp": 1, "inn": 1, "outp": 1, "outn": 1, "isrc": 1, "vss": 0,
-                "senp": 4, "senn": 4, "vcm": 4, "isnk": 4, "vdd": 4}
+                "senp": 4, "senn": 4, "vcm": 4, "isnk": 4, "vdd": 4,
+                "rst": 2, "rst_b": 4}
 
 # GEOMETRY (um)
 FINGER_PITCH_EXTRA = 0.38     # stripe pitch is l plus this

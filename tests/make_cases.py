@@ -133,6 +133,15 @@ def main():
     # two warm-up frames, then +2 mV at dC = 0 and a slope of 1.60 mV/fF to +500 fF: +1.25 fF
     write("offset.txt", waveform(warm + [0.0, 500.0], lambda delta: 1.5 + 2e-3 + 1.6e-3 * delta))
 
+    # the second warm-up frame 0.3 mV above or below the first measured frame at dC = 0
+    for name, error in (("offset_warm_a.txt", 0.3e-3), ("offset_warm_b.txt", -0.3e-3)):
+        levels = [1.5 + 0.1, 1.5 + 2e-3 + error, 1.5 + 2e-3, 1.5 + 2e-3 + 0.8]
+        write(name, waveform(warm + [0.0, 500.0], ideal,
+                             transfers=[lambda delta, level=level: level for level in levels]))
+
+    # the second warm-up frame already at +250 fF, so there is no pair at dC = 0
+    write("offset_warm_moved.txt", waveform([0.0, 250.0, 0.0, 500.0], lambda delta: 1.5 + 2e-3 * delta))
+
     # cut off before the +500 fF frame
     write("truncated.txt", waveform(warm + SWEEP, ideal), rows=int((START + 6 * 32 * SLOT) / STEP))
 

@@ -61,6 +61,26 @@ def test_offset_through_the_measured_gain():
     assert values["offset_ff"] == pytest.approx(1.25, abs=0.01)
 
 
+def test_no_change_after_the_warmup():
+    code, values, errors = run("offset", "offset.txt", "--skip", "2")
+    assert code == 0, errors
+    assert values["warmup_change_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, change", [("offset_warm_a.txt", -0.3), ("offset_warm_b.txt", 0.3)])
+def test_warmup_change_in_both_directions(case, change):
+    code, values, errors = run("offset", case, "--skip", "2")
+    assert code == 0, errors
+    assert values["warmup_change_mv"] == pytest.approx(change, abs=1e-6)
+
+
+def test_warmup_change_needs_two_frames_at_zero():
+    code, values, errors = run("offset", "offset_warm_moved.txt", "--skip", "2")
+    assert code != 0
+    assert values == {}
+    assert "not both at dC = 0" in errors
+
+
 @pytest.mark.parametrize("case", ["truncated.txt", "garbled.txt", "absent.txt"])
 def test_bad_waveform_prints_no_figure(case):
     code, values, errors = run("channel", case)

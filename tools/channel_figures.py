@@ -170,6 +170,16 @@ def offset_ff(wave, skip):
     return float(np.mean((outputs[zero] - vcm) / gain))
 
 
+def warmup_change_mv(wave, skip):
+    """Change of the output from the last warm-up frame to the first measured one, both at dC = 0."""
+    if skip < 1:
+        raise WaveformError("no warm-up frame to compare with")
+    edges, delta, outputs = samples(wave, skip - 1)
+    if len(edges) < 2 or not np.all(np.isclose(delta[:2], 0.0, atol=1.0)):
+        raise WaveformError("the last warm-up frame and the first measured one are not both at dC = 0")
+    return float(outputs[1] - outputs[0]) * 1e3
+
+
 def sensor_gains(wave, skip):
     """Endpoint gain of each sensor of the sensor_range bench, in mV/fF."""
     edges, delta, outputs = samples(wave, skip)
@@ -242,7 +252,8 @@ def main(argv=None):
             figures["gain_shift_pct"] = gain_shift_pct(gains)
         else:
             wave = read_waveform(path, OFFSET_COLUMNS)
-            figures = {"offset_ff": offset_ff(wave, args.skip)}
+            figures = {"offset_ff": offset_ff(wave, args.skip),
+                       "warmup_change_mv": warmup_change_mv(wave, args.skip)}
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
