@@ -5,7 +5,7 @@ These notes keep each design failure met while the channel was brought up at
 transistor level, its integrator OTA was drawn and its input network was made
 to hold the input common mode, with its cause and the fix now in the design. Figures of the present design come from ``signoff sim
 signoff/holt.toml BENCH --corner CORNER`` or ``signoff run`` runs of
-2026-12-22 and 2026-12-23, named where they are given. Figures of a failed
+2026-12-22 to 2026-12-24, named where they are given. Figures of a failed
 first cut, and those marked (scratch), come from plain ngspice runs or scratch
 copies of the project, whose decks were not kept.
 
@@ -59,6 +59,12 @@ Changes to the plan
   integrator with the input common-mode hold and 73 ns to 124 ns for the gain
   stage at the four corners, so the gain stage sets the settling. The channel
   settles in 1.00 us at most against 1.5 us (all from ``signoff run signoff/holt.toml`` by ``.ci/run`` at commit 65bad90).
+- The plan filtered the OTA's shared bias lines with a bypass in the reset
+  phase. The OTA holds them instead: each line follows its diode through a
+  switch while ``rst`` is high and holds in its gate capacitance for the rest
+  of the frame, which is the same filter with an open resistor. The common-mode
+  term of the noise is 84 uV at most and the total 324 uV at most over the
+  sensor range (Held bias lines of the OTA, below).
 - ``rst`` and ``exh`` are both high in slot 1, because ``exh`` must fall while
   the integrator is reset. The phases that must never overlap are ``exh``
   with ``exl`` and ``az`` with ``amp``, and the sequencer bench checks that
@@ -202,8 +208,9 @@ fast_cold  290.6 (20.3)                324.5 (157.8)               379.2 (232.8)
 =========  ==========================  ==========================  ==========================
 
 The common-mode term is part of the integrator term and is not added again.
-Over the range it is 147 uV to 233 uV, above the plan's aim of about
-100 uV, but every total stays under the 400 uV row (below).
+Over the range it was 147 uV to 233 uV, above the plan's aim of about
+100 uV, although every total stayed under the 400 uV row. The held bias lines
+of the OTA (below) took it to 84 uV at most.
 
 Failures and fixes
 ------------------
@@ -425,8 +432,9 @@ Common-mode noise of the OTA
    about 65 uV. The common-mode term at ``vout`` is therefore 147 uV to
    233 uV at the ends of the sensor range, not the 100 uV the plan aimed at.
    Lowering it needs a change to the drawn ``holt_ota`` or the plan's active
-   input common-mode loop. Neither was made, because every noise total holds
-   its row.
+   input common-mode loop. The OTA now holds its bias lines outside the reset
+   phase, which brings the term to 84 uV at most (Held bias lines of the OTA,
+   below).
 
 Loop breaks in the asymmetric network
    A single Tian break at ``inp`` read about 0 dB in the reset loads, since
@@ -1157,3 +1165,127 @@ check`` now runs the unit tests on one core beside ``signoff run``. The
 fault group is set by its longest fault, the crossed gain-stage inputs, which
 reruns the ``model`` bench at the four corners two at a time, beside five
 other faults.
+
+Held bias lines of the OTA
+--------------------------
+
+The common-mode term of the noise is c times the output common-mode deviation
+of the OTA, weighted as the double sampling weights the integrator. Over the
+sensor range c reaches +-0.32, and in the clean-clone run at commit 4e40a6d
+the term was 222 uV with a 1.6 pF base and 0.5 pF on ``sen`` at slow_hot and
+229 uV with a 2.4 pF base and 2.0 pF at fast_cold, where the total was
+389.7 uV against the 400 uV row. The deviation comes mostly from the bias
+lines that the OTA's current sources share. At the fast_cold end (noise bench
+with ``.noise`` contributions of each device, schematic, working tree after
+commit 9a9363b) the 230.7 uV of the term were:
+
+==============================================  ===========  ==========
+Source                                          Term (uV)    Share (%)
+==============================================  ===========  ==========
+``xnbp``, the 10 uA copy that feeds ``vbp``     152.0        43.4
+``xdbp``, the diode of ``vbp``                  99.2         18.5
+holt_bias, through ``isrc`` and ``isnk``        86.2         14.0
+``xdn`` and ``xdp``, the diodes of the inputs   71.1         9.5
+CMFB diode, pairs and tails                     66.2         8.2
+sense resistors                                 42.2         3.3
+tail, sources, cascodes and sinks               40.0         3.0
+==============================================  ===========  ==========
+
+We compared three fixes at that end, each in the same noise bench on the
+schematic:
+
+==============================================  ========  ==========  ===========
+Variant                                         c         Term (uV)   Total (uV)
+==============================================  ========  ==========  ===========
+as drawn                                        -0.318    230.7       393.4
+Cfb, Ck, balance and sense capacitors doubled   -0.212    144.1       329.7
+tail and ``vbp`` lines held                     -0.317    144.1       353.5
+tail, ``vbp`` and CMFB-tail lines held          -0.317    84.3        327.3
+==============================================  ========  ==========  ===========
+
+A larger Cfb narrows c only slowly, because the sensor still moves k_p. With
+every capacitor of holt_caps doubled except Cn, which keeps c centred, c
+spanned -0.21 to +0.14 over the four sensor combinations, and the term fell
+to 144 uV with half of the integrator's gain. Restoring the gain needs twice
+C1/C2, which doubles the term again at ``vout`` (288 uV) and brings back the
+3 kT/C2 noise that set C2 = 2 pF. The active input common-mode loop would
+remove c, but it is a second loop at ``inn`` with its own margin and noise,
+and the held lines meet the aim without it.
+
+The OTA now holds three gate lines outside the reset phase: the gate of the
+tail (``tail_gate`` from ``isrc``), the gate of the folding sources
+(``vbp_held`` from ``vbp``) and the gate of the CMFB tails (``isnk_held`` from
+``isnk``). A 1 um switch joins each line to its diode while ``rst`` is high,
+and the line holds in its gate capacitance for the rest of the frame. The
+diodes' noise and that of holt_bias are then one sample a frame, which both
+samples of the double sampling see alike. ``rst`` is high while the sequencer
+is reset and for slots 1 to 11 of every frame, so the lines follow the bias as
+it starts and are refreshed every 4 us. A line that stops being refreshed
+(a frame clock that stops with ``rst`` low) leaks toward the rail of its
+switch's well or substrate, which turns its current source off.
+
+The switch of ``isnk_held`` first moved that line by 26 mV when it opened,
+because the two CMFB tails have only 20 um^2 of gate. That cut the CMFB tails'
+current by about a fifth and moved the output at dC = 0 by 1.65 mV at
+typical. A 10 um by 10 um PMOS with its source, drain and body on ``vdd``
+(``xhold_cap``) takes the step to 3.8 mV, and the output came back to within
+0.26 mV of the unheld design (scratch transients of the offset deck, nine
+frames at dC = 0, typical, mismatch sample 1). The steps of the other two
+lines are 2.3 mV and -1.7 mV, each under 1.5 % of its current.
+
+The noise and loop benches hold each line to its diode through 100 MOhm for
+the operating point, because with ``rst`` low the circuit itself has no DC
+path there. In the noise bench these resistors are noiseless (``noisy=0``),
+and their corner lies near 1 kHz. The OTA stays at 11469 um^2 and
+``signoff run signoff/holt_ota.toml`` ends SIGNOFF PASS, with a phase margin
+of 83.1 deg to 85.6 deg at the four corners (commit 33075af).
+
+Noise at 125 C with the extracted OTA, before (clean-clone run at commit
+4e40a6d) and after (``signoff sim signoff/holt.toml noise --at temp=125 --at
+sen_base=1.6p,2.4p --at sen_pad=0.5p,2p`` at commit 33075af), in uV rms with
+the common-mode term in brackets. slow_cold is run at 125 C like the others,
+so it repeats slow_hot:
+
+=========  ==================  ========================  ========================  ========================  ========================
+Corner     c                   1.6 pF base, 0.5 pF pad   1.6 pF base, 2.0 pF pad   2.4 pF base, 0.5 pF pad   2.4 pF base, 2.0 pF pad
+=========  ==================  ========================  ========================  ========================  ========================
+typical    +0.27 to -0.20      345.8 (192.7) -> 296.2    294.3 (29.0) -> 293.1     294.4 (22.2) -> 293.6     332.7 (144.4) -> 303.3
+                                 (70.3)                    (12.2)                    (9.8)                     (52.8)
+slow_hot   +0.32 to -0.11      353.7 (222.0) -> 287.3    290.1 (74.5) -> 281.8     288.6 (65.9) -> 282.1     297.0 (79.4) -> 287.1
+                                 (80.0)                    (27.5)                    (24.4)                    (28.9)
+fast_cold  +0.21 to -0.31      337.8 (154.6) -> 306.3    309.7 (38.4) -> 307.2     312.3 (50.8) -> 308.1     389.7 (228.7) -> 324.4
+                                 (57.0)                    (15.1)                    (19.2)                    (84.2)
+=========  ==================  ========================  ========================  ========================  ========================
+
+The common-mode term is now 84 uV at most and the total 324 uV at most,
+against the plan's aim of 120 uV and 340 uV. c did not move. What is left of
+the term at the fast_cold end (same run, each device's share) is the CMFB:
+its diode (25 %), its tails (14 %) and pairs (13 %), the two sense resistors
+(21 %), the tail's own noise (8 %) and the hold capacitor ``xhold_cap``
+(9 %), whose gate noise a MIM capacitor would not have.
+
+First frames with held lines
+   The first frame after power-up holds whatever bias the lines had when
+   ``rst`` fell in slot 12, about 2.3 us after the supply ramp, before
+   holt_bias has settled. At slow_hot it held ``isrc`` at 0.685 V against
+   0.765 V, and the output common mode sat at 2.8 V for that frame. The
+   outputs at dC = 0, referred to their final value, in the offset deck run
+   for nine frames (scratch copies of the extracted slow_hot run, mismatch
+   sample 1, at commit 33075af, with the three switches replaced by 1 ohm for
+   the unheld design):
+
+   ==========  =========  ========  ========  ========  ========
+   Design      Frame 1    Frame 2   Frame 3   Frame 4   Frame 5
+   ==========  =========  ========  ========  ========  ========
+   unheld      -330.4 mV  0.485 mV  0.024 mV  0.001 mV  0
+   held        30.8 mV    2.799 mV  0.137 mV  0.007 mV  0
+   ==========  =========  ========  ========  ========  ========
+
+   The held design is far closer in the first frame and further off in the
+   second, and then settles by the same ratio, about 1/20 a frame. Every
+   bench drops two warm-up frames, which leaves 0.14 mV at slow_hot in the
+   first measured frame, 0.007 % of the output span and 0.07 fF of offset.
+   ``sensor_range`` dropped one warm-up frame, whose 2.8 mV would have
+   been 0.14 % of the bench sensor's gain, so it now drops two, as the others
+   do. The offset bench prints ``warmup_change_mv``, the change of the output
+   at dC = 0 from the last warm-up frame to the first measured one.

@@ -12,7 +12,10 @@ was reviewed the same way, from its netlists, runs and a hand analysis, which
 gave R9 and R10. The signed-off channel was then run with sensors other than
 the bench's, which gave R11 to R14, and the plan of the input common-mode hold,
 the offset trim and the self-test was reviewed from the specification, the plan
-and the netlists alone, which gave R15 to R19. The table keeps
+and the netlists alone, which gave R15 to R19. The noise bench run at the
+ends of the sensor range gave R20, and the plan of the drawn core and the
+channel macro, read against the specification and the netlists, gave R21 to
+R25. The table keeps
 each fault, the change it made to the design and the run that now covers it.
 
 .. list-table::
@@ -223,6 +226,48 @@ each fault, the change it made to the design and the run that now covers it.
        opens the old select in slot 4 and closes the new one in slot 5.
      - The sequencer bench, with settings written at random slots and torn
        writes across a capture (row ``sequencer_bench``).
+   * - R20
+     - Noise at 125 C with a 2.4 pF base and 2.0 pF on ``sen`` was 379 uV at
+       fast_cold against 400 uV, with a common-mode term of 233 uV at
+       c = -0.32, and no row held the sensor range.
+     - major
+     - Row ``noise_sensor_range`` at the four combinations of base and pad,
+       and the common-mode term lowered (R21).
+     - Row ``noise_sensor_range``: 324.4 uV at most, common-mode term
+       84.2 uV at most (``signoff sim`` of the noise bench at commit 33075af,
+       design notes, Held bias lines of the OTA).
+   * - R21
+     - A low-pass on ``vbp`` alone holds the folding sources off after
+       power-up, raises the share of ``isrc``, which also feeds the tail, and
+       leaves about 150 uV even if ideal, since ``vbp`` is 59 % of the
+       deviation's power.
+     - major
+     - The OTA holds the gate lines of the tail, the folding sources and the
+       CMFB tails outside the reset phase. Each follows its diode while
+       ``rst`` is high, which includes the sequencer's reset, so the lines
+       start with the bias. A larger Cfb and the active input common-mode
+       loop were weighed and not taken (design notes).
+     - Row ``noise_sensor_range``. The offset bench's ``warmup_change_mv``
+       and a nine-frame run from power-up at slow_hot, in which the first
+       measured frame is 0.14 mV from its final value (design notes, First
+       frames with held lines).
+   * - R22
+     - A macro configuration that lists ``holt_channel`` alone has no leaf
+       subcircuits for LVS, and the macro would place blocks not yet drawn.
+     - blocker
+     - The amplifier and the bias generator were drawn with the gain trim,
+       and the three capacitor arrays before the macro. The macro's own
+       configuration is still open.
+     - Open: the channel macro and its configuration are not drawn yet, and
+       ``signoff/pending`` lists them.
+   * - R23
+     - Channel benches on extracted leaves see no route between them, such as
+       ``exh_b`` beside the ``inn`` stub (about 3 fF of offset) or ``amp`` on
+       ``vn`` (1.65 mV at ``vout`` for each fF).
+     - major
+     - ``signoff/holt.toml`` gives ``holt_channel`` the macro as its layout,
+       and row ``offset_macro`` on the macro.
+     - Open: waits for the channel macro, listed in ``signoff/pending``.
 
 Sensitivity to the capacitance on sen
 -------------------------------------
