@@ -30,7 +30,7 @@ sequencer-reset:
 	vvp -n $(SIM_DIR)/sequencer_reset_tb.vvp
 
 # Drawn blocks, each from its own script
-DRAWN = holt_ota holt_amp holt_bias
+DRAWN = holt_ota holt_amp holt_bias holt_trim
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -60,6 +60,9 @@ doc/holt_amp_layout.png: build/gds/holt_amp.gds layout/layout_png.py
 doc/holt_bias_layout.png: build/gds/holt_bias.gds layout/layout_png.py
 	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 800 560
 
+doc/holt_trim_layout.png: build/gds/holt_trim.gds layout/layout_png.py
+	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 640 660
+
 SEQUENCER_GDS = build/flow/results/ihp-sg13g2/holt_sequencer/base/6_final.gds
 
 sequencer-flow:
@@ -76,6 +79,7 @@ cases:
 	$(PYTHON) tests/make_model_cases.py
 	$(PYTHON) tests/make_trim_cases.py
 	$(PYTHON) tests/make_gain_trim_cases.py
+	$(PYTHON) tests/make_trim_weights_cases.py
 
 channel: rtl layout extracted
 	signoff sim signoff/holt.toml channel --corner $(CORNER)

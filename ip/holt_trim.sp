@@ -103,16 +103,4 @@ xst_up bst stp refp vss sg13_hv_nmos w=4u l=0.45u         $ 2.6 kohm at ss, 125 
 xst_down bst stn refn vss sg13_hv_nmos w=4u l=0.45u
 xst_off bst stp_b rest vss sg13_hv_nmos w=2u l=0.45u      $ the stack holds bst on vss while stp and stn are low
 xst_rest rest stn_b vss vss sg13_hv_nmos w=2u l=0.45u
-
-* WIRE LOADS
-xwinp inp vss cparasitic c=10f                            $ top-plate route across the array
-xwb0 b0 vss cparasitic c=2f                               $ bottom-plate routes, longer for the larger groups
-xwb1 b1 vss cparasitic c=2f
-xwb2 b2 vss cparasitic c=3f
-xwb3 b3 vss cparasitic c=4f
-xwb4 b4 vss cparasitic c=6f
-xwb5 b5 vss cparasitic c=8f
-xwbst bst vss cparasitic c=8f                             $ bottom plate of the 18 um cell and its route
-xwrefp refp vss cparasitic c=5f                           $ reference lines along the switch row
-xwrefn refn vss cparasitic c=5f
 .ends holt_trim
