@@ -20,7 +20,7 @@ MAP = [
     "4 5 3 5 4 5 4 5",
 ]
 BITS = 6
-UNIT = 1.58                   # um, MIM side of a trim unit
+UNIT = 1.53                   # um, MIM side of a trim unit
 SELFTEST = 18.205             # um, MIM side of the self-test capacitor
 
 # SWITCHES, left to right: (name, left net, gate, right net, width)

@@ -8,7 +8,7 @@ import re
 import sys
 
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
-EXTRACTED = "transistors, three blocks extracted"
+EXTRACTED = "transistors, six blocks extracted"
 MODEL = "model"
 
 # ANALOG ROWS
@@ -41,6 +41,11 @@ ANALOG = [
     ("holt_ota:pm_ota_drawn", "Drawn OTA phase margin (deg)", "60", "extracted OTA alone", 1),
     ("holt_amp:pm_amp_drawn", "Drawn amplifier phase margin (deg)", "50", "extracted amplifier alone", 1),
     ("holt_bias:startup_drawn", "Drawn bias start-up after a 1 us ramp (us)", "20", "extracted bias alone", 2),
+    ("holt_caps:noise_sensor_range_drawn", "Noise over the sensor range, drawn feedback network (uV rms)", "400",
+     "extracted feedback network alone", 1),
+    ("holt_trim:trim_dnl_drawn", "Offset-trim DNL from the drawn array's charges (step)", "0.5", "extracted trim array alone", 3),
+    ("holt_gain_network:gain_network_drawn", "Gain with the drawn gain-stage network (mV/fF)", "1.94 to 2.06 at typical",
+     "extracted gain-stage network alone", 4),
     ("model.gain_transistor_mv_ff", "Gain at the endpoints, model bench (mV/fF)", "", EXTRACTED, 4),
     ("model.gain_model_mv_ff", "Gain of the model (mV/fF)", "", MODEL, 4),
     ("model_gain", "Model gain against transistors (%)", "1", MODEL, 4),
