@@ -61,12 +61,4 @@ xcsp1 sense outp cap_cmim w=19.095u l=19.095u
 xcsp2 sense outp cap_cmim w=19.095u l=19.095u
 xcsn1 sense outn cap_cmim w=19.095u l=19.095u
 xcsn2 sense outn cap_cmim w=19.095u l=19.095u
-
-* WIRE LOADS
-* Routes across an array of 34 units, with the bottom-plate area on the outputs.
-xwip inp vss cparasitic c=25f
-xwin inn vss cparasitic c=25f
-xwop outp vss cparasitic c=30f
-xwon outn vss cparasitic c=50f $ bottom plates of Cfb, one Ck and one sense pair
-xwsense sense vss cparasitic c=15f
 .ends holt_caps
