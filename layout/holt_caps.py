@@ -14,15 +14,16 @@ CELL = "holt_caps"
 #   r4, r3  Cfb, with two Cn units at the ends of r3
 #   r2      Ck to outn, Cn and the half unit, all with their top plate on inn
 #   r1      Ck to outp and the four sense units
-#   r0      the balance units
-# The summing node inp only ever borders inn, vss and its own units, and the
-# units with a plate on outp or sense sit two rows below it. Top plates join on
+#   r0      the balance units and one dummy
+# The Cfb units border only each other, units on inn and dummies, and the units
+# with a plate on outp or sense sit two rows below them. Top plates join on
 # TopMetal1 and bottom plates on Metal5, across the gaps between equal
 # neighbours. inp leaves upward and inn to the left, both on TopMetal1 between
 # two ring units. outp, outn, sense and vss go down on Metal3 to Metal4 tracks
 # under the array, which run right to the sense resistors.
 # The two 1 Mohm resistors stand right of the ring as two 170 um rhigh
-# segments each, in the order dummy A B B A dummy, joined in series at the top.
+# segments each, in the order dummy A B B A dummy (A from outp, B from outn),
+# joined in series at the top.
 
 # UNITS as (top plate, bottom plate, MIM side), the top plate first as in the schematic
 UNIT = 19.095
