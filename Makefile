@@ -30,7 +30,7 @@ sequencer-reset:
 	vvp -n $(SIM_DIR)/sequencer_reset_tb.vvp
 
 # Drawn blocks, each from its own script
-DRAWN = holt_ota holt_amp holt_bias holt_trim
+DRAWN = holt_ota holt_amp holt_bias holt_trim holt_caps
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -62,6 +62,9 @@ doc/holt_bias_layout.png: build/gds/holt_bias.gds layout/layout_png.py
 
 doc/holt_trim_layout.png: build/gds/holt_trim.gds layout/layout_png.py
 	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 640 660
+
+doc/holt_caps_layout.png: build/gds/holt_caps.gds layout/layout_png.py
+	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 640 520
 
 SEQUENCER_GDS = build/flow/results/ihp-sg13g2/holt_sequencer/base/6_final.gds
 
