@@ -1289,3 +1289,427 @@ First frames with held lines
    been 0.14 % of the bench sensor's gain, so it now drops two, as the others
    do. The offset bench prints ``warmup_change_mv``, the change of the output
    at dC = 0 from the last warm-up frame to the first measured one.
+
+Drawn feedback network
+----------------------
+
+``holt_caps`` is drawn by ``layout/holt_caps.py`` (``doc/holt_caps_layout.png``).
+All 33 units of 0.55 pF and the half unit of Cn sit in one array of MIM units,
+seven columns by five rows, inside a ring of 28 dummy units. The two 1 MOhm
+sense resistors stand right of the ring, and the routes to the outputs, the
+sense node and vss run under the array to tracks along its lower edge.
+
+Floor plan
+~~~~~~~~~~
+
+Rows r4 to r0 from the top, columns c0 to c6 from the left:
+
+=====  ==============================================  ===========================
+Row    Units                                           Plates (top / bottom)
+=====  ==============================================  ===========================
+r4     Cfb in every column                             inp / outn
+r3     Cn, Cfb in c1 to c5, Cn                         inp / outn, inn / vss
+r2     Cn, Cn, Ck to outn in c2 to c4, half Cn, Cn     inn / outn, inn / vss
+r1     Ck to outp in c0, c3 and c6, sense units        inn / outp, sense / outp or outn
+r0     balance units in c0 to c5, one dummy            outp / vss
+=====  ==============================================  ===========================
+
+- We keep every plate on ``outp`` or ``sense`` two rows away from Cfb. A Cfb
+  unit borders only Cfb, units with their top plate on ``inn`` and dummies,
+  so the extraction holds no capacitance from ``inp`` to ``outp``.
+- Cfb, both groups of Ck and the sense units are centred on the middle
+  column. The two Cn units at the ends of r3 take the two slots that twelve
+  Cfb units leave in two rows of seven, and the sense units sit in r1 as
+  Csp Csn . Csn Csp about the middle Ck unit. The groups' centres differ in y,
+  because Cfb must keep its distance from ``outp``.
+- Top plates join on TopMetal1 and bottom plates on Metal5, with a 4 um strap
+  across each 6 um gap between two units that share a net. A balance unit
+  lands its top plate on a Metal5 tab of the unit above it, whose bottom
+  plate is on ``outp``. Every dummy ties its top plate to its own bottom
+  plate, the ring's on the outer side.
+- ``inp`` leaves upward between two ring units and ``inn`` leaves to the left
+  between two others, both on TopMetal1, with the ring's straps cut where they
+  pass. No route of ``outp``, ``outn`` or ``sense`` runs beside them. Those
+  three and ``vss`` go down on Metal3 from the lower rows to Metal4 tracks
+  under the ring, which run right to the resistors.
+- Each resistor is two straight rhigh segments of 170 um, each given its
+  PCell's own length, in the order dummy A B B A dummy (A from ``outp``,
+  B from ``outn``). They are joined in series at the top, B on Metal1 and
+  A on Metal2 over B's heads, and LVS merges each pair into the schematic's
+  340 um resistor. A ptap1 beside the right dummy segment ties the substrate
+  to ``vss``.
+- The script compares every unit's nets and size with the schematic, and
+  stops when the plates of one net fall into separate pieces.
+
+The schematic keeps its ports and devices. It lost only its wire loads.
+
+Area and wiring
+~~~~~~~~~~~~~~~
+
+The cell is 244.2 um by 190.0 um. ``signoff run signoff/holt_caps.toml -j 2``
+at commit 7ad7144 gives:
+
+=======================  ===========
+Figure                   Value
+=======================  ===========
+holt_caps.area_um2       46,395
+holt_caps.wiring_fF      454.2
+=======================  ===========
+
+140 fF of the wiring sits on six floating nets that Magic extracts for the
+bodies of the rhigh segments (19 fF to 27 fF each to vss). They connect to
+nothing, and the rhigh model carries its own body capacitance. The rest is
+listed below, against the wire loads that the schematic had estimated (from
+``build/signoff/holt_caps/netlists/holt_caps.spice`` of that run).
+
+=========  ======================================================  ==========
+Net        Extracted                                               Estimated
+=========  ======================================================  ==========
+inp        25.1 fF to vss, 33.7 fF to outn, 3.8 fF to inn          25 fF
+inn        38.8 fF to vss, 8.0 fF to outn, 6.5 fF to outp,         25 fF
+           3.3 fF to sense
+outp       60.4 fF to vss, 9.5 fF to sense, 4.5 fF to outn         30 fF
+outn       90.6 fF to vss, 4.8 fF to sense                         50 fF
+sense      25.3 fF to vss                                          15 fF
+=========  ======================================================  ==========
+
+The 33.7 fF from ``inp`` to ``outn`` is in parallel with Cfb. It adds 0.5 %
+to Cfb, and the channel gain falls by about as much (below). Against the
+estimated wire loads, the extraction moves c by +0.004 to +0.009 (next
+table).
+
+Common-mode coefficient and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Noise bench of the network's own configuration at 125 C, with every other
+block as its schematic. Three netlists of ``holt_caps`` were run:
+
+- Estimated: the schematic with its wire loads (``signoff sim
+  signoff/holt_caps.toml noise --corner CORNER --schematic --at temp=125 --at
+  sen_base=1.6p,2.4p --at sen_pad=0.5p,2p -j 2``, working tree of branch
+  draw_caps after commit 9a9363b, holding the configuration as committed in
+  cfd852d without its fault and the schematic as at 9a9363b).
+- Schematic: the same command at commit 3ff27bd, whose schematic has no wire
+  loads.
+- Extracted: the same command without ``--schematic`` at commit 3ff27bd. The
+  ``noise_uv`` figures equal those of ``signoff run signoff/holt_caps.toml``
+  at commit 7ad7144.
+
+slow_cold gives the figures of slow_hot, because the row holds 125 C at
+every corner.
+
+=========  =====  =====  =================================  ======================================
+Corner     Base   Pad    c_cm (estim. / schem. / extr.)     noise_uv (estim. / schem. / extr.)
+=========  =====  =====  =================================  ======================================
+typical    1.6p   0.5p   0.2684 / 0.2656 / 0.2729           348.25 / 346.73 / 349.62
+typical    1.6p   2p     0.0385 / 0.0348 / 0.0443           297.38 / 297.07 / 297.53
+typical    2.4p   0.5p   0.0232 / 0.0195 / 0.0290           297.51 / 297.29 / 297.57
+typical    2.4p   2p     -0.2062 / -0.2108 / -0.1992        336.02 / 337.09 / 334.63
+slow_hot   1.6p   0.5p   0.3188 / 0.3162 / 0.3225           356.04 / 354.35 / 357.23
+slow_hot   1.6p   2p     0.1092 / 0.1058 / 0.1138           292.89 / 292.16 / 293.36
+slow_hot   2.4p   0.5p   0.0953 / 0.0918 / 0.0999           291.42 / 290.76 / 291.83
+slow_hot   2.4p   2p     -0.1139 / -0.1182 / -0.1084        300.10 / 300.68 / 299.40
+slow_cold  1.6p   0.5p   0.3188 / 0.3162 / 0.3225           356.04 / 354.35 / 357.23
+slow_cold  1.6p   2p     0.1092 / 0.1058 / 0.1138           292.89 / 292.16 / 293.36
+slow_cold  2.4p   0.5p   0.0953 / 0.0918 / 0.0999           291.42 / 290.76 / 291.83
+slow_cold  2.4p   2p     -0.1139 / -0.1182 / -0.1084        300.10 / 300.68 / 299.40
+fast_cold  1.6p   0.5p   0.2069 / 0.2039 / 0.2127           340.52 / 339.22 / 341.96
+fast_cold  1.6p   2p     -0.0474 / -0.0514 / -0.0401        313.09 / 313.34 / 312.55
+fast_cold  2.4p   0.5p   -0.0643 / -0.0684 / -0.0569        315.71 / 316.05 / 315.05
+fast_cold  2.4p   2p     -0.3181 / -0.3232 / -0.3092        393.43 / 395.04 / 391.02
+=========  =====  =====  =================================  ======================================
+
+Row ``noise_sensor_range_drawn`` asks for at most 400 uV rms. It is met at
+every corner and combination, with 391.02 uV at fast_cold with a 2.4 pF base
+and 2.0 pF on ``sen`` as the worst case, 2.2 % under the limit. The drawn
+wiring moves c by +0.006 to +0.014 against the bare schematic, which helps at
+fast_cold, where c is most negative, and costs at most 2.9 uV at slow_hot
+with a 1.6 pF base and 0.5 pF, where there is 43 uV of margin. The common-mode
+term was still 225 uV at the worst end in these runs, because this network
+leaves the spread of c where the schematic had it and the OTA's bias lines
+were not held yet. With the held lines (Held bias lines of the OTA) the same
+configuration gives 326.8 uV at most, with a common-mode term of 82.7 uV at
+most, at fast_cold with a 2.4 pF base and 2.0 pF on ``sen`` and c = -0.304
+(``signoff run signoff/holt_caps.toml -j 3`` at commit dc3d34a, 2 min 7 s).
+
+Channel with the drawn network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/holt.toml`` gives ``holt_caps`` its layout, so every channel bench
+now simulates its extraction together with the extracted OTA, amplifier and
+bias generator. Before: commit cfd852d, where ``holt_caps`` is still its
+schematic without wire loads. After: commit 3ff27bd.
+
+``signoff sim signoff/holt.toml channel --corner typical``:
+
+====================  ==========  ==========  ===========
+Figure                Before      After       Row
+====================  ==========  ==========  ===========
+gain_mv_ff            1.9913      1.9820      1.94 to 2.06
+inl_pct               0.00228     0.00278     at most 0.1
+function_error_pct    0.301       0.534       at most 3
+settle_us             0.809       0.812       at most 1.5
+power_mw              2.149       2.149       at most 2.6
+====================  ==========  ==========  ===========
+
+The gain falls by 0.47 %, close to the 0.5 % that the coupling from ``inp``
+to ``outn`` adds to Cfb, and the function error follows the gain.
+
+``signoff sim signoff/holt.toml noise --corner CORNER --at temp=125 --at
+sen_base=1.6p,2.4p --at sen_pad=0.5p,2p -j 2``, each cell before / after:
+
+=========  =====  =====  =================  =====================
+Corner     Base   Pad    c_cm               noise_uv
+=========  =====  =====  =================  =====================
+typical    1.6p   0.5p   0.2666 / 0.2740    344.23 / 347.13
+typical    1.6p   2p     0.0364 / 0.0458    294.01 / 294.48
+typical    2.4p   0.5p   0.0211 / 0.0306    294.19 / 294.48
+typical    2.4p   2p     -0.2087 / -0.1971  333.76 / 331.30
+fast_cold  1.6p   0.5p   0.2052 / 0.2140    336.48 / 339.24
+fast_cold  1.6p   2p     -0.0495 / -0.0382  309.95 / 309.18
+fast_cold  2.4p   0.5p   -0.0664 / -0.0550  312.63 / 311.65
+fast_cold  2.4p   2p     -0.3206 / -0.3066  391.35 / 387.35
+slow_hot   1.6p   0.5p   0.3171 / 0.3234    352.01 / 354.91
+slow_hot   1.6p   2p     0.1071 / 0.1151    289.34 / 290.55
+slow_hot   2.4p   0.5p   0.0931 / 0.1013    287.89 / 288.98
+slow_hot   2.4p   2p     -0.1165 / -0.1066  297.55 / 296.27
+=========  =====  =====  =================  =====================
+
+With every drawn block extracted the worst case is 387.35 uV at fast_cold,
+and rows ``noise`` and ``noise_sensor_range`` are met at the three corners
+that were run. slow_cold, the offset bench and the rest of the channel
+benches were not run with the drawn network here.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/cfb_plate_on_outp.patch`` puts the bottom plate of the Cfb unit
+in r3, c3 on ``outp``. The script's own checks would stop a wrong entry in its
+table of unit kinds or a unit out of place, so the fault is a drawn route
+instead: the unit's Metal5 straps to its ``outn`` neighbours are left out and
+the ``outp`` drop rises on Metal3 to a via stack on its bottom plate. The
+build passes, and LVS counts eight kinds of MIM connection in the layout
+against seven in the schematic, the extra one with its top plate on ``inp``
+and its bottom plate on ``outp`` (``signoff run signoff/holt_caps.toml`` at
+commit 7ad7144, check ``faults``).
+
+Failures and fixes of the drawn network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Slot centre off the grid
+   The first GDS failed DRC on 13 rules, most of them off-grid shapes on
+   Metal5, TopMetal1, TopVia1 and the via layers, and TV1.a on every TopVia1.
+   The straps and ties were placed about the middle of a 19.095 um unit,
+   9.5475 um from its corner, which is off the 5 nm grid. The slot centre is
+   now 9.55 um, and every via lands on the grid.
+
+Inner pads of the via stacks
+   The kit's ``via_stack`` draws 0.29 um by 0.2 um pads on the metals between
+   its ends, under the minimum area of 0.144 um^2 (M2.d, M3.d, M4.d). The
+   script adds a 0.5 um square on each inner metal below Metal5.
+
+Port labels without metal
+   The labels of ``inp`` and ``inn`` sat on the Metal3 of a via stack that
+   is smaller than the label (Pin.f_M3). A 1 um square of Metal3 is now drawn
+   under each.
+
+Layout of the trim array
+------------------------
+
+``holt_trim`` is drawn by ``layout/holt_trim.py`` (``doc/holt_trim_layout.png``).
+The 63 trim units and the dummy site D stand at a 4.5 um pitch in the 8 x 8
+common-centroid map of the schematic, row 0 at the top. A ring of 36 dummy
+units surrounds the map, and the self-test capacitor stands to the right of
+the ring. The sixteen select switches are one row below the array, with the
+bottom-plate buses between the two.
+
+- Top plates are joined on TopMetal1 by one strip along each row and a spine
+  on each side, all inside the ring. The strip of row 4 is broken around D.
+  TM1.a asks for 1.64 um of TopMetal1, more than the 1.58 um unit, so every
+  strip edge lies over the unit's own bottom plate. That costs about 0.25 fF a
+  unit, the same for every unit (see below).
+- Bottom plates drop through Via4 in the plate's overhang onto Metal4 tracks,
+  one a net under each column. The tracks stay under the plates and cross the
+  row gaps under a vss grid of Metal5, so no bottom-plate route runs beside or
+  under a strip or spine. Below the ring they land on Metal3 buses, one a net.
+- The vss grid fills every gap between plates, 0.26 um from each plate, and
+  joins the ring. It takes the fringe of each row strip that would reach the
+  next row's plates, so a unit at the edge of the map couples to ``inp`` as an
+  inner one does. It also ties D to vss.
+- Every dummy has its top plate tied to its bottom plate and both on vss: the
+  ring through a TopMetal1 band and its Metal5 band, D through a TopVia1 cut
+  onto its own plate. LVS drops them as shorted devices.
+- ``inp`` leaves the right spine through a stack to Metal4, passes under the
+  top row of dummies and feeds the self-test capacitor's top plate from above.
+  The ``inp`` pin is on that Metal4 track. Nothing else runs on that side of
+  the cell, so no bottom-plate, bus or gate line comes near ``inp``.
+- The switches stand in the order of the schematic, drains up to the buses on
+  Metal2, sources down to the ``refp``, ``refn`` and ``vss`` rails on Metal3,
+  and gates down to their pins along the bottom edge. A ptap1 strip under the
+  rails is the substrate tie.
+
+The cell is 72.1 um by 74.1 um, ``holt_trim.area_um2`` = 5344.5, with
+``holt_trim.wiring_fF`` = 427.5 (``signoff run signoff/holt_trim.toml -j 2`` at
+commit ebb1c5f). The schematic had estimated 53 fF. ``inp`` carries 65.0 fF:
+47.8 fF to vss, mostly from the strips over the grid, 15.7 fF to the six
+bottom plates and 1.5 fF to ``bst``. The extraction has no coupling from
+``refp``, ``refn`` or any gate line to ``inp``. The bottom plates carry most
+of the rest, to the grid (``b5`` 169 fF, ``b4`` 141 fF), which the switches
+drive and which moves no charge onto ``inp``.
+
+The coupling of each bottom plate to ``inp`` is 0.263 fF a unit for ``b0``,
+0.254 for ``b1``, 0.249 for ``b2``, 0.248 for ``b3``, 0.254 for ``b4`` and 0.246
+for ``b5`` (same run). ``b0`` is highest, most likely because its track
+crosses five row gaps for its one unit.
+
+The ``trim_weights`` bench holds ``inp`` at 1.5 V with an ideal integrator and
+reads the charge of each bit and of the self-test capacitor in one excitation
+step, with ``refp`` and ``refn`` driven by ``holt_switches`` from 1.65 V and
+the selects at vdd. Weights are in fF of 1.65 V. Each cell gives the schematic
+without wire loads (``signoff sim signoff/holt_trim.toml trim_weights --corner
+CORNER --schematic``), then the extracted array (``signoff run
+signoff/holt_trim.toml -j 2``), both at commit ebb1c5f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Mean step (fF)
+     - 3.997 / 4.246
+     - 4.374 / 4.622
+     - 4.371 / 4.620
+     - 3.622 / 3.871
+   * - DNL (step), row ``trim_dnl_drawn``, 0.5
+     - 0.0001 / 0.044
+     - 0.0000 / 0.041
+     - 0.0001 / 0.041
+     - 0.0001 / 0.049
+   * - Bit 5 (fF)
+     - -127.92 / -135.79
+     - -139.95 / -147.82
+     - -139.87 / -147.74
+     - -115.91 / -123.78
+   * - Bits 0 to 4 together (fF)
+     - 123.92 / 131.73
+     - 135.57 / 143.39
+     - 135.49 / 143.31
+     - 112.29 / 120.10
+   * - Self-test (fF)
+     - 500.05 / 501.59
+     - 549.96 / 551.51
+     - 549.63 / 551.18
+     - 450.23 / 451.77
+
+The step follows the MIM corner here because the bench reads charge, not a
+ratio. The extracted step is 6.2 % above the schematic's at typical and 6.9 %
+at fast_cold, all of it the strip coupling of 0.25 fF a unit. The worst step
+is the major carry in every case.
+
+With mismatch, ``signoff sim signoff/holt_trim.toml trim_weights --corner
+typical --samples 10 --out build/trim_mc`` at commit ebb1c5f gave a DNL of
+0.031 to 0.087 step over the ten samples (mean 0.062, sigma 0.019) against
+0.044 without mismatch. The kit's MIM does draw mismatch in that run: bit 0
+spread by 0.030 fF (sigma, 0.7 % of the unit) and bit 5 by 0.139 fF.
+
+Channel with the trim array extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/holt.toml`` now lists ``holt_trim`` as a cell with its layout, so
+every channel bench simulates it extracted. The trim bench before is that of
+the clean-clone run at commit 50530cb in the README, with the schematic and its
+wire loads. After is ``signoff sim signoff/holt.toml trim --corner CORNER``
+at commit ebb1c5f, with the OTA, amplifier, bias generator and trim array
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical, before
+     - typical, after
+     - fast_cold, before
+     - fast_cold, after
+   * - Offset-trim step (mV)
+     - 3.6 to 4.4
+     - 3.980
+     - 4.227
+     - 4.005
+     - 4.281
+   * - Offset-trim DNL (step)
+     - 0.5
+     - 0.008
+     - 0.038
+     - 0.000
+     - 0.048
+   * - Self-test step error (%)
+     - 3
+     - 0.43
+     - 0.12
+     - 0.44
+     - 0.10
+
+The step at ``vout`` rose by 6.2 % at typical and 6.9 % at fast_cold, as the
+bench of the array alone predicted, and stays within the row at both corners,
+2.7 % under 4.4 mV at fast_cold. The DNL stays a tenth of its row. The other
+two corners were not run on the channel. The array alone moves the step there
+by 5.7 %, so the channel's step would be about 4.18 mV (slow_hot) and 4.19 mV
+(slow_cold).
+
+The 55 fF that the extraction adds on ``inp`` leaves the channel as it was.
+``signoff sim signoff/holt.toml channel --corner typical`` at commit ebb1c5f
+gives 1.9913 mV/fF, an INL of 0.0016 % of span, a function error of 0.302 %,
+0.809 us of settling and 2.149 mW, against 1.9913 mV/fF, 0.0020 %, 0.301 %,
+0.809 us and 2.149 mW in the README's run at commit 50530cb.
+
+Failures and fixes of the trim array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Charge read from a source current
+   The first ``trim_weights`` deck held ``inp`` with a voltage source and
+   integrated its current between two instants of each slot. On the
+   schematic at typical it read bit 0 as 3.905 fF against 3.997 fF and a DNL
+   of 0.27 step against 0.0001, because the current of an edge lasts a few
+   time steps and a trapezoid over them loses a few percent. The deck now
+   holds ``inp`` with an ideal integrator and reads the charge as the change
+   of its output on 1 pF (working tree of branch draw_trim after commit
+   9a9363b, scratch runs).
+
+First DRC of the array
+   Seven rules failed on the first cut: M4.d on the Metal4 pad of the stacks
+   that tie the ring to the vss bus, TM1.b in two places, and five off-grid
+   rules at the self-test feed, which sat at half of 18.205 um. One TM1.b came from the
+   kit's via stack at D, which pads TopMetal1 to 1.64 um about the cut and so
+   came within 1.46 um of the next row's strip. That cut is now drawn with its
+   own enclosures. The other was a top bar 0.58 um above the row-0 strip
+   (``signoff run signoff/holt_trim.toml --only drc,lvs`` on the working tree
+   after commit 9a9363b). LVS matched from the first cut.
+
+Uneven coupling of the outer units
+   The first extraction, with a TopMetal1 bar over the top half of row 0 and
+   the spines 0.01 um beside the plates of the outer columns, gave 0.34 fF to
+   0.40 fF a unit from the bottom plates to ``inp`` and a DNL of 0.139 to 0.165
+   step over the four corners (worst at fast_cold). Bit 4, with 8 of its 16 units in the outer
+   columns, had the most. Taking the bar away and setting the spines 2 um off
+   the plates left a worst DNL of 0.143. What remained was mostly the fringe of each strip
+   onto the next row's plates, which the outer rows lack on one side. A vss
+   grid of Metal5 0.6 um wide between the plates brought the DNL to 0.083, and
+   a grid 1.2 um wide, 0.26 um from the plates, to 0.049 (all ``signoff run
+   signoff/holt_trim.toml -j 2`` on the working tree after commit 9a9363b).
+
+Trim step after extraction
+   The strip coupling added about 0.25 fF to every 4.00 fF unit of 1.58 um,
+   and the step at ``vout`` rose by 6.2 % at typical and 6.9 % at fast_cold
+   (tables above, commit ebb1c5f), 2.7 % under 4.4 mV there. The unit is now
+   1.53 um square, 3.756 fF by the kit's terms and 4.00 fF with the strip.
+   The array alone gives a mean step of 4.004 fF at typical, 4.354 fF and
+   4.356 fF at slow_hot and slow_cold and 3.652 fF at fast_cold, with a DNL
+   of 0.050, 0.045, 0.046 and 0.054 step (``signoff run
+   signoff/holt_trim.toml -j 2``), and the channel's trim bench at typical
+   gives a step of 3.986 mV, a DNL of 0.034 step and a self-test error of
+   0.13 % (``signoff sim signoff/holt.toml trim --corner typical``), both at
+   commit fccd5eb. The cell is then 5339 um^2 with 414.0 fF of wiring.
