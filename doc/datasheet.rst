@@ -150,6 +150,14 @@ starts on the edge after it. In that first frame ``rst`` stays high through
 slot 0 and ``exh`` stays low until slot 15, because no excitation came before
 it.
 
+The integrator's bias lines are sampled in every reset phase, and the bias
+generator is still settling in the first frames after the supply comes up, so
+the first two samples after power-up are not valid. With the supplies ramped from zero in
+200 ns and ``rst_n`` released at 100 ns, the output at dC = 0 was 31 mV off
+its final value in the first frame at slow_hot, 2.8 mV off in the second and
+0.14 mV off in the third (design notes, First frames with held lines). Every
+bench drops the first two frames.
+
 ``trim``, ``st``, ``st_neg`` and ``gain`` pass a two-stage synchroniser and
 are sampled at every frame start. A setting is taken only when two successive samples
 agree, so a bus caught in the middle of a write is never applied, and it
