@@ -30,7 +30,7 @@ sequencer-reset:
 	vvp -n $(SIM_DIR)/sequencer_reset_tb.vvp
 
 # Drawn blocks, each from its own script
-DRAWN = holt_ota holt_amp holt_bias
+DRAWN = holt_ota holt_amp holt_bias holt_gain_network
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -59,6 +59,9 @@ doc/holt_amp_layout.png: build/gds/holt_amp.gds layout/layout_png.py
 
 doc/holt_bias_layout.png: build/gds/holt_bias.gds layout/layout_png.py
 	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 800 560
+
+doc/holt_gain_network_layout.png: build/gds/holt_gain_network.gds layout/layout_png.py
+	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 800 640
 
 SEQUENCER_GDS = build/flow/results/ihp-sg13g2/holt_sequencer/base/6_final.gds
 

@@ -126,19 +126,4 @@ xpfbz fb az_b vcm vdd sg13_hv_pmos w=9u l=0.4u ng=3
 xnfbamp fb amp vcm vss sg13_hv_nmos w=3u l=0.45u ng=1
 xpfbamp fb amp_b vcm vdd sg13_hv_pmos w=9u l=0.4u ng=3
 
-* WIRING
-xwvn vn vss cparasitic c=28f                 $ summing node route over C1, C2 and the trim units, matched on vp
-xwvp vp vss cparasitic c=28f
-xwfa fa vss cparasitic c=10f
-xwfb fb vss cparasitic c=10f
-xwb0n b0n vss cparasitic c=2f                $ bottom-plate routes of the trim groups to their selects
-xwb1n b1n vss cparasitic c=2f
-xwb2n b2n vss cparasitic c=3f
-xwb3n b3n vss cparasitic c=4f
-xwb4n b4n vss cparasitic c=5f
-xwb0p b0p vss cparasitic c=2f
-xwb1p b1p vss cparasitic c=2f
-xwb2p b2p vss cparasitic c=3f
-xwb3p b3p vss cparasitic c=4f
-xwb4p b4p vss cparasitic c=5f
 .ends holt_gain_network
