@@ -41,7 +41,7 @@ build/gds/%.gds: layout/%.py layout/kit.py ip/%.sp
 # The channel benches simulate the drawn blocks' extractions with their parallel
 # fingers merged. Magic gives one device a finger, and the amplifier's 185
 # devices alone doubled the cost of a channel microsecond (design notes).
-MERGED = holt_ota holt_amp holt_bias
+MERGED = holt_ota holt_amp holt_bias holt_gain_network
 
 extracted: $(MERGED:%=build/extracted/%.merged.spice)
 

@@ -22,10 +22,10 @@ CELL = "holt_gain_network"
 #   TC  plate tracks of the trim units
 # Sources and drains of both rows meet in B and no gate reaches it, so the vn and
 # vp tracks never run beside a phase or select line. The inverted selects join
-# their NMOS and PMOS gates on Metal4 trunks at the centre line; the plate nets
+# their NMOS and PMOS gates on Metal4 trunks at the centre line. The plate nets
 # come down to B on Metal4 trunks outside the rows, and vn and vp on TopMetal1.
 
-# DEVICE PLACES, n side then its mirror on the p side; (first u, devices from the centre out)
+# DEVICE PLACES (first u, devices from the centre out), the p side mirroring the n side
 NMOS_ZONES = {
     "n": [(4.0, ["xns0n", "xoff0n", "xns1n", "xoff1n", "xns2n", "xoff2n", "xns3n", "xoff3n", "xns4n", "xoff4n"]),
           (48.0, ["xnfamp", "xnfaz", "xnazn"])],
@@ -39,14 +39,14 @@ PMOS_ZONES = {
           (58.0, ["xpfbamp", "xpfbz", "xpazp"])],
 }
 
-# side nets; a net missing here is shared by both sides
+# side nets, the others are shared
 SIDE_NETS = {
     "n": {"v": "vn", "out": "outn", "f": "fa", "b0": "b0n", "b1": "b1n", "b2": "b2n", "b3": "b3n", "b4": "b4n"},
     "p": {"v": "vp", "out": "outp", "f": "fb", "b0": "b0p", "b1": "b1p", "b2": "b2p", "b3": "b3p", "b4": "b4p"},
 }
 SIGN = {"n": -1, "p": 1}
 
-# TRACKS, bottom to top; vn and vp sit between vcm and vdd
+# TRACKS, bottom to top
 CHANNEL_C = ["az", "amp", "g0", "g1", "g2", "g3", "g4", "g0_b", "g1_b", "g2_b", "g3_b", "g4_b"]
 CHANNEL_B = ["vss", "b0", "b1", "b2", "b3", "b4", "out", "f", "vout", "vcm", "v", "vdd"]
 CHANNEL_A = ["az_b", "amp_b", "g0_b", "g1_b", "g2_b", "g3_b", "g4_b"]
@@ -77,8 +77,7 @@ SMALL_PITCH = 6.0
 SMALL_ROW_GAP = 1.5           # trim row to the dummies above it
 ARRAY_TO_SMALL = 3.0
 MIM_OVER = 0.6                # the PCell's Metal5 beyond MIM
-PLATE_INSET = 0.28            # the PCell's TopMetal1 inside MIM, 0.5 pF unit
-SMALL_INSET = 0.365           # the same for a trim unit
+SMALL_INSET = 0.365           # the PCell's TopMetal1 inside MIM, trim unit
 STRAP = 6.0                   # TopMetal1 between top plates of the array
 SMALL_STRAP = 2.0
 EXIT_STRAP = 2.0
@@ -369,7 +368,7 @@ def build(layout):
         trunks[net] = [x, tracks["C"][net], tracks["A"][net]]
 
     # ARRAY OF 0.5 pF UNITS
-    # column k and row r of a side; the ring of dummies is row -1, row 3 and column 4
+    # column and row of a side, the dummies in row -1, row 3 and column 4
     columns, rows = len(ARRAY[0]), len(ARRAY)
 
     def unit_u(column):
@@ -433,7 +432,7 @@ def build(layout):
                     rect_u(side, "TopMetal1", u + UNIT / 2 - STRAP / 2, y + UNIT - 1.0, u + UNIT / 2 + STRAP / 2,
                            y + UNIT_PITCH + 1.0)
 
-        # dummy ring; each ties out through a gap that no vn or vp strap uses
+        # dummy ring, each dummy tied out through a gap that no vn or vp strap uses
         ring = [(column, -1) for column in range(columns + 1)] + [(column, rows) for column in range(columns + 1)]
         ring += [(columns, row) for row in range(rows)]
         for column, row in ring:
@@ -451,7 +450,7 @@ def build(layout):
         for row in (-1, rows):
             rect_u(side, "Metal5", 0, unit_y(row) - MIM_OVER, unit_u(0), unit_y(row) + UNIT + MIM_OVER)
 
-        # vn and vp straps: up to the trim row, and out of the array down to track B
+        # vn and vp straps up to the trim row and down to track B
         top_row_y = unit_y(rows - 1)
         small_y = unit_y(rows) + UNIT + ARRAY_TO_SMALL
         rect_u(side, "TopMetal1", up_u - EXIT_STRAP / 2, top_row_y + UNIT / 2, up_u + EXIT_STRAP / 2,
