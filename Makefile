@@ -30,7 +30,7 @@ sequencer-reset:
 	vvp -n $(SIM_DIR)/sequencer_reset_tb.vvp
 
 # Drawn blocks, each from its own script
-DRAWN = holt_ota holt_amp holt_bias holt_trim holt_caps
+DRAWN = holt_ota holt_amp holt_bias holt_trim holt_caps holt_gain_network
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -41,7 +41,7 @@ build/gds/%.gds: layout/%.py layout/kit.py ip/%.sp
 # The channel benches simulate the drawn blocks' extractions with their parallel
 # fingers merged. Magic gives one device a finger, and the amplifier's 185
 # devices alone doubled the cost of a channel microsecond (design notes).
-MERGED = holt_ota holt_amp holt_bias
+MERGED = holt_ota holt_amp holt_bias holt_gain_network
 
 extracted: $(MERGED:%=build/extracted/%.merged.spice)
 
@@ -65,6 +65,9 @@ doc/holt_trim_layout.png: build/gds/holt_trim.gds layout/layout_png.py
 
 doc/holt_caps_layout.png: build/gds/holt_caps.gds layout/layout_png.py
 	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 640 520
+
+doc/holt_gain_network_layout.png: build/gds/holt_gain_network.gds layout/layout_png.py
+	$(LAYOUT_PYTHON) layout/layout_png.py $< $@ 800 640
 
 SEQUENCER_GDS = build/flow/results/ihp-sg13g2/holt_sequencer/base/6_final.gds
 
