@@ -1713,3 +1713,195 @@ Trim step after extraction
    gives a step of 3.986 mV, a DNL of 0.034 step and a self-test error of
    0.13 % (``signoff sim signoff/holt.toml trim --corner typical``), both at
    commit fccd5eb. The cell is then 5339 um^2 with 414.0 fF of wiring.
+
+Layout of the gain-stage network
+--------------------------------
+
+``holt_gain_network`` is drawn by ``layout/holt_gain_network.py``
+(``doc/holt_gain_network_layout.png``). The n side lies left of the centre
+line and the p side is its mirror image, so both halves carry the same
+geometry and the same wiring. The capacitor array fills the top of the cell
+and the switches sit in two device rows below it.
+
+- Each side has twelve units of 0.5 pF (18.2 um square, 5 um apart) in a
+  block of four columns by three rows. Seen from the centre out, the rows
+  read ABAA, BATB and AABA from the bottom, where A is a unit of C1, T the
+  unit of trim bit 4 and B a unit of C2. The block is point-symmetric, so C1
+  with its bit 4 unit and C2 share one centroid in the middle of it.
+- A ring of dummies of the same size surrounds the two blocks, a row below,
+  a row above and a column at each outer edge (13 a side). The two blocks
+  meet at the centre line 5 um apart, so the inner columns see neighbours at
+  the same pitch as every other unit.
+- The 15 trim units of bits 0 to 3 (4.51 um square) stand in one row a side
+  above the array, in the bit order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 from the
+  centre out. Every bit is centred on the middle unit. A dummy closes each
+  end of the row and a row of 17 dummies lies above it.
+- Top plates are on ``vn`` and ``vp``. TopMetal1 straps 6 um wide join
+  neighbouring plates of a side. A 2 um strap climbs to the trim row through
+  the gap between columns 1 and 2, and another leaves the array through the
+  gap between columns 3 and 4 and comes down on TopMetal1 to the ``vn`` or
+  ``vp`` track.
+- Bottom plates are on the driven nodes. Each unit drops to a Metal4 line
+  under its own column, and the lines end on three plate tracks (``outn``,
+  ``fa``, ``b4n`` and their mirrors) under the array. The trim units' lines
+  run up under the dummies to four tracks above them. The plate nets reach
+  the switch rows on Metal4 trunks outside the rows.
+- Every dummy has both plates on vss. A TopVia1 must not sit on the MIM, so
+  each dummy's top plate reaches out through a short TopMetal1 tab to a
+  TopVia1 on its own Metal5. No tab enters the two gaps that carry the
+  ``vn`` and ``vp`` straps. The dummy Metal5 is joined into one ring and
+  tied to the vss track on a Metal4 trunk at each side.
+- The NMOS row has its gate bars at the bottom and the PMOS row at the top,
+  so the sources and drains of both rows meet in the channel between them,
+  and the phase and select lines run in the channels below and above. No
+  gate line enters that middle channel. The ``vn`` and ``vp`` tracks lie in
+  it between ``vcm`` and ``vdd``, and the inverted selects join their NMOS
+  and PMOS gates on five Metal4 trunks at the centre line.
+- The trim selects sit near the centre and the autozero and feedback
+  switches at the outer end of the rows, close to where ``vn`` and ``vp``
+  come down.
+
+The cell is 245.6 um by 188.7 um (``holt_gain_network.area_um2`` = 46,345
+um^2) and holds 1121.8 fF of wiring (``holt_gain_network.wiring_fF``), both
+from ``signoff run signoff/holt_gain_network.toml -j 2`` at commit 1440d6b.
+The extraction (``signoff extract signoff/holt_gain_network.toml
+holt_gain_network`` on the working tree before commit 850c0a2, with the same
+geometry) gives:
+
+========================  ==========  ==========
+Capacitance               n side      p side
+========================  ==========  ==========
+vn / vp, in all           94.4 fF     94.6 fF
+to its own out node       15.9 fF     15.9 fF
+to its own feedback plate 9.97 fF     9.98 fF
+to vss                    49.8 fF     49.7 fF
+to az                     0.07 fF     0.07 fF
+to az_b                   0.23 fF     0.23 fF
+to amp, amp_b, selects    none        none
+========================  ==========  ==========
+
+The schematic had estimated 28 fF on each input. Most of the rest is the
+fringe of the top plates onto the bottom plates and the dummy ring, which
+the extraction adds to C1 and C2 alike. The autozero switch puts ``vn`` on
+``vout`` and ``vp`` on ``vcm``, so ``vn`` has 4.19 fF to ``vout`` and
+0.81 fF to ``vcm`` where ``vp`` has 5.19 fF to ``vcm``. The outputs carry
+135.4 fF each, the feedback plates 105.5 fF (``fa``) and 104.4 fF
+(``fb``). The trim plate tracks run side by side for about 120 um, so
+``b0n`` has 21.1 fF to ``b1n`` and 24.1 fF to vss. A select follows its
+integrator output, so this loads the integrator but does not move the
+charge on ``vn``.
+
+Figures before and after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+"Before" is the schematic of the network with its wire loads, with the
+OTA, the amplifier and the bias generator extracted as on main (``signoff
+sim signoff/holt.toml BENCH --corner CORNER`` at commit 9a9363b). "After" is
+the same command with the merged extraction of the network (at commit
+1440d6b). The extraction with a device a finger (commit 850c0a2) gave the
+same figures, except 0.0022 % of INL and 0.030 mV of stage offset.
+
+Loop margin of ``amp_loop``:
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner     Margin,      Margin,      Code 31,     Code 31,     Crossing,    Crossing,
+           before       after        before       after        before       after
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+typical    98.68 deg    98.51 deg    101.36 deg   101.17 deg   8.424 MHz    8.417 MHz
+slow_hot   89.44 deg    89.31 deg    91.75 deg    91.63 deg    5.100 MHz    5.094 MHz
+slow_cold  104.82 deg   104.64 deg   108.42 deg   108.15 deg   9.143 MHz    9.139 MHz
+fast_cold  102.98 deg   102.78 deg   105.80 deg   105.52 deg   12.806 MHz   12.798 MHz
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The margin at code 0 equals the margin above at every corner. The row asks
+for 50 deg, and the drawn network costs under 0.3 deg.
+
+Benches at typical:
+
+=============================================  ==============  ==============
+Figure                                         Before          After
+=============================================  ==============  ==============
+channel gain                                   1.9913 mV/fF    1.9866 mV/fF
+channel INL                                    0.0020 %        0.0021 %
+channel function error                         0.301 % span    0.400 % span
+channel settling                               0.809 us        0.811 us
+channel power                                  2.149 mW        2.149 mW
+gain_stage gain                                1.9989 V/V      1.9941 V/V
+gain_stage offset                              0.559 mV        -0.004 mV
+gain_stage settling                            0.684 us        0.686 us
+gain_trim error after trim                     0.343 %         0.113 %
+gain_trim code                                 17              17
+gain_trim gain at code 17                      2.0069 mV/fF    2.0023 mV/fF
+gain_trim error untrimmed                      0.435 %         0.672 %
+gain_trim step                                 0.781 %         0.782 %
+noise at 125 C                                 296.4 uV        292.5 uV
+noise_sensor_range at 125 C, worst of four     345.8 uV        341.7 uV
+=============================================  ==============  ==============
+
+The noise bench reads C1 = 4.494 pF and C2 = 2.015 pF from the extracted
+netlist (4.468 pF and 2.000 pF from the schematic). The fringe adds 0.6 %
+to C1 and 0.8 % to C2, so the gain falls by 0.24 % and code 17 stays the
+best code. Row ``gain_network_drawn`` (channel gain at typical, 1.94 to
+2.06 mV/fF) reads 1.98708 mV/fF in ``signoff run
+signoff/holt_gain_network.toml -j 2``, where the other leaves are
+schematics with their wire loads.
+
+Three more benches were run with the merged extraction at commit 1440d6b
+(``signoff sim signoff/holt.toml BENCH --corner CORNER``), against the
+README's figures of the clean-clone run at commit 50530cb:
+
+- ``offset`` at typical: the row reads -0.670 fF and -0.591 fF, against
+  -0.87 fF to -0.80 fF (row -10 fF to 10 fF).
+- ``model`` at typical: the model's gain is 0.0017 % from the transistors
+  (0.0019 %), the model's INL 0.0021 % of span (0.0021 %), the dynamic range
+  68.4 dB (68.3 dB) and the self-test step error 0.67 % (0.43 %, because the
+  gain fell by 0.24 %). The gain at code 0 and code 31 is -12.51 % and
+  +11.84 % from code 16 (-12.50 % and +11.72 %). The trim units have more
+  edge for their area than a 0.5 pF unit, which fits the wider span.
+- ``gain_trim`` at slow_hot picks code 30 and ends 0.188 % from
+  2.00 mV/fF (code 30, 0.315 %), and at slow_cold code 29 with 0.237 %
+  (code 29, 0.106 %). Code 31 is still left in hand at slow_hot.
+
+Time of the channel bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We timed ``signoff sim signoff/holt.toml channel --corner typical`` with
+the network as a schematic with wire loads (an export of commit 9a9363b with
+the same built blocks) and extracted (this branch). The machine is shared,
+and the same bench took 124 s to 163 s on one tree, so each pair ran side
+by side and saw the same load.
+
+=====  ============  ==========================  ===========================
+Pair   Before        Extracted, a device         Extracted and merged
+                     a finger (850c0a2)          (1440d6b)
+=====  ============  ==========================  ===========================
+1      163.0 s       179.2 s
+2      145.6 s       170.1 s
+3      150.4 s                                   148.8 s
+4      158.7 s                                   176.0 s
+=====  ============  ==========================  ===========================
+
+Magic's netlist made the bench 13 % slower on average, and the merged one
+5 %. The merge folds the three fingers of each of the six PMOS switches with
+``ng=3`` (54 fingers into 42 devices), so ``holt_gain_network`` is in
+``MERGED`` and its ``[[cell]]`` entry in ``signoff/holt.toml`` names
+``build/extracted/holt_gain_network.merged.spice``. The 64 dummy units stay
+in the netlist as capacitors from vss to vss, each with the internal node of
+the kit's ``cap_cmim``. A whole CI run was not made, so its time with the
+drawn network is not known.
+
+Failures and fixes of the network layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Wire loads left in the schematic
+   The first LVS refused the schematic because it held the ``cparasitic``
+   lines of its wire loads, which no layout can draw (``signoff run
+   signoff/holt_gain_network.toml --only drc,lvs -j 2`` on the working tree
+   of branch draw_gnet after commit 9a9363b). The WIRING section was removed,
+   because the extraction now carries the wiring.
+
+Metal4 area at the input stacks
+   The first DRC found two M4.d errors (Metal4 area under 0.144 um^2) at the
+   via stacks where the TopMetal1 straps of ``vn`` and ``vp`` land on their
+   Metal3 tracks (same run). The stack's own Metal4 is smaller than the rule,
+   so a 0.8 um Metal4 pad was added under each. DRC and LVS were then clean.
