@@ -1768,17 +1768,17 @@ The extraction (``signoff extract signoff/holt_gain_network.toml
 holt_gain_network`` on the working tree before commit 850c0a2, with the same
 geometry) gives:
 
-========================  ==========  ==========
-Capacitance               n side      p side
-========================  ==========  ==========
-vn / vp, in all           94.4 fF     94.6 fF
-to its own out node       15.9 fF     15.9 fF
-to its own feedback plate 9.97 fF     9.98 fF
-to vss                    49.8 fF     49.7 fF
-to az                     0.07 fF     0.07 fF
-to az_b                   0.23 fF     0.23 fF
-to amp, amp_b, selects    none        none
-========================  ==========  ==========
+==========================  ==========  ==========
+Capacitance                 n side      p side
+==========================  ==========  ==========
+vn / vp, in all             94.4 fF     94.6 fF
+to its own out node         15.9 fF     15.9 fF
+to its own feedback plate   9.97 fF     9.98 fF
+to vss                      49.8 fF     49.7 fF
+to az                       0.07 fF     0.07 fF
+to az_b                     0.23 fF     0.23 fF
+to amp, amp_b, selects      none        none
+==========================  ==========  ==========
 
 The schematic had estimated 28 fF on each input. Most of the rest is the
 fringe of the top plates onto the bottom plates and the dummy ring, which
