@@ -268,6 +268,23 @@ each fault, the change it made to the design and the run that now covers it.
      - ``signoff/holt.toml`` gives ``holt_channel`` the macro as its layout,
        and row ``offset_macro`` on the macro.
      - Open: waits for the channel macro, listed in ``signoff/pending``.
+   * - R24
+     - Leaf rows blind to their layouts: settling passes for any switch
+       layout, the sensor-range gain does not see Cfb, the coupling from
+       ``inp`` to ``outp`` or the load on ``inn`` (300 fF more on ``inn``
+       moves c by +0.09), and the amplifier's margin does not see C1/C2.
+     - major
+     - Each drawn array has a row that sees its layout: the noise at the four
+       sensor combinations for ``holt_caps``, the DNL from the charge of
+       each bit of ``holt_trim`` (a new bench, ``trim_weights``) and the
+       channel gain at typical for ``holt_gain_network``. Every channel bench
+       simulates the three arrays extracted, so ``amp_loop`` sees C1/C2.
+     - Rows ``noise_sensor_range_drawn``, ``trim_dnl_drawn`` and
+       ``gain_network_drawn`` in the arrays' own configurations, each SIGNOFF
+       PASS (design notes, Drawn feedback network, Layout of the trim array,
+       Layout of the gain-stage network). The extracted caps moved c by
+       +0.006 to +0.014. Row ``offset_switches_drawn`` waits for the drawn
+       switches and stands in ``signoff/pending``.
 
 Sensitivity to the capacitance on sen
 -------------------------------------
