@@ -49,14 +49,16 @@ Block                      Contents
 ``holt_caps``              Cfb 6.6 pF from ``outn`` to ``inp``, 1.65 pF from each
                            output and 3.0 pF to vss on ``inn``, 3.3 pF on ``outp``,
                            common-mode sense network (1 MOhm and 1.1 pF from each
-                           output)
+                           output), drawn (244.2 um x 190.0 um)
 ``holt_trim``              63 trim units of 4 fF in binary groups and a 500 fF
-                           self-test capacitor on ``inp``, with NMOS selections
+                           self-test capacitor on ``inp``, with NMOS selections,
+                           drawn (72.1 um x 74.1 um)
 ``holt_ota``               folded-cascode OTA with continuous-time current-summing
-                           common-mode feedback, drawn (89.9 um x 116 um)
+                           common-mode feedback, its bias lines held outside the
+                           reset phase, drawn (94.0 um x 122.0 um)
 ``holt_gain_network``      C1 of 3.5 pF plus five binary groups of 31.25 fF units
                            selected by the gain code, C2 2 pF, with their autozero
-                           and amplify switches
+                           and amplify switches, drawn (245.6 um x 188.7 um)
 ``holt_amp``               two-stage Miller OTA, 160 uA tail, Cc 18 pF, drawn
                            (116.7 um x 189.2 um)
 ``holt_bias``              self-biased cascode reference with start-up, 10 uA
@@ -535,7 +537,7 @@ SIGNOFF PASS. That of the channel ends SIGNOFF OPEN, because the rows
 sequencer's routed GDS and its bench on the routed netlist) have no bench yet.
 Every other locked row, ``gain_trimmed``, ``noise_sensor_range`` and the two
 stretch rows among them, is met at every corner where it applies.
-Every planted fault is caught in the same run: the reversed common-mode feedback by ``pm_cmfb``, the crossed gain-stage inputs by ``model_gain``, the sign bit's trim group on ``refp`` by ``trim_dnl``, both ``inn`` capacitors on ``outp`` by ``gain_sensor_range``, the gain bits wired in reverse order by ``gain_trimmed``, the early excitation edge by the sequencer bench, and the open unit of the OTA's input pair by LVS in the OTA's configuration.
+Every planted fault is caught in the same run: the reversed common-mode feedback by ``pm_cmfb``, the crossed gain-stage inputs by ``model_gain``, the sign bit's trim group on ``refp`` by ``trim_dnl``, both ``inn`` capacitors on ``outp`` by ``gain_sensor_range``, the gain bits wired in reverse order by ``gain_trimmed``, the early excitation edge by the sequencer bench, the open unit of the OTA's input pair by LVS in the OTA's configuration, and a Cfb unit drawn with its bottom plate on ``outp`` by LVS in the feedback network's configuration.
 
 What is not met or not done:
 
@@ -544,9 +546,9 @@ What is not met or not done:
   ``sequencer_gate_level`` stand open. Its parasitics are one nominal
   extraction used at both Liberty corners, and the hold slack at the fast
   corner is about 0.1 ns, the flow's own repair margin.
-- The capacitor arrays, the switches and the shifters are not drawn, so the
-  rows of their own configurations are not run, and the channel is not yet
-  one extracted macro.
+- The switches and the shifters are not drawn, so the rows of their own
+  configurations are not run, and the channel is not yet one extracted
+  macro. The routes between the drawn blocks are not in any bench yet.
 - The plan's block budgets are not all kept. The integrator OTA's DC gain in
   the channel is 58.2 dB to 63.8 dB at the four corners and 55.5 dB at the
   hottest crossing (before the gain trim), against 70 dB, because the
@@ -557,18 +559,11 @@ What is not met or not done:
   ``amp_loop`` in the sign-off run above, and the crossing's gain from
   ``doc/crossings.rst``. Every channel row
   is met with these values, and the reasons are in ``doc/design_notes.rst``.
-- The common-mode term of the noise is up to about 230 uV at the ends of the
-  sensor range, against the plan's aim of about 100 uV, because the OTA's own
-  common-mode noise dominates it. The worst total is 389.7 uV, at fast_cold
-  with a 2.4 pF base and 2.0 pF on ``sen``, 2.6 % under the 400 uV row.
-- The crossings of ``make crossings`` were last run before the gain trim and
-  the drawn amplifier and bias generator, with Magic's OTA netlist and at
-  reltol 1e-4 (``doc/crossings.rst``). Only the bias generator's start-up and
+- The crossings of ``make crossings`` were last run before the gain trim, the
+  held bias lines of the OTA and the drawn amplifier, bias generator and
+  capacitor arrays, with Magic's OTA netlist and at reltol 1e-4
+  (``doc/crossings.rst``). Only the bias generator's start-up and
   loop margin were run there since.
-- The sequencer's routed GDS was not run through DRC or LVS, its routed
-  netlist was not simulated, and its parasitics are one nominal extraction
-  used at both Liberty corners. The hold slack at the fast corner is about
-  0.1 ns, the flow's own repair margin.
 - No locked row reads the shifter, static-shifter and gain-stage benches, so
   sign-off does not run them. They were run at the crossings, outside CI
   (``doc/crossings.rst``).
@@ -742,12 +737,18 @@ Drawn integrator OTA
 ``holt_ota`` is drawn by ``layout/holt_ota.py`` with the kit's PCells. Its
 input pair is four units a side in the order ABBAABBA, with a dummy at each
 end, and the folding sources, cascodes and common-mode pairs sit in matched
-groups. The block is 89.9 um by 116 um (10,426 um^2, the area figure of the
-sign-off run above). It passes the kit's DRC with no error, and LVS matches
-its schematic (27 devices, 11 ports) in the same run. Its capacitance-only
-extraction carries 512 fF of wiring in that run too, and every bench of
-the channel simulates that extraction. The configuration of the drawn OTA holds
-the row ``pm_ota_drawn`` on it alone, listed in the performance table.
+groups. The gate lines of its tail, its folding sources and its common-mode
+feedback tails follow their diodes through a switch while ``rst`` is high and
+hold in their gate capacitance for the rest of the frame, so the noise of the
+bias reaches both samples of the double sampling alike. That took the
+common-mode term of the noise from 229 uV to 84 uV at the worst end of the
+sensor range (design notes, Held bias lines of the OTA). The block is 94.0 um
+by 122.0 um (11,469 um^2, the area figure of the sign-off run above). It
+passes the kit's DRC with no error, and LVS matches its schematic (31
+devices, 13 ports) in the same run. Its capacitance-only extraction carries
+559 fF of wiring in that run too, and every bench of the channel simulates
+that extraction. The configuration of the drawn OTA holds the row
+``pm_ota_drawn`` on it alone, listed in the performance table.
 
 .. image:: holt_ota_layout.png
    :width: 320
@@ -782,6 +783,53 @@ extraction with its parallel fingers merged into multi-finger devices
    :width: 240
 
 .. image:: holt_bias_layout.png
+   :width: 400
+
+Drawn capacitor arrays
+----------------------
+
+The three capacitor arrays are drawn with the kit's MIM PCells, one unit at a
+time, each inside a ring of dummy units whose plates are tied to vss. Top
+plates sit on the summing nodes and bottom plates on the driven nodes. Every
+channel bench simulates their extractions, and each array's own
+configuration holds a row that sees its layout.
+
+===========================  ===================  ===========  ==========================================
+Block                        Size                 Wiring       Row of its own configuration
+===========================  ===================  ===========  ==========================================
+``holt_caps``                244.2 um x 190.0 um  454 fF       noise at 125 C at the four sensor corners
+``holt_trim``                72.1 um x 74.1 um    414 fF       DNL from the charge of each bit
+``holt_gain_network``        245.6 um x 188.7 um  1122 fF      channel gain at typical
+===========================  ===================  ===========  ==========================================
+
+- ``holt_caps`` holds Cfb in the two upper rows of a seven by five array,
+  the units on ``inn`` below them and every unit with a plate on ``outp`` or
+  ``sense`` two rows away from Cfb, so the extraction has no capacitance from
+  ``inp`` to ``outp``. Its 34 fF from ``inp`` to ``outn`` lies across Cfb and
+  lowers the gain by about 0.5 %, and the extraction moves the common-mode
+  coefficient by +0.006 to +0.014. The two 1 MOhm sense resistors are two
+  170 um rhigh segments each, interleaved between dummy segments.
+- ``holt_trim`` keeps the 8 x 8 common-centroid map of its schematic at a
+  4.5 um pitch. The TopMetal1 strip that joins the top plates must be
+  1.64 um wide and adds about 0.25 fF to each unit, so the units are drawn
+  1.53 um square to give 4.00 fF extracted. No bottom-plate or select route
+  runs beside ``inp``.
+- ``holt_gain_network`` draws each side as a block of twelve 0.5 pF units in
+  which C1 with its bit-4 unit and C2 share one centre, the two sides as
+  mirror images, the small trim units in one row above, and the switches in
+  two rows below whose sources and drains meet in a channel that no gate line
+  enters. ``vn`` and ``vp`` carry 94.4 fF and 94.6 fF, with 0.3 fF to the
+  autozero phases and none to ``amp`` or the selects.
+
+All three pass the kit's DRC with no error and match their schematics in LVS.
+
+.. image:: holt_caps_layout.png
+   :width: 400
+
+.. image:: holt_trim_layout.png
+   :width: 240
+
+.. image:: holt_gain_network_layout.png
    :width: 400
 
 Sequencer

@@ -121,7 +121,7 @@ The model's parameters come from block runs that the `model` bench makes at the 
 
 The sequencer's bench runs the RTL and the model in Icarus over more than 64 frames, with four resets asserted in the middle of a frame and trim, self-test and gain settings written at random slots, torn writes across a frame capture among them. The flow is the stock OpenROAD flow on sg13g2_stdcell, timed after routing at the slow and fast Liberty corners with a 5 % derate.
 
-Every planted fault is caught in the same run: the reversed common-mode feedback by `pm_cmfb`, the crossed gain-stage inputs by `model_gain`, the sign bit's trim group on `refp` by `trim_dnl`, both `inn` capacitors on `outp` by `gain_sensor_range`, the gain bits wired in reverse order by `gain_trimmed`, the early excitation edge by the sequencer bench, and the open unit of the OTA's input pair by LVS in the OTA's configuration. The drawn blocks pass DRC with no error and match their schematics in LVS: the OTA is 89.9 um by 116 um (10,426 um²) with 512 fF of extracted wiring, the amplifier 116.7 um by 189.2 um (22,085 um²) with 736 fF, and the bias generator 170.3 um by 107.0 um (18,211 um²) with 830 fF (same CI run).
+Every planted fault is caught in the same run: the reversed common-mode feedback by `pm_cmfb`, the crossed gain-stage inputs by `model_gain`, the sign bit's trim group on `refp` by `trim_dnl`, both `inn` capacitors on `outp` by `gain_sensor_range`, the gain bits wired in reverse order by `gain_trimmed`, the early excitation edge by the sequencer bench, the open unit of the OTA's input pair by LVS in the OTA's configuration, and a Cfb unit drawn with its bottom plate on `outp` by LVS in the feedback network's configuration. The drawn blocks pass DRC with no error and match their schematics in LVS: the OTA is 89.9 um by 116 um (10,426 um²) with 512 fF of extracted wiring, the amplifier 116.7 um by 189.2 um (22,085 um²) with 736 fF, and the bias generator 170.3 um by 107.0 um (18,211 um²) with 830 fF (same CI run).
 
 The benches were also run at three crossings of the MOS and passive corners that the four sign-off corners do not reach (`make crossings`, recorded in `doc/crossings.rst`) before the gain trim and the drawn amplifier and bias generator. Of the new benches, only the bias generator's start-up and loop margin have been run there since.
 
@@ -130,8 +130,8 @@ Open items, including every part of the specification that is not built, are lis
 ## Commands
 
 ```
-make layout           # build/gds/CELL.gds of the OTA, the amplifier and the bias generator
-make extracted        # their extractions with parallel fingers merged, for the channel benches
+make layout           # build/gds/CELL.gds of the six drawn blocks
+make extracted        # extractions with parallel fingers merged, for the channel benches
 make channel          # the whole channel at the typical corner
 make sequencer-bench  # the sequencer's self-checking bench, in Icarus
 make sequencer-reset  # the reset test, in Icarus
@@ -146,7 +146,7 @@ make check            # unit tests beside signoff run on every configuration
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at the corners and with mismatch and judges each figure against the locked limits in `signoff/holt.limits.toml` and in `signoff/holt_ota.limits.toml`, `signoff/holt_amp.limits.toml` and `signoff/holt_bias.limits.toml` of the drawn blocks (the lock also holds the limits of the blocks that are not drawn yet). For each drawn block it also runs the kit's KLayout DRC, LVS with Magic and Netgen, and capacitance extraction, and `signoff extract` gives the extractions that `make extracted` merges. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, which runs the benches at the corners and with mismatch and judges each figure against the locked limits in `signoff/holt.limits.toml` and in the `signoff/NAME.limits.toml` of each drawn block (`holt_ota`, `holt_amp`, `holt_bias`, `holt_caps`, `holt_trim` and `holt_gain_network`; the lock also holds the limits of the blocks that are not drawn yet). For each drawn block it also runs the kit's KLayout DRC, LVS with Magic and Netgen, and capacitance extraction, and `signoff extract` gives the extractions that `make extracted` merges. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 It also needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, KLayout, Magic, Netgen, Yosys with its built-in slang front end, OpenROAD and OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and a Python with the `klayout` module for the layout scripts (`$PYTHON_EXE`, or python3 with the `klayout` package from PyPI). `make datasheet` also needs Matplotlib, which CI does not install because CI draws no curves.
 
@@ -155,7 +155,7 @@ It also needs ngspice 45 with XSPICE and its Icarus co-simulation library, Icaru
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block; parents hold instances only |
-| `layout/` | the layout scripts of `holt_ota`, `holt_amp` and `holt_bias`, their shared layer table and PCell loading, and the script that draws layout pictures |
+| `layout/` | the layout scripts of `holt_ota`, `holt_amp`, `holt_bias`, `holt_caps`, `holt_trim` and `holt_gain_network`, their shared layer table and PCell loading, and the script that draws layout pictures |
 | `rtl/` | the phase sequencer in SystemVerilog |
 | `model/` | the real-number model of the channel, its record testbench and the block decks of the `model` bench |
 | `bench/` | ngspice decks, the bench and membrane sensors, the `d_cosim` wrapper and the sequencer's Icarus benches |
