@@ -1905,3 +1905,21 @@ Metal4 area at the input stacks
    via stacks where the TopMetal1 straps of ``vn`` and ``vp`` land on their
    Metal3 tracks (same run). The stack's own Metal4 is smaller than the rule,
    so a 0.8 um Metal4 pad was added under each. DRC and LVS were then clean.
+
+Layout scripts started together
+-------------------------------
+
+The clean-clone CI at commit 66b66a5 ended SIGNOFF FAIL on the channel's
+faults: the build of ``ck_on_outp`` stopped in ``layout/holt_caps.py`` while
+the kit's PCell library loaded, with ``FileNotFoundError`` for
+``/tmp/bondpad_code_pre.py``. The library writes each of its PCell modules,
+preprocessed, into the temporary folder under a fixed name, loads it and
+deletes it, and the sign-off builds its faults side by side, so one script
+deleted the file that another was loading. Every row of the channel was met
+in that run and the six drawn blocks' configurations ended SIGNOFF PASS.
+
+``layout/kit.py`` now points Python's temporary folder at a folder of its
+own while the library loads, and removes it afterwards. The six layout
+scripts, each started twice at once (twelve processes), then wrote GDS files
+equal to those of a run one at a time under KLayout's ``LayoutDiff``, and
+left no folder behind.

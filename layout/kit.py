@@ -1,7 +1,9 @@
 """Layer table and PCell loading of the kit, shared by the layout scripts."""
 
 import os
+import shutil
 import sys
+import tempfile
 
 # KIT PCELLS
 # The kit's PCell code imports pya, which klayout.db stands in for.
@@ -11,7 +13,18 @@ sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/
 import klayout.db as db  # noqa: E402
 
 sys.modules.setdefault("pya", db)
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's library writes each PCell module, preprocessed, to the temporary folder under a
+# fixed name and deletes it after loading, so two layout scripts started together (the sign-off
+# builds its faults side by side) delete each other's files. Each script loads it from a folder
+# of its own.
+_shared_tmp = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="holt-pycells-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _shared_tmp
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
