@@ -153,12 +153,22 @@ slot 0 and ``exh`` stays low until slot 15, because no excitation came before
 it.
 
 The integrator's bias lines are sampled in every reset phase, and the bias
-generator is still settling in the first frames after the supply comes up, so
-the first two samples after power-up are not valid. With the supplies ramped from zero in
-200 ns and ``rst_n`` released at 100 ns, the output at dC = 0 was 31 mV off
-its final value in the first frame at slow_hot, 2.8 mV off in the second and
-0.14 mV off in the third (design notes, First frames with held lines). Every
-bench drops the first two frames.
+generator is still settling in the first frame after the supply comes up, so
+the first two samples after power-up are not valid, and the third and fourth
+are within a few tenths of a millivolt. With the supplies ramped from zero in
+200 ns and ``rst_n`` released at 100 ns, the output at dC = 0 referred to its
+final value was, in the offset bench run for nine frames with mismatch
+sample 1 (design notes, Common-mode tail after power-up):
+
+==========  ========  ========  ========  ========  ========
+Corner      Sample 1  Sample 2  Sample 3  Sample 4  Sample 5
+==========  ========  ========  ========  ========  ========
+slow_hot    33.6 mV   3.17 mV   0.158 mV  0.008 mV  0.000 mV
+slow_cold   -8.53 mV  2.54 mV   0.328 mV  0.043 mV  0.006 mV
+==========  ========  ========  ========  ========  ========
+
+The benches drop the first two frames, and the trim bench's bit runs drop
+three.
 
 ``trim``, ``st``, ``st_neg`` and ``gain`` pass a two-stage synchroniser and
 are sampled at every frame start. A setting is taken only when two successive samples

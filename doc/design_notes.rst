@@ -1290,6 +1290,47 @@ First frames with held lines
    do. The offset bench prints ``warmup_change_mv``, the change of the output
    at dC = 0 from the last warm-up frame to the first measured one.
 
+Common-mode tail after power-up
+   The clean-clone CI at commit 66b66a5 gave an offset-trim DNL of
+   0.481 step at slow_cold and 0.198 at slow_hot, against 0.030 at typical
+   and 0.046 from the model's bit weights at slow_cold. Each of the five
+   small weights at slow_cold was low by about 0.28 mV: the trim bench took
+   code 0 from frame 2 alone, and that frame was not yet settled, so its error
+   went into every weight. The offset bench's ``warmup_change_mv`` in the
+   same run was -3.0 mV at slow_hot, -2.3 mV at slow_cold, -0.23 mV at
+   typical and +0.006 mV at fast_cold.
+
+   The offset deck run for nine frames at dC = 0 with the lines and the
+   common mode saved (scratch copies of the slow_hot and slow_cold runs of
+   that CI, mismatch sample 1) gave the output at dC = 0 against its final
+   value:
+
+   ==========  ========  ========  ========  ========  ========
+   Corner      Frame 0   Frame 1   Frame 2   Frame 3   Frame 4
+   ==========  ========  ========  ========  ========  ========
+   slow_hot    33.6 mV   3.17 mV   0.158 mV  0.008 mV  0.000 mV
+   slow_cold   -8.53 mV  2.54 mV   0.328 mV  0.043 mV  0.006 mV
+   ==========  ========  ========  ========  ========  ========
+
+   The three held lines are at their final values from the second reset on
+   (within 0.01 mV at slow_hot). What settles slowly is the common mode of
+   the integrator's outputs and inputs: in frame 0 the held lines carried the
+   bias of 2.3 us after the supply ramp, before holt_bias had settled, and
+   the output common mode stood 1.3 V high. That error then decays with a
+   time constant of about 1.4 us at slow_hot and 2 us at slow_cold, through
+   the reset phases and the frames alike, which is 1/20 and 1/8 a frame. The
+   time constant is near that of the sense network (two 1 MOhm resistors and
+   2.2 pF), whose node also carries about 50 fF to ground in the extraction;
+   no run with that capacitance changed was made, so this is a reading, not
+   a proof.
+
+   The trim bench's two bit runs now drop three warm-up frames, so code 0
+   comes from frame 3, 0.043 mV from its final value at slow_cold; the
+   self-test run keeps two, because its steps are 500 mV. The other benches
+   keep two: their first measured frame is 0.16 mV to 0.33 mV off, which is
+   0.008 % to 0.016 % of the output span. The datasheet states the frames
+   after power-up with these figures.
+
 Drawn feedback network
 ----------------------
 

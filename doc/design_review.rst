@@ -248,9 +248,11 @@ each fault, the change it made to the design and the run that now covers it.
        start with the bias. A larger Cfb and the active input common-mode
        loop were weighed and not taken (design notes).
      - Row ``noise_sensor_range``. The offset bench's ``warmup_change_mv``
-       and a nine-frame run from power-up at slow_hot, in which the first
-       measured frame is 0.14 mV from its final value (design notes, First
-       frames with held lines).
+       and nine-frame runs from power-up, in which the third frame is
+       0.16 mV (slow_hot) and 0.33 mV (slow_cold) from its final value. That
+       was a tenth of a trim bit and put the trim DNL at 0.48 step at
+       slow_cold, so the trim bench's bit runs drop three frames (design
+       notes, Common-mode tail after power-up).
    * - R22
      - A macro configuration that lists ``holt_channel`` alone has no leaf
        subcircuits for LVS, and the macro would place blocks not yet drawn.

@@ -54,7 +54,7 @@ A frame is 32 slots of 125 ns and starts on each rising edge of `clk_frame`. The
 | `exh` | 15 to 31 and 0 to 1 | plates excited |
 | `valid` | 30 | output valid |
 
-While `rst_n` is low, `rst` is high and every other phase is low. After release the sequencer starts at slot 0 on the next frame edge that comes at least three `clk` periods later. In that first frame `rst` stays high through slot 0 and `exh` stays low until slot 15. The first two samples after power-up are not valid, because the bias generator is still settling: at slow_hot the first was 31 mV off its final value, the second 2.8 mV and the third 0.14 mV.
+While `rst_n` is low, `rst` is high and every other phase is low. After release the sequencer starts at slot 0 on the next frame edge that comes at least three `clk` periods later. In that first frame `rst` stays high through slot 0 and `exh` stays low until slot 15. The first two samples after power-up are not valid, because the bias generator is still settling: at slow_hot the first was 34 mV off its final value, the second 3.2 mV, the third 0.16 mV and the fourth 0.008 mV, and at slow_cold the third was 0.33 mV and the fourth 0.043 mV off (datasheet).
 
 `trim`, `st`, `st_neg` and `gain` are sampled at every frame start. A new setting is taken only when two successive samples agree, and it reaches the analog side in slot 4 of the next frame, while the integrator is reset and the plates rest, so a setting written in frame k applies from frame k+2. Reset clears the setting to trim code 0 with the self-test off and gain code 16, the state at which every row is held.
 
