@@ -183,19 +183,22 @@ Performance
 -----------
 
 Every figure below comes from ``signoff run`` on ``signoff/holt.toml`` and on
-the configurations of the three drawn blocks, run by ``.ci/run`` in a clean
-clone at commit 50530cb on 2026-12-23 (26 min 14 s on 8 cores). The drawn
+the configurations of the six drawn blocks, run by ``.ci/run`` in a clean
+clone at commit @COMMIT@ on 2026-12-24 (@TIME@ on 8 cores). The drawn
 blocks' configurations ended SIGNOFF PASS, and the channel's SIGNOFF OPEN,
 with the sequencer's layout checks as its open items (below). The tables were
 written by ``tools/datasheet_table.py`` from the results of that run. The
 source column says what was simulated.
 
-- transistors, three blocks extracted: the whole channel or a block bench at
-  transistor level, with ``holt_ota``, ``holt_amp`` and ``holt_bias`` as
-  their capacitance-only extractions and every other block as its schematic,
-  and the sequencer in Icarus through ``d_cosim`` where the bench runs
-  frames. The three extractions have their parallel fingers merged
-  (``make extracted``, design notes).
+- transistors, six blocks extracted: the whole channel or a block bench at
+  transistor level, with ``holt_ota``, ``holt_amp``, ``holt_bias``,
+  ``holt_caps``, ``holt_trim`` and ``holt_gain_network`` as their
+  capacitance-only extractions, the switches, the level shifters and the
+  kit's buffers as schematics, and the sequencer in Icarus through
+  ``d_cosim`` where the bench runs frames. The extractions of the OTA, the
+  amplifier, the bias generator and the gain-stage network have their
+  parallel fingers merged (``make extracted``, design notes). No bench sees
+  the routes between the blocks yet.
 - extracted block alone: the row of a drawn block's own configuration, with
   Magic's extraction of that block and the schematics of the blocks around it.
 - model: the real-number model, with parameters from block runs that the
@@ -547,7 +550,7 @@ SIGNOFF PASS. That of the channel ends SIGNOFF OPEN, because the rows
 sequencer's routed GDS and its bench on the routed netlist) have no bench yet.
 Every other locked row, ``gain_trimmed``, ``noise_sensor_range`` and the two
 stretch rows among them, is met at every corner where it applies.
-Every planted fault is caught in the same run: the reversed common-mode feedback by ``pm_cmfb``, the crossed gain-stage inputs by ``model_gain``, the sign bit's trim group on ``refp`` by ``trim_dnl``, both ``inn`` capacitors on ``outp`` by ``gain_sensor_range``, the gain bits wired in reverse order by ``gain_trimmed``, the early excitation edge by the sequencer bench, the open unit of the OTA's input pair by LVS in the OTA's configuration, and a Cfb unit drawn with its bottom plate on ``outp`` by LVS in the feedback network's configuration.
+Every planted fault is caught in the same run: the reversed common-mode feedback by ``pm_cmfb``, the crossed gain-stage inputs by ``model_gain``, the sign bit's trim group on ``refp`` by ``trim_dnl``, both ``inn`` capacitors on ``outp`` by ``gain_sensor_range``, the gain bits wired in reverse order by ``gain_trimmed``, the early excitation edge by the sequencer bench, the open unit of the OTA's input pair by LVS in the OTA's configuration, and a Cfb unit drawn with its bottom plate on ``outp`` by LVS in the configuration of ``holt_caps``.
 
 What is not met or not done:
 
@@ -752,7 +755,10 @@ feedback tails follow their diodes through a switch while ``rst`` is high and
 hold in their gate capacitance for the rest of the frame, so the noise of the
 bias reaches both samples of the double sampling alike. That took the
 common-mode term of the noise from 229 uV to 84 uV at the worst end of the
-sensor range (design notes, Held bias lines of the OTA). The block is 94.0 um
+sensor range (design notes, Held bias lines of the OTA). In exchange, what
+couples onto a held line during the frame stays there, and the INL with a
+membrane sensor rose from 0.002 % to 0.017 % of span at typical (design
+notes, INL with a membrane sensor). The block is 94.0 um
 by 122.0 um (11,469 um^2, the area figure of the sign-off run above). It
 passes the kit's DRC with no error, and LVS matches its schematic (31
 devices, 13 ports) in the same run. Its capacitance-only extraction carries

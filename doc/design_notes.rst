@@ -1331,6 +1331,41 @@ Common-mode tail after power-up
    0.008 % to 0.016 % of the output span. The datasheet states the frames
    after power-up with these figures.
 
+INL with a membrane sensor
+   The same CI run gave an INL of 0.0160 % of span with the membrane sensor
+   at typical and 0.0200 % at slow_hot, against 0.0022 % and 0.0030 % in the
+   clean-clone run at commit 4e40a6d. ``signoff sim CONFIG membrane --corner
+   typical`` on scratch copies of ``signoff/holt.toml``, each with one
+   block's layout key taken out, found the cause in the OTA. The OTA runs
+   used copies of ``ip/holt_ota.sp`` at commit 5f034dc with the gates of
+   the hold switches that are not held tied so that they always conduct; the
+   array runs were made on the working tree just before that commit, whose
+   changes touched only the trim bench. The first line is the CI run. INL in
+   % of span:
+
+   =================================================  ==========
+   Channel                                            INL
+   =================================================  ==========
+   every drawn block extracted                        0.0160
+   ``holt_trim`` as its schematic                     0.0160
+   ``holt_caps`` as its schematic                     0.0158
+   ``holt_gain_network`` as its schematic             0.0158
+   ``holt_ota`` as its schematic, three lines held    0.0168
+   ``holt_ota`` as its schematic, no line held        0.0020
+   only the tail line held                            0.0198
+   only ``vbp_held`` held                             0.0055
+   only ``isnk_held`` held                            0.0115
+   =================================================  ==========
+
+   A held line is not tied to a low-impedance diode during the frame, so
+   charge that couples onto it stays until the next reset. We read the cause
+   as the membrane sensor, whose C+ + C- grows with the signal, moving the
+   input common mode and with it the tail node; the tail line alone gives
+   the most. These runs do not show which capacitance couples, and no fix
+   was tried. The row asks for at most 0.1 %, so the held lines take a fifth
+   of it at slow_hot, for a common-mode noise term 145 uV lower at the worst
+   end of the sensor range.
+
 Drawn feedback network
 ----------------------
 

@@ -60,7 +60,7 @@ While `rst_n` is low, `rst` is high and every other phase is low. After release 
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the three configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit 50530cb on 2026-12-23, which took 26 min 14 s on 8 cores. The clean-clone run at commit 4e40a6d, whose changes were comments, documents and the pending list, gave the same figures in 24 min 31 s. The configurations of the drawn OTA, amplifier and bias generator end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. The integrator OTA `holt_ota`, the gain-stage amplifier `holt_amp` and the bias generator `holt_bias` are their extracted layouts in every transistor bench (with their parallel fingers merged, `make extracted`), and the other analog blocks are schematics. The sequencer runs in Icarus through `d_cosim` in the channel benches.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the six configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit @COMMIT@ on 2026-12-24, which took @TIME@ on 8 cores. The configurations of the drawn OTA, amplifier, bias generator, feedback network, trim array and gain-stage network end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. In every transistor bench the six drawn blocks are their capacitance-only extractions: `holt_ota`, `holt_amp`, `holt_bias` and `holt_gain_network` with their parallel fingers merged (`make extracted`), `holt_caps` and `holt_trim` as the sign-off extracts them. The switches, the level shifters and the kit's buffers are schematics, and no bench sees the routes between the blocks yet. The sequencer runs in Icarus through `d_cosim` in the channel benches.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The model's parameters come from block runs that the `model` bench makes at the 
 
 The sequencer's bench runs the RTL and the model in Icarus over more than 64 frames, with four resets asserted in the middle of a frame and trim, self-test and gain settings written at random slots, torn writes across a frame capture among them. The flow is the stock OpenROAD flow on sg13g2_stdcell, timed after routing at the slow and fast Liberty corners with a 5 % derate.
 
-Every planted fault is caught in the same run: the reversed common-mode feedback by `pm_cmfb`, the crossed gain-stage inputs by `model_gain`, the sign bit's trim group on `refp` by `trim_dnl`, both `inn` capacitors on `outp` by `gain_sensor_range`, the gain bits wired in reverse order by `gain_trimmed`, the early excitation edge by the sequencer bench, the open unit of the OTA's input pair by LVS in the OTA's configuration, and a Cfb unit drawn with its bottom plate on `outp` by LVS in the feedback network's configuration. The drawn blocks pass DRC with no error and match their schematics in LVS: the OTA is 89.9 um by 116 um (10,426 um²) with 512 fF of extracted wiring, the amplifier 116.7 um by 189.2 um (22,085 um²) with 736 fF, and the bias generator 170.3 um by 107.0 um (18,211 um²) with 830 fF (same CI run).
+Every planted fault is caught in the same run: the reversed common-mode feedback by `pm_cmfb`, the crossed gain-stage inputs by `model_gain`, the sign bit's trim group on `refp` by `trim_dnl`, both `inn` capacitors on `outp` by `gain_sensor_range`, the gain bits wired in reverse order by `gain_trimmed`, the early excitation edge by the sequencer bench, the open unit of the OTA's input pair by LVS in the OTA's configuration, and a Cfb unit drawn with its bottom plate on `outp` by LVS in the configuration of `holt_caps`. The six drawn blocks pass DRC with no error and match their schematics in LVS: the OTA is 94.0 um by 122.0 um (11,469 um²) with 559 fF of extracted wiring, the amplifier 116.7 um by 189.2 um (22,085 um²) with 736 fF, the bias generator 170.3 um by 107.0 um (18,211 um²) with 830 fF, the feedback network `holt_caps` 244.2 um by 190.0 um (46,395 um²) with 454 fF, the trim array 72.1 um by 74.1 um (5,339 um²) with 414 fF, and the gain-stage network 245.6 um by 188.7 um (46,345 um²) with 1,122 fF (same CI run).
 
 The benches were also run at three crossings of the MOS and passive corners that the four sign-off corners do not reach (`make crossings`, recorded in `doc/crossings.rst`) before the gain trim and the drawn amplifier and bias generator. Of the new benches, only the bias generator's start-up and loop margin have been run there since.
 
