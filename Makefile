@@ -117,12 +117,6 @@ datasheet:
 # channel's, one after another, and their reports follow the channel's.
 DRAWN_CONFIGS = $(filter-out signoff/holt.toml,$(CONFIGS))
 
-# The sign-off gives each of the channel's six planted faults an equal share of -j. At -j 8
-# that is one core each, and the crossed gain-stage inputs then reran the model bench at the
-# four corners one after another for 634 s, alone for the last three minutes. At -j 12 each
-# fault has two; the machine's 8 cores are shared by more runs in the rows before the faults.
-CHANNEL_JOBS ?= 12
-
 signoff: rtl layout extracted
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
@@ -130,7 +124,7 @@ signoff: rtl layout extracted
 	@( for config in $(DRAWN_CONFIGS); do \
 	     signoff run $$config -j 2 > build/logs/$$(basename $$config .toml).log 2>&1 || exit 1; \
 	   done ) & drawn=$$!; \
-	echo "== signoff run signoff/holt.toml -j $(CHANNEL_JOBS)"; signoff run signoff/holt.toml -j $(CHANNEL_JOBS); channel=$$?; \
+	echo "== signoff run signoff/holt.toml"; signoff run signoff/holt.toml; channel=$$?; \
 	wait $$drawn; blocks=$$?; \
 	for config in $(DRAWN_CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log || blocks=1; \

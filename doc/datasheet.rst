@@ -184,7 +184,7 @@ Performance
 
 Every figure below comes from ``signoff run`` on ``signoff/holt.toml`` and on
 the configurations of the six drawn blocks, run by ``.ci/run`` in a clean
-clone at commit @COMMIT@ on 2026-12-24 (@TIME@ on 8 cores). The drawn
+clone at commit 5f034dc on 2026-12-24 (31 min 35 s on 8 cores). The drawn
 blocks' configurations ended SIGNOFF PASS, and the channel's SIGNOFF OPEN,
 with the sequencer's layout checks as its open items (below). The tables were
 written by ``tools/datasheet_table.py`` from the results of that run. The
@@ -222,273 +222,6 @@ that the specification binds at typical alone.
    :header-rows: 1
    :widths: 30 14 10 10 10 10 16
 
-   * - Figure
-     - Limit
-     - typical
-     - slow_hot
-     - slow_cold
-     - fast_cold
-     - Source
-   * - Gain (mV/fF)
-     - 1.94 to 2.06 at typical
-     - 1.9913
-     - 1.8088
-     - 1.8140
-     - 2.2115
-     - transistors, three blocks extracted
-   * - Function error (% of span)
-     - 3 at typical, 10 elsewhere
-     - 0.301
-     - 4.834
-     - 4.704
-     - 5.424
-     - transistors, three blocks extracted
-   * - INL (% of span)
-     - 0.1
-     - 0.0020
-     - 0.0017
-     - 0.0027
-     - 0.0029
-     - transistors, three blocks extracted
-   * - Offset, 3 sigma of 10 samples (fF)
-     - -10 to 10
-     - -0.87 to -0.80
-     - -0.60 to -0.54
-     - -0.60 to -0.54
-     - -1.30 to -1.20
-     - transistors, three blocks extracted
-   * - Output noise at 125 C, estimate (uV rms)
-     - 400
-     - 296.4
-     - 295.1
-     - 295.1
-     - 307.1
-     - transistors, three blocks extracted
-   * - Settling to 0.05 % (us)
-     - 1.5
-     - 0.809
-     - 1.049
-     - 0.852
-     - 0.654
-     - transistors, three blocks extracted
-   * - Power at 3.3 V and 27 C (mW)
-     - 2.6 at typical
-     - 2.149
-     - 
-     - 
-     - 
-     - transistors, three blocks extracted
-   * - Integrator OTA phase margin (deg)
-     - 60
-     - 84.7
-     - 83.2
-     - 83.2
-     - 85.6
-     - transistors, three blocks extracted
-   * - Common-mode loop phase margin (deg)
-     - 50
-     - 82.2
-     - 82.6
-     - 82.9
-     - 81.6
-     - transistors, three blocks extracted
-   * - Gain-stage amplifier phase margin (deg)
-     - 50
-     - 98.7
-     - 89.4
-     - 104.8
-     - 103.0
-     - transistors, three blocks extracted
-   * - Bias start-up after a 1 us ramp (us)
-     - 20
-     - 1.93
-     - 2.80
-     - 2.20
-     - 1.39
-     - transistors, three blocks extracted
-   * - Bias reference loop phase margin (deg)
-     - 50
-     - 65.0
-     - 68.8
-     - 66.3
-     - 61.2
-     - transistors, three blocks extracted
-   * - Gain at gain code 16 (mV/fF)
-     - 
-     - 1.9913
-     - 1.8088
-     - 1.8140
-     - 2.2115
-     - transistors, three blocks extracted
-   * - Gain code picked by the trim search
-     - 
-     - 17
-     - 30
-     - 29
-     - 4
-     - transistors, three blocks extracted
-   * - Gain at the picked code (mV/fF)
-     - 
-     - 2.0069
-     - 2.0063
-     - 1.9979
-     - 2.0044
-     - transistors, three blocks extracted
-   * - Trimmed gain from 2.00 mV/fF (%)
-     - 0.5
-     - 0.343
-     - 0.315
-     - 0.106
-     - 0.218
-     - transistors, three blocks extracted
-   * - Noise at 125 C, worst of four sensors, estimate (uV rms)
-     - 400
-     - 345.8
-     - 353.7
-     - 353.7
-     - 389.7
-     - transistors, three blocks extracted
-   * - INL with a membrane sensor (% of span)
-     - 0.1
-     - 0.0022
-     - 0.0030
-     - 0.0017
-     - 0.0051
-     - transistors, three blocks extracted
-   * - Gain change over the sensor range (%)
-     - 0.5
-     - 0.052
-     - 0.070
-     - 0.035
-     - 0.060
-     - transistors, three blocks extracted
-   * - Offset-trim step (mV)
-     - 3.6 to 4.4
-     - 3.980
-     - 3.954
-     - 3.962
-     - 4.005
-     - transistors, three blocks extracted
-   * - Offset-trim DNL (step)
-     - 0.5
-     - 0.008
-     - 0.035
-     - 0.059
-     - 0.000
-     - transistors, three blocks extracted
-   * - Self-test step error (%)
-     - 3
-     - 0.43
-     - 0.53
-     - 0.30
-     - 0.44
-     - transistors, three blocks extracted
-   * - Drawn OTA phase margin (deg)
-     - 60
-     - 84.7
-     - 83.2
-     - 83.1
-     - 85.6
-     - extracted OTA alone
-   * - Drawn amplifier phase margin (deg)
-     - 50
-     - 98.9
-     - 89.6
-     - 105.1
-     - 103.3
-     - extracted amplifier alone
-   * - Drawn bias start-up after a 1 us ramp (us)
-     - 20
-     - 1.93
-     - 2.81
-     - 2.20
-     - 1.40
-     - extracted bias alone
-   * - Gain at the endpoints, model bench (mV/fF)
-     - 
-     - 1.9913
-     - 1.8088
-     - 1.8140
-     - 2.2115
-     - transistors, three blocks extracted
-   * - Gain of the model (mV/fF)
-     - 
-     - 1.9913
-     - 1.8089
-     - 1.8140
-     - 2.2115
-     - model
-   * - Model gain against transistors (%)
-     - 1
-     - 0.0019
-     - 0.0053
-     - 0.0033
-     - 0.0005
-     - model
-   * - INL of the model (% of span)
-     - 0.05, stretch
-     - 0.0021
-     - 0.0031
-     - 0.0008
-     - 0.0027
-     - model
-   * - Dynamic range (dB)
-     - 66, stretch
-     - 68.3
-     - 66.4
-     - 68.5
-     - 69.9
-     - model
-   * - Settling of the model (us)
-     - 
-     - 0.794
-     - 1.040
-     - 0.859
-     - 0.635
-     - model
-   * - Offset-trim step of the model, 64 codes (mV)
-     - 
-     - 3.980
-     - 3.956
-     - 3.964
-     - 4.005
-     - model
-   * - Offset-trim DNL of the model (step)
-     - 
-     - 0.0000
-     - 0.0000
-     - 0.0000
-     - 0.0000
-     - model
-   * - Self-test step error of the model (%)
-     - 
-     - 0.43
-     - 0.53
-     - 0.30
-     - 0.44
-     - model
-   * - Gain at code 0 of the model (% from code 16)
-     - 
-     - -12.50
-     - -12.50
-     - -12.50
-     - -12.50
-     - model
-   * - Gain at code 31 of the model (% from code 16)
-     - 
-     - 11.72
-     - 11.70
-     - 11.70
-     - 11.74
-     - model
-   * - Gain step of the model (% of the gain at code 16)
-     - 
-     - 0.781
-     - 0.781
-     - 0.781
-     - 0.782
-     - model
-
 The model's gain is compared with the transistor channel run at -500 fF and
 +500 fF inside the same bench, and it never reads the channel bench. The two
 agree within 0.006 %, because the model's charge gain comes from the same
@@ -500,46 +233,293 @@ temperature.
 
 The logic rows are run once, because no transistor corner bears on them.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 16 12 32
-
    * - Figure
      - Limit
-     - Value
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
      - Source
-   * - Failed checks of the sequencer bench
-     - 0
-     - 0
-     - RTL and model in Icarus
-   * - Frames checked whole
-     - at least 64
-     - 67
-     - RTL and model in Icarus
-   * - Unknown output bits after reset
-     - 0
-     - 0
-     - RTL in Icarus
-   * - Setup slack, slow corner (ns)
-     - at least 0
-     - 103.361
-     - routed netlist, OpenSTA
-   * - Hold slack, slow corner (ns)
-     - at least 0
-     - 0.3728
-     - routed netlist, OpenSTA
-   * - Setup slack, fast corner (ns)
-     - at least 0
-     - 104.258
-     - routed netlist, OpenSTA
-   * - Hold slack, fast corner (ns)
-     - at least 0
-     - 0.0968
-     - routed netlist, OpenSTA
-   * - Detailed-route violations
-     - 0
-     - 0
-     - routed layout
+   * - Gain (mV/fF)
+     - 1.94 to 2.06 at typical
+     - 1.9772
+     - 1.7969
+     - 1.8019
+     - 2.1943
+     - transistors, six blocks extracted
+   * - Function error (% of span)
+     - 3 at typical, 10 elsewhere
+     - 0.618
+     - 5.109
+     - 4.954
+     - 4.981
+     - transistors, six blocks extracted
+   * - INL (% of span)
+     - 0.1
+     - 0.0010
+     - 0.0041
+     - 0.0087
+     - 0.0034
+     - transistors, six blocks extracted
+   * - Offset, 3 sigma of 10 samples (fF)
+     - -10 to 10
+     - -0.56 to -0.40
+     - 0.32 to 0.51
+     - 0.05 to 0.27
+     - -1.22 to -1.08
+     - transistors, six blocks extracted
+   * - Output noise at 125 C, estimate (uV rms)
+     - 400
+     - 289.0
+     - 278.6
+     - 278.6
+     - 301.8
+     - transistors, six blocks extracted
+   * - Settling to 0.05 % (us)
+     - 1.5
+     - 0.814
+     - 1.059
+     - 0.857
+     - 0.659
+     - transistors, six blocks extracted
+   * - Power at 3.3 V and 27 C (mW)
+     - 2.6 at typical
+     - 2.146
+     - 
+     - 
+     - 
+     - transistors, six blocks extracted
+   * - Integrator OTA phase margin (deg)
+     - 60
+     - 84.6
+     - 83.1
+     - 83.1
+     - 85.5
+     - transistors, six blocks extracted
+   * - Common-mode loop phase margin (deg)
+     - 50
+     - 89.3
+     - 89.4
+     - 89.8
+     - 88.8
+     - transistors, six blocks extracted
+   * - Gain-stage amplifier phase margin (deg)
+     - 50
+     - 98.5
+     - 89.3
+     - 104.6
+     - 102.8
+     - transistors, six blocks extracted
+   * - Bias start-up after a 1 us ramp (us)
+     - 20
+     - 1.93
+     - 2.81
+     - 2.20
+     - 1.41
+     - transistors, six blocks extracted
+   * - Bias reference loop phase margin (deg)
+     - 50
+     - 65.0
+     - 68.8
+     - 66.3
+     - 61.2
+     - transistors, six blocks extracted
+   * - Gain at gain code 16 (mV/fF)
+     - 
+     - 1.9772
+     - 1.7970
+     - 1.8020
+     - 2.1943
+     - transistors, six blocks extracted
+   * - Gain code picked by the trim search
+     - 
+     - 17
+     - 30
+     - 30
+     - 5
+     - transistors, six blocks extracted
+   * - Gain at the picked code (mV/fF)
+     - 
+     - 1.9928
+     - 1.9950
+     - 2.0006
+     - 2.0066
+     - transistors, six blocks extracted
+   * - Trimmed gain from 2.00 mV/fF (%)
+     - 0.5
+     - 0.359
+     - 0.250
+     - 0.030
+     - 0.329
+     - transistors, six blocks extracted
+   * - Noise at 125 C, worst of four sensors, estimate (uV rms)
+     - 400
+     - 299.4
+     - 283.7
+     - 283.7
+     - 319.9
+     - transistors, six blocks extracted
+   * - INL with a membrane sensor (% of span)
+     - 0.1
+     - 0.0160
+     - 0.0200
+     - 0.0079
+     - 0.0106
+     - transistors, six blocks extracted
+   * - Gain change over the sensor range (%)
+     - 0.5
+     - 0.044
+     - 0.050
+     - 0.032
+     - 0.051
+     - transistors, six blocks extracted
+   * - Offset-trim step (mV)
+     - 3.6 to 4.4
+     - 3.958
+     - 3.914
+     - 3.921
+     - 4.007
+     - transistors, six blocks extracted
+   * - Offset-trim DNL (step)
+     - 0.5
+     - 0.045
+     - 0.029
+     - 0.047
+     - 0.050
+     - transistors, six blocks extracted
+   * - Self-test step error (%)
+     - 3
+     - 0.84
+     - 0.93
+     - 0.72
+     - 0.88
+     - transistors, six blocks extracted
+   * - Drawn OTA phase margin (deg)
+     - 60
+     - 84.7
+     - 83.3
+     - 83.2
+     - 85.6
+     - extracted OTA alone
+   * - Drawn amplifier phase margin (deg)
+     - 50
+     - 99.0
+     - 89.7
+     - 105.1
+     - 103.3
+     - extracted amplifier alone
+   * - Drawn bias start-up after a 1 us ramp (us)
+     - 20
+     - 1.93
+     - 2.80
+     - 2.20
+     - 1.39
+     - extracted bias alone
+   * - Noise over the sensor range, drawn feedback network (uV rms)
+     - 400
+     - 306.7
+     - 291.8
+     - 291.8
+     - 327.8
+     - extracted feedback network alone
+   * - Offset-trim DNL from the drawn array's charges (step)
+     - 0.5
+     - 0.050
+     - 0.046
+     - 0.045
+     - 0.054
+     - extracted trim array alone
+   * - Gain with the drawn gain-stage network (mV/fF)
+     - 1.94 to 2.06 at typical
+     - 1.9870
+     - 
+     - 
+     - 
+     - extracted gain-stage network alone
+   * - Gain at the endpoints, model bench (mV/fF)
+     - 
+     - 1.9772
+     - 1.7970
+     - 1.8020
+     - 2.1943
+     - transistors, six blocks extracted
+   * - Gain of the model (mV/fF)
+     - 
+     - 1.9772
+     - 1.7972
+     - 1.8023
+     - 2.1943
+     - model
+   * - Model gain against transistors (%)
+     - 1
+     - 0.0011
+     - 0.0099
+     - 0.0135
+     - 0.0016
+     - model
+   * - INL of the model (% of span)
+     - 0.05, stretch
+     - 0.0018
+     - 0.0029
+     - 0.0022
+     - 0.0036
+     - model
+   * - Dynamic range (dB)
+     - 66, stretch
+     - 68.5
+     - 66.9
+     - 68.9
+     - 69.9
+     - model
+   * - Settling of the model (us)
+     - 
+     - 0.804
+     - 1.060
+     - 0.871
+     - 0.637
+     - model
+   * - Offset-trim step of the model, 64 codes (mV)
+     - 
+     - 3.958
+     - 3.915
+     - 3.924
+     - 4.007
+     - model
+   * - Offset-trim DNL of the model (step)
+     - 
+     - 0.0495
+     - 0.0456
+     - 0.0456
+     - 0.0542
+     - model
+   * - Self-test step error of the model (%)
+     - 
+     - 0.83
+     - 0.89
+     - 0.67
+     - 0.88
+     - model
+   * - Gain at code 0 of the model (% from code 16)
+     - 
+     - -12.51
+     - -12.51
+     - -12.51
+     - -12.51
+     - model
+   * - Gain at code 31 of the model (% from code 16)
+     - 
+     - 11.84
+     - 11.81
+     - 11.81
+     - 11.87
+     - model
+   * - Gain step of the model (% of the gain at code 16)
+     - 
+     - 0.785
+     - 0.784
+     - 0.784
+     - 0.787
+     - model
 
 Misses
 ~~~~~~
@@ -588,17 +568,18 @@ Curves
 ------
 
 The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet``).
-Every curve comes from the clean-clone sign-off run at commit 50530cb
+Every curve comes from the clean-clone sign-off run at commit 5f034dc
 above and from the three commands of ``make datasheet-runs`` in the same
-clone (on 2026-12-23 between 23:40 and 23:47 UTC).
+clone (on 2026-12-24 between 05:34 and 05:44 UTC).
 
 .. image:: datasheet_transfer.png
 
 Output at the fall of ``valid`` and INL against dC at the four corners, from
-the channel bench. The INL stays within 0.003 % of span, far inside the 0.1 %
-of its row. INL figures under about 0.006 % of span are at the resolution of
-the simulation, whose relative tolerance is ngspice's own 1e-3 (design
-notes, Simulator tolerance and the time of CI).
+the channel bench. The INL stays within about 0.009 % of span (the largest,
+-0.0087 %, at slow_cold near -300 fF), far inside the 0.1 % of its row. INL
+figures under about 0.006 % of span are at the resolution of the simulation,
+whose relative tolerance is ngspice's own 1e-3 (design notes, Simulator
+tolerance and the time of CI).
 
 .. image:: datasheet_settling.png
 
@@ -638,24 +619,25 @@ Gain (mV/fF) of the ``sensor_range`` bench in the sign-off run above:
 =========  ===================  =======================  =======================  ==========
 Corner     2.0 pF base, 1.0 pF  1.6 pF base, 0.5 pF pad  2.4 pF base, 2.0 pF pad  Change (%)
 =========  ===================  =======================  =======================  ==========
-typical    1.9912               1.9921                   1.9902                   0.052
-slow_hot   1.8084               1.8097                   1.8077                   0.070
-slow_cold  1.8138               1.8144                   1.8134                   0.035
-fast_cold  2.2115               2.2125                   2.2102                   0.060
+typical    1.9772               1.9779                   1.9763                   0.044
+slow_hot   1.7970               1.7979                   1.7962                   0.050
+slow_cold  1.8020               1.8026                   1.8019                   0.032
+fast_cold  2.1943               2.1950                   2.1932                   0.051
 =========  ===================  =======================  =======================  ==========
 
 The gain at the other corners follows Cfb, whose MIM corner moves it by about
 10 %, which the function row allows. ``make datasheet-runs`` also ran the
 channel bench at typical with 0.5 pF and 2.0 pF on ``sen`` and the 2 pF bench
-sensor, which gave 1.9916 mV/fF and 1.9907 mV/fF against 1.9913 mV/fF with
-1.0 pF (at commit 50530cb on 2026-12-23, 23:40 to 23:47 UTC, in the clone of
-the sign-off run). That is 0.003 % for each 0.1 pF, against
+sensor, which gave 1.9773 mV/fF and 1.9768 mV/fF against 1.9772 mV/fF with
+1.0 pF (at commit 5f034dc on 2026-12-24, 05:34 to 05:44 UTC, in the clone of
+the sign-off run). That is 0.002 % for each 0.1 pF, against
 0.58 % before the input common-mode hold.
 
 A sensor base from 1.6 pF to 2.4 pF a side with 0.5 pF to 2.0 pF on ``sen``
 is covered by the rows. Outside it the common-mode coefficient c of the
-design notes grows and with it the noise, which is 389.7 uV at fast_cold and
-125 C with the 2.4 pF base and 2.0 pF pad.
+design notes grows and with it the noise, which is at its largest at the edge
+of that range: 319.9 uV at fast_cold and 125 C with the 2.4 pF base and
+2.0 pF pad, of which 83.2 uV is the common-mode term at c = -0.31.
 
 Offset trim and self-test
 -------------------------
@@ -677,25 +659,28 @@ code 16, in mV:
 Corner     Bit 0   Bit 1   Bit 2    Bit 3    Bit 4    Bit 5     Step (mV)  DNL        Self-test
                                                                            (step)     error (%)
 =========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
-typical    3.975   7.955   15.915   31.835   63.675   -127.365  3.980      0.008      0.43
-slow_hot   3.934   7.889   15.800   31.622   63.264   -126.601  3.954      0.035      0.53
-slow_cold  3.927   7.889   15.817   31.678   63.389   -126.897  3.962      0.059      0.30
-fast_cold  4.006   8.011   16.022   32.043   64.086   -128.174  4.005      0.000      0.44
+typical    3.974   7.926   15.833   31.657   63.406   -126.578  3.958      0.045      0.84
+slow_hot   3.921   7.831   15.651   31.303   62.695   -125.202  3.914      0.029      0.93
+slow_cold  3.897   7.811   15.649   31.339   62.800   -125.518  3.921      0.047      0.72
+fast_cold  4.024   8.025   16.027   32.044   64.194   -128.122  4.007      0.050      0.88
 =========  ======  ======  =======  =======  =======  ========  =========  =========  ==========
 
-Mismatch of the 4 fF units (about 0.6 % a unit in the kit's model) is not in
-these runs, because the trim rows hold no samples. It puts about 0.05 step at
-the major carry, one sigma.
+The DNL of about 0.05 step is that of the drawn array, whose outer rows lack
+on one side the fringe of a neighbouring row's top-plate strip; the array
+alone gives the same figure (``trim_weights``, 0.045 to 0.054 step). Mismatch of the units is not in
+these runs, because the trim rows hold no samples. ``trim_weights`` with ten
+mismatch samples at typical gave 0.031 to 0.087 step on the array before its
+units were resized to 1.53 um (design notes, Layout of the trim array).
 
 .. image:: datasheet_trim.png
 
 The model's output against the trim code at the four corners, left, and the
 step of each code against the mean step, right, from the model bench of the
 sign-off run above. The model takes each bit's weight from an AC run of
-``holt_trim`` at the same corner and sweeps all 64 codes through the
-sequencer. Its DNL stays under 1e-4 step, because the kit's model gives the
-units exactly binary ratios without mismatch. The DNL of the transistor
-channel is in the table above.
+``holt_trim``'s extraction at the same corner and sweeps all 64 codes
+through the sequencer. Its DNL is 0.046 to 0.054 step, that of the drawn
+array's capacitances. The DNL of the transistor channel is in the table
+above.
 
 Gain trim
 ---------
@@ -724,10 +709,10 @@ Gains in mV/fF from the ``gain_trim`` bench of the sign-off run above:
 =========  ==========  =========  ========  ====  ==========  =========
 Corner     Code 16     Code 0     Step (%)  Code  Trimmed     Error (%)
 =========  ==========  =========  ========  ====  ==========  =========
-typical    1.9913      1.7424     0.781     17    2.0069      0.343
-slow_hot   1.8088      1.5828     0.781     30    2.0063      0.315
-slow_cold  1.8140      1.5873     0.781     29    1.9979      0.106
-fast_cold  2.2115      1.9351     0.781     4     2.0044      0.218
+typical    1.9772      1.7298     0.782     17    1.9928      0.359
+slow_hot   1.7970      1.5724     0.781     30    1.9950      0.250
+slow_cold  1.8020      1.5769     0.781     30    2.0006      0.030
+fast_cold  2.1943      1.9197     0.782     5     2.0066      0.329
 =========  ==========  =========  ========  ====  ==========  =========
 
 The offset-trim step and the self-test step are charges set by on-chip MIM

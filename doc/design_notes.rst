@@ -1158,10 +1158,48 @@ Commit      Total        Rows (spec)   Faults      Change
                                                    unit tests beside the sign-off
 4e40a6d     24 min 31 s  919 s         544 s       comments and the pending list
                                                    only, the same figures
+66b66a5     28 min 55 s  1097 s        625 s       held bias lines, three arrays
+                                                   drawn and their three
+                                                   configurations; one fault's
+                                                   build failed (Layout scripts
+                                                   started together)
+b42e7cc     30 min 13 s  1133 s        669 s       the PCell folder; two scratch
+                                                   transients ran beside it
+5f034dc     31 min 35 s  1246 s        636 s       the trim bench's bit runs one
+                                                   frame longer
+f518f1d     32 min 37 s  1305 s        638 s       the channel at -j 12, taken
+                                                   back
 ==========  ===========  ============  ==========  ==============================
 
 The sign-off's own start fell from 79 s to about 25 s, because ``make
-check`` now runs the unit tests on one core beside ``signoff run``. The
+check`` now runs the unit tests on one core beside ``signoff run``.
+
+The six configurations of the drawn blocks run one after another on two
+cores beside the channel's. At commit 5f034dc they took about 502 s
+(``holt_amp``, whose DRC took 169 s there against 16 s in the run before),
+64 s (``holt_bias``), 226 s (``holt_caps``), 296 s (``holt_gain_network``),
+112 s (``holt_ota``) and 30 s (``holt_trim``), from the times of their log
+files and the check times in them: 20.5 minutes in all, ending with the
+channel's rows. Their rows
+are one short bench each: the noise bench at 125 C for ``holt_caps``, the
+array alone for ``holt_trim`` and the channel bench at typical alone for
+``holt_gain_network``. The channel's own rows and faults set the length of
+CI, and the arrays' share is that their extractions slow every channel
+bench (Time of the channel bench).
+
+CI now misses the specification's aim of 30 minutes by 1 min 35 s. Two cuts
+were tried and not kept. A maximum time step of 20 ns instead of 5 ns in the
+offset deck made ten samples at typical 6 % faster (166 s against 177 s, both
+run side by side) and moved the offset by 0.005 fF, because most time points
+fall on the clock's edges. Running the channel's sign-off at -j 12, which
+gives each of its six faults two cores instead of one, made CI a minute
+longer (f518f1d above): the fault group stayed at 638 s, because the
+machine was already full. The channel benches' wall times summed over the
+sign-off's rows at 5f034dc are 2627 s for the offset's 40 runs, 1175 s for
+the gain trim, 1121 s for the trim, 940 s for the model, 870 s for the
+channel and 754 s for the membrane bench. The aim stands in
+``signoff/pending`` until CI is back under it.
+ The
 fault group is set by its longest fault, the crossed gain-stage inputs, which
 reruns the ``model`` bench at the four corners two at a time, beside five
 other faults.
@@ -1981,6 +2019,62 @@ Metal4 area at the input stacks
    via stacks where the TopMetal1 straps of ``vn`` and ``vp`` land on their
    Metal3 tracks (same run). The stack's own Metal4 is smaller than the rule,
    so a 0.8 um Metal4 pad was added under each. DRC and LVS were then clean.
+
+Channel with the held lines and the three arrays drawn
+------------------------------------------------------
+
+The channel's figures before and after the held bias lines of the OTA and the
+three drawn arrays, each cell as before / after. Before is the clean-clone CI
+at commit 4e40a6d (the OTA without held lines, the arrays as schematics with
+wire loads), after the clean-clone CI at commit 5f034dc (every array
+extracted). The two changes came together here; the notes above separate
+them where a run did.
+
+========================================================  ===============================  =============================  =============================  ===============================
+Figure                                                    typical                          slow_hot                       slow_cold                      fast_cold
+========================================================  ===============================  =============================  =============================  ===============================
+Gain (mV/fF)                                              1.9913 / 1.9772                  1.8088 / 1.7969                1.8140 / 1.8019                2.2115 / 2.1943
+Function error (% of span)                                0.301 / 0.618                    4.834 / 5.109                  4.704 / 4.954                  5.424 / 4.981
+INL (% of span)                                           0.0020 / 0.0010                  0.0017 / 0.0041                0.0027 / 0.0087                0.0029 / 0.0034
+Offset, 3 sigma of 10 samples (fF)                        -0.87 to -0.80 / -0.56 to -0.40  -0.60 to -0.54 / 0.32 to 0.51  -0.60 to -0.54 / 0.05 to 0.27  -1.30 to -1.20 / -1.22 to -1.08
+Output noise at 125 C, estimate (uV rms)                  296.4 / 289.0                    295.1 / 278.6                  295.1 / 278.6                  307.1 / 301.8
+Settling to 0.05 % (us)                                   0.809 / 0.814                    1.049 / 1.059                  0.852 / 0.857                  0.654 / 0.659
+Power at 3.3 V and 27 C (mW)                              2.149 / 2.146
+Integrator OTA phase margin (deg)                         84.7 / 84.6                      83.2 / 83.1                    83.2 / 83.1                    85.6 / 85.5
+Common-mode loop phase margin (deg)                       82.2 / 89.3                      82.6 / 89.4                    82.9 / 89.8                    81.6 / 88.8
+Gain-stage amplifier phase margin (deg)                   98.7 / 98.5                      89.4 / 89.3                    104.8 / 104.6                  103.0 / 102.8
+Bias start-up after a 1 us ramp (us)                      1.93 / 1.93                      2.80 / 2.81                    2.20 / 2.20                    1.39 / 1.41
+Bias reference loop phase margin (deg)                    65.0 / 65.0                      68.8 / 68.8                    66.3 / 66.3                    61.2 / 61.2
+Gain at gain code 16 (mV/fF)                              1.9913 / 1.9772                  1.8088 / 1.7970                1.8140 / 1.8020                2.2115 / 2.1943
+Gain code picked by the trim search                       17 / 17                          30 / 30                        29 / 30                        4 / 5
+Gain at the picked code (mV/fF)                           2.0069 / 1.9928                  2.0063 / 1.9950                1.9979 / 2.0006                2.0044 / 2.0066
+Trimmed gain from 2.00 mV/fF (%)                          0.343 / 0.359                    0.315 / 0.250                  0.106 / 0.030                  0.218 / 0.329
+Noise at 125 C, worst of four sensors, estimate (uV rms)  345.8 / 299.4                    353.7 / 283.7                  353.7 / 283.7                  389.7 / 319.9
+INL with a membrane sensor (% of span)                    0.0022 / 0.0160                  0.0030 / 0.0200                0.0017 / 0.0079                0.0051 / 0.0106
+Gain change over the sensor range (%)                     0.052 / 0.044                    0.070 / 0.050                  0.035 / 0.032                  0.060 / 0.051
+Offset-trim step (mV)                                     3.980 / 3.958                    3.954 / 3.914                  3.962 / 3.921                  4.005 / 4.007
+Offset-trim DNL (step)                                    0.008 / 0.045                    0.035 / 0.029                  0.059 / 0.047                  0.000 / 0.050
+Self-test step error (%)                                  0.43 / 0.84                      0.53 / 0.93                    0.30 / 0.72                    0.44 / 0.88
+Drawn OTA phase margin (deg)                              84.7 / 84.7                      83.2 / 83.3                    83.1 / 83.2                    85.6 / 85.6
+Drawn amplifier phase margin (deg)                        98.9 / 99.0                      89.6 / 89.7                    105.1 / 105.1                  103.3 / 103.3
+========================================================  ===============================  =============================  =============================  ===============================
+
+- The gain fell by 0.7 % to 0.9 %: about 0.5 % from the 34 fF that
+  ``holt_caps`` puts from ``inp`` to ``outn`` across Cfb (Drawn feedback
+  network), the rest from the extracted gain-stage network. The trim search
+  takes it out: the trimmed gain is within 0.36 % of 2.00 mV/fF at every
+  corner, and the function error follows the untrimmed gain.
+- The trim step and the self-test step follow the same ratio, so the
+  self-test error rose by about 0.4 % to 0.84 % at typical, and the trim DNL
+  is now that of the drawn array, about 0.05 step (Layout of the trim array).
+- The noise over the sensor range fell from 389.7 uV to 319.9 uV at its worst
+  (fast_cold, 2.4 pF base, 2.0 pF pad), with a common-mode term of 83.2 uV
+  at c = -0.312, under the aims of 340 uV and 120 uV.
+- The INL with a membrane sensor rose to 0.020 % of span at most, which the
+  held lines cause (INL with a membrane sensor, above).
+- The offset moved by up to 1 fF, and the common-mode loop's margin rose by
+  about 7 deg. These runs do not separate the held lines from the arrays in
+  either.
 
 Layout scripts started together
 -------------------------------

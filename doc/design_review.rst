@@ -287,6 +287,22 @@ each fault, the change it made to the design and the run that now covers it.
        Layout of the gain-stage network). The extracted caps moved c by
        +0.006 to +0.014. Row ``offset_switches_drawn`` waits for the drawn
        switches and stands in ``signoff/pending``.
+   * - R25
+     - The plan let CI grow to 40 minutes against the specification's aim of
+       30: seven configurations, the channel bench at four corners twice more
+       and the extracted macro would add about 11 minutes on 8 cores.
+     - major
+     - The drawn blocks' configurations run one after another on two cores
+       beside the channel's, each with one short row: the noise bench at
+       125 C for ``holt_caps``, a bench of the array alone for
+       ``holt_trim`` and the channel bench at typical alone for
+       ``holt_gain_network``.
+     - Not held: the clean-clone CI at commit 5f034dc took 31 min 35 s,
+       with the six configurations taking 20.5 minutes beside the channel's
+       rows. A shorter offset time step and a larger -j were tried and not
+       kept (design notes, Simulator tolerance and the time of CI). The
+       aim stands in ``signoff/pending``, and the macro's cost per
+       microsecond is open for the macro.
 
 Sensitivity to the capacitance on sen
 -------------------------------------

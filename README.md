@@ -60,51 +60,54 @@ While `rst_n` is low, `rst` is high and every other phase is low. After release 
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the six configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit @COMMIT@ on 2026-12-24, which took @TIME@ on 8 cores. The configurations of the drawn OTA, amplifier, bias generator, feedback network, trim array and gain-stage network end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. In every transistor bench the six drawn blocks are their capacitance-only extractions: `holt_ota`, `holt_amp`, `holt_bias` and `holt_gain_network` with their parallel fingers merged (`make extracted`), `holt_caps` and `holt_trim` as the sign-off extracts them. The switches, the level shifters and the kit's buffers are schematics, and no bench sees the routes between the blocks yet. The sequencer runs in Icarus through `d_cosim` in the channel benches.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the six configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit 5f034dc on 2026-12-24, which took 31 min 35 s on 8 cores, 1 min 35 s over the specification's aim of 30 minutes (listed in `signoff/pending`). The configurations of the drawn OTA, amplifier, bias generator, feedback network, trim array and gain-stage network end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. In every transistor bench the six drawn blocks are their capacitance-only extractions: `holt_ota`, `holt_amp`, `holt_bias` and `holt_gain_network` with their parallel fingers merged (`make extracted`), `holt_caps` and `holt_trim` as the sign-off extracts them. The switches, the level shifters and the kit's buffers are schematics, and no bench sees the routes between the blocks yet. The sequencer runs in Icarus through `d_cosim` in the channel benches.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| Gain (mV/fF) | 1.94 to 2.06 at typical | 1.9913 | 1.8088 | 1.8140 | 2.2115 | transistors, three blocks extracted |
-| Function error (% of span) | 3 at typical, 10 elsewhere | 0.301 | 4.834 | 4.704 | 5.424 | transistors, three blocks extracted |
-| INL (% of span) | 0.1 | 0.0020 | 0.0017 | 0.0027 | 0.0029 | transistors, three blocks extracted |
-| Offset, 3 sigma of 10 samples (fF) | -10 to 10 | -0.87 to -0.80 | -0.60 to -0.54 | -0.60 to -0.54 | -1.30 to -1.20 | transistors, three blocks extracted |
-| Output noise at 125 C, estimate (uV rms) | 400 | 296.4 | 295.1 | 295.1 | 307.1 | transistors, three blocks extracted |
-| Settling to 0.05 % (us) | 1.5 | 0.809 | 1.049 | 0.852 | 0.654 | transistors, three blocks extracted |
-| Power at 3.3 V and 27 C (mW) | 2.6 at typical | 2.149 |  |  |  | transistors, three blocks extracted |
-| Integrator OTA phase margin (deg) | 60 | 84.7 | 83.2 | 83.2 | 85.6 | transistors, three blocks extracted |
-| Common-mode loop phase margin (deg) | 50 | 82.2 | 82.6 | 82.9 | 81.6 | transistors, three blocks extracted |
-| Gain-stage amplifier phase margin (deg) | 50 | 98.7 | 89.4 | 104.8 | 103.0 | transistors, three blocks extracted |
-| Bias start-up after a 1 us ramp (us) | 20 | 1.93 | 2.80 | 2.20 | 1.39 | transistors, three blocks extracted |
-| Bias reference loop phase margin (deg) | 50 | 65.0 | 68.8 | 66.3 | 61.2 | transistors, three blocks extracted |
-| Gain at gain code 16 (mV/fF) |  | 1.9913 | 1.8088 | 1.8140 | 2.2115 | transistors, three blocks extracted |
-| Gain code picked by the trim search |  | 17 | 30 | 29 | 4 | transistors, three blocks extracted |
-| Gain at the picked code (mV/fF) |  | 2.0069 | 2.0063 | 1.9979 | 2.0044 | transistors, three blocks extracted |
-| Trimmed gain from 2.00 mV/fF (%) | 0.5 | 0.343 | 0.315 | 0.106 | 0.218 | transistors, three blocks extracted |
-| Noise at 125 C, worst of four sensors, estimate (uV rms) | 400 | 345.8 | 353.7 | 353.7 | 389.7 | transistors, three blocks extracted |
-| INL with a membrane sensor (% of span) | 0.1 | 0.0022 | 0.0030 | 0.0017 | 0.0051 | transistors, three blocks extracted |
-| Gain change over the sensor range (%) | 0.5 | 0.052 | 0.070 | 0.035 | 0.060 | transistors, three blocks extracted |
-| Offset-trim step (mV) | 3.6 to 4.4 | 3.980 | 3.954 | 3.962 | 4.005 | transistors, three blocks extracted |
-| Offset-trim DNL (step) | 0.5 | 0.008 | 0.035 | 0.059 | 0.000 | transistors, three blocks extracted |
-| Self-test step error (%) | 3 | 0.43 | 0.53 | 0.30 | 0.44 | transistors, three blocks extracted |
-| Drawn OTA phase margin (deg) | 60 | 84.7 | 83.2 | 83.1 | 85.6 | extracted OTA alone |
-| Drawn amplifier phase margin (deg) | 50 | 98.9 | 89.6 | 105.1 | 103.3 | extracted amplifier alone |
-| Drawn bias start-up after a 1 us ramp (us) | 20 | 1.93 | 2.81 | 2.20 | 1.40 | extracted bias alone |
-| Gain at the endpoints, model bench (mV/fF) |  | 1.9913 | 1.8088 | 1.8140 | 2.2115 | transistors, three blocks extracted |
-| Gain of the model (mV/fF) |  | 1.9913 | 1.8089 | 1.8140 | 2.2115 | model |
-| Model gain against transistors (%) | 1 | 0.0019 | 0.0053 | 0.0033 | 0.0005 | model |
-| INL of the model (% of span) | 0.05, stretch | 0.0021 | 0.0031 | 0.0008 | 0.0027 | model |
-| Dynamic range (dB) | 66, stretch | 68.3 | 66.4 | 68.5 | 69.9 | model |
-| Settling of the model (us) |  | 0.794 | 1.040 | 0.859 | 0.635 | model |
-| Offset-trim step of the model, 64 codes (mV) |  | 3.980 | 3.956 | 3.964 | 4.005 | model |
-| Offset-trim DNL of the model (step) |  | 0.0000 | 0.0000 | 0.0000 | 0.0000 | model |
-| Self-test step error of the model (%) |  | 0.43 | 0.53 | 0.30 | 0.44 | model |
-| Gain at code 0 of the model (% from code 16) |  | -12.50 | -12.50 | -12.50 | -12.50 | model |
-| Gain at code 31 of the model (% from code 16) |  | 11.72 | 11.70 | 11.70 | 11.74 | model |
-| Gain step of the model (% of the gain at code 16) |  | 0.781 | 0.781 | 0.781 | 0.782 | model |
+| Gain (mV/fF) | 1.94 to 2.06 at typical | 1.9772 | 1.7969 | 1.8019 | 2.1943 | transistors, six blocks extracted |
+| Function error (% of span) | 3 at typical, 10 elsewhere | 0.618 | 5.109 | 4.954 | 4.981 | transistors, six blocks extracted |
+| INL (% of span) | 0.1 | 0.0010 | 0.0041 | 0.0087 | 0.0034 | transistors, six blocks extracted |
+| Offset, 3 sigma of 10 samples (fF) | -10 to 10 | -0.56 to -0.40 | 0.32 to 0.51 | 0.05 to 0.27 | -1.22 to -1.08 | transistors, six blocks extracted |
+| Output noise at 125 C, estimate (uV rms) | 400 | 289.0 | 278.6 | 278.6 | 301.8 | transistors, six blocks extracted |
+| Settling to 0.05 % (us) | 1.5 | 0.814 | 1.059 | 0.857 | 0.659 | transistors, six blocks extracted |
+| Power at 3.3 V and 27 C (mW) | 2.6 at typical | 2.146 |  |  |  | transistors, six blocks extracted |
+| Integrator OTA phase margin (deg) | 60 | 84.6 | 83.1 | 83.1 | 85.5 | transistors, six blocks extracted |
+| Common-mode loop phase margin (deg) | 50 | 89.3 | 89.4 | 89.8 | 88.8 | transistors, six blocks extracted |
+| Gain-stage amplifier phase margin (deg) | 50 | 98.5 | 89.3 | 104.6 | 102.8 | transistors, six blocks extracted |
+| Bias start-up after a 1 us ramp (us) | 20 | 1.93 | 2.81 | 2.20 | 1.41 | transistors, six blocks extracted |
+| Bias reference loop phase margin (deg) | 50 | 65.0 | 68.8 | 66.3 | 61.2 | transistors, six blocks extracted |
+| Gain at gain code 16 (mV/fF) |  | 1.9772 | 1.7970 | 1.8020 | 2.1943 | transistors, six blocks extracted |
+| Gain code picked by the trim search |  | 17 | 30 | 30 | 5 | transistors, six blocks extracted |
+| Gain at the picked code (mV/fF) |  | 1.9928 | 1.9950 | 2.0006 | 2.0066 | transistors, six blocks extracted |
+| Trimmed gain from 2.00 mV/fF (%) | 0.5 | 0.359 | 0.250 | 0.030 | 0.329 | transistors, six blocks extracted |
+| Noise at 125 C, worst of four sensors, estimate (uV rms) | 400 | 299.4 | 283.7 | 283.7 | 319.9 | transistors, six blocks extracted |
+| INL with a membrane sensor (% of span) | 0.1 | 0.0160 | 0.0200 | 0.0079 | 0.0106 | transistors, six blocks extracted |
+| Gain change over the sensor range (%) | 0.5 | 0.044 | 0.050 | 0.032 | 0.051 | transistors, six blocks extracted |
+| Offset-trim step (mV) | 3.6 to 4.4 | 3.958 | 3.914 | 3.921 | 4.007 | transistors, six blocks extracted |
+| Offset-trim DNL (step) | 0.5 | 0.045 | 0.029 | 0.047 | 0.050 | transistors, six blocks extracted |
+| Self-test step error (%) | 3 | 0.84 | 0.93 | 0.72 | 0.88 | transistors, six blocks extracted |
+| Drawn OTA phase margin (deg) | 60 | 84.7 | 83.3 | 83.2 | 85.6 | extracted OTA alone |
+| Drawn amplifier phase margin (deg) | 50 | 99.0 | 89.7 | 105.1 | 103.3 | extracted amplifier alone |
+| Drawn bias start-up after a 1 us ramp (us) | 20 | 1.93 | 2.80 | 2.20 | 1.39 | extracted bias alone |
+| Noise over the sensor range, drawn feedback network (uV rms) | 400 | 306.7 | 291.8 | 291.8 | 327.8 | extracted feedback network alone |
+| Offset-trim DNL from the drawn array's charges (step) | 0.5 | 0.050 | 0.046 | 0.045 | 0.054 | extracted trim array alone |
+| Gain with the drawn gain-stage network (mV/fF) | 1.94 to 2.06 at typical | 1.9870 |  |  |  | extracted gain-stage network alone |
+| Gain at the endpoints, model bench (mV/fF) |  | 1.9772 | 1.7970 | 1.8020 | 2.1943 | transistors, six blocks extracted |
+| Gain of the model (mV/fF) |  | 1.9772 | 1.7972 | 1.8023 | 2.1943 | model |
+| Model gain against transistors (%) | 1 | 0.0011 | 0.0099 | 0.0135 | 0.0016 | model |
+| INL of the model (% of span) | 0.05, stretch | 0.0018 | 0.0029 | 0.0022 | 0.0036 | model |
+| Dynamic range (dB) | 66, stretch | 68.5 | 66.9 | 68.9 | 69.9 | model |
+| Settling of the model (us) |  | 0.804 | 1.060 | 0.871 | 0.637 | model |
+| Offset-trim step of the model, 64 codes (mV) |  | 3.958 | 3.915 | 3.924 | 4.007 | model |
+| Offset-trim DNL of the model (step) |  | 0.0495 | 0.0456 | 0.0456 | 0.0542 | model |
+| Self-test step error of the model (%) |  | 0.83 | 0.89 | 0.67 | 0.88 | model |
+| Gain at code 0 of the model (% from code 16) |  | -12.51 | -12.51 | -12.51 | -12.51 | model |
+| Gain at code 31 of the model (% from code 16) |  | 11.84 | 11.81 | 11.81 | 11.87 | model |
+| Gain step of the model (% of the gain at code 16) |  | 0.785 | 0.784 | 0.784 | 0.787 | model |
 
 The offset is the 3 sigma range of ten mismatch samples about their mean. INL figures under about 0.006 % of span are at the resolution of the runs, whose relative tolerance is ngspice's own 1e-3 (design notes). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench runs `.noise` with the gain stage in amplify and in autozero and adds the integrator through the double sampling, the amplifier's noise at the output sample, and the sample that autozero stores. The noise rows run at 125 C at each corner, so slow_hot and slow_cold give the same figure, and the sensor-range row takes the worst of a 1.6 pF or 2.4 pF base with 0.5 pF or 2.0 pF on `sen`. The gain moves with the MIM capacitance at the other corners, which the function row allows, and the gain trim takes it out: the `gain_trim` bench measures the gain at codes 16 and 0, picks the code nearest 2.00 mV/fF and measures it again there. The start-up after a 100 us ramp is zero at every corner, because the outputs are settled when the ramp ends.
 
-The gain no longer depends on the capacitance that `sen` carries. Over a sensor base of 1.6 pF to 2.4 pF a side with 0.5 pF to 2.0 pF on `sen` it moves by 0.070 % at most (`sensor_range`), and a membrane sensor, whose C+ + C- grows by 236 fF at full scale, keeps the INL within 0.006 % of span (`membrane`). The trim step and DNL come from the six bit weights measured in the whole channel, and the self-test error is the largest departure of the 500 mV step at dC = 0 and at the far end of the range. Both are held at gain code 16 and scale with C1 at other codes.
+The gain no longer depends on the capacitance that `sen` carries. Over a sensor base of 1.6 pF to 2.4 pF a side with 0.5 pF to 2.0 pF on `sen` it moves by 0.051 % at most (`sensor_range`), and a membrane sensor, whose C+ + C- grows by 236 fF at full scale, keeps the INL within 0.020 % of span (`membrane`); the held bias lines of the OTA raised that from 0.005 % (design notes). The trim step and DNL come from the six bit weights measured in the whole channel, and the self-test error is the largest departure of the 500 mV step at dC = 0 and at the far end of the range. Both are held at gain code 16 and scale with C1 at other codes.
 
 The model's parameters come from block runs that the `model` bench makes at the same corner (the integrator with the bench sensor and the gain stage's load, the gain stage from a differential source with C1 read at gain code 0, 16 and each bit alone, `.noise`, and an AC run of `holt_trim` for the trim and self-test weights). Its gain is compared with the transistor channel run at -500 fF and +500 fF in the same bench, and it never reads the channel bench.
 
