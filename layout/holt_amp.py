@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import os
-import re
-import sys
 
-from kit import Drawing, ROOT, db, um, write_gds
+from kit import Drawing, ROOT, db, instances, main, micron, um
 
 SCHEMATIC = os.path.join(ROOT, "ip", "holt_amp.sp")
 CELL = "holt_amp"
@@ -131,34 +129,19 @@ FEED = 2.0                    # TopMetal1 from the resistor, and the Metal5 tab 
 TAB = 2.0                     # vout via below the Metal5 sheet
 
 
-def micron(text):
-    scale = {"u": 1.0, "n": 1e-3, "": 1e6}
-    match = re.fullmatch(r"([0-9.]+)([un]?)", text)
-    if match is None:
-        raise SystemExit(f"cannot read size {text} in {SCHEMATIC}")
-    return float(match.group(1)) * scale[match.group(2)]
-
-
 def check_schematic():
     transistors, resistors, capacitors = {}, {}, {}
-    with open(SCHEMATIC) as deck:
-        for line in deck:
-            fields = line.split("$")[0].split()
-            if not fields or not fields[0].startswith("x"):
-                continue
-            params = {key: value for key, value in (item.split("=") for item in fields if "=" in item)}
-            nodes = [field for field in fields[1:] if "=" not in field]
-            model = nodes.pop()
-            if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-                kind = "n" if model == "sg13_hv_nmos" else "p"
-                transistors[fields[0]] = ((kind, micron(params["w"]), micron(params["l"]), int(params["ng"])),
-                                          tuple(nodes[:3]))
-            elif model == "rppd":
-                resistors[fields[0]] = (nodes[0], nodes[1], micron(params["w"]), micron(params["l"]))
-            elif model == "cap_cmim":
-                capacitors[fields[0]] = (nodes[0], nodes[1], micron(params["w"]), micron(params["l"]))
-            else:
-                raise SystemExit(f"{fields[0]}: no layout for model {model}")
+    for name, nodes, model, params in instances(SCHEMATIC):
+        if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            kind = "n" if model == "sg13_hv_nmos" else "p"
+            transistors[name] = ((kind, micron(params["w"]), micron(params["l"]), int(params["ng"])),
+                                      tuple(nodes[:3]))
+        elif model == "rppd":
+            resistors[name] = (nodes[0], nodes[1], micron(params["w"]), micron(params["l"]))
+        elif model == "cap_cmim":
+            capacitors[name] = (nodes[0], nodes[1], micron(params["w"]), micron(params["l"]))
+        else:
+            raise SystemExit(f"{name}: no layout for model {model}")
     for name, (size, nets) in transistors.items():
         if name not in SIZES or SIZES[name][0] != size[0] or SIZES[name][3] != size[3] \
                 or any(abs(SIZES[name][index] - size[index]) > 1e-6 for index in (1, 2)):
@@ -444,13 +427,5 @@ def build(layout):
     return draw.cell
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: holt_amp.py OUT.gds")
-    layout = db.Layout()
-    build(layout)
-    write_gds(layout, sys.argv[1])
-
-
 if __name__ == "__main__":
-    main()
+    main(build)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import os
-import re
-import sys
 
-from kit import Drawing, ROOT, db, um, write_gds
+from kit import Drawing, ROOT, db, instances, main, micron, um
 
 SCHEMATIC = os.path.join(ROOT, "ip", "holt_bias.sp")
 CELL = "holt_bias"
@@ -176,26 +174,12 @@ PLATE_VIA_X = 35.4
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic")
 
 
-def micron(text):
-    match = re.fullmatch(r"([0-9.]+)(u|n|e-6|e-9)?", text)
-    if match is None:
-        raise SystemExit(f"cannot read size {text} in {SCHEMATIC}")
-    scale = {"u": 1.0, "e-6": 1.0, "n": 1e-3, "e-9": 1e-3, None: 1e6}
-    return float(match.group(1)) * scale[match.group(2)]
-
-
 def read_schematic():
     devices = {}
-    with open(SCHEMATIC) as deck:
-        for line in deck:
-            fields = line.split("$")[0].split()
-            if not fields or not fields[0].startswith("x"):
-                continue
-            model = next((index for index, field in enumerate(fields) if field in MODELS), None)
-            if model is None:
-                raise SystemExit(f"cannot read device line {line.strip()} in {SCHEMATIC}")
-            params = dict(item.split("=") for item in fields[model + 1:] if "=" in item)
-            devices[fields[0]] = (fields[model], tuple(fields[1:model]), params)
+    for name, nodes, model, params in instances(SCHEMATIC):
+        if model not in MODELS:
+            raise SystemExit(f"{name}: no layout for model {model}")
+        devices[name] = (model, tuple(nodes), params)
     return devices
 
 
@@ -496,13 +480,5 @@ def build(layout):
     return draw.cell
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: holt_bias.py OUT.gds")
-    layout = db.Layout()
-    build(layout)
-    write_gds(layout, sys.argv[1])
-
-
 if __name__ == "__main__":
-    main()
+    main(build)

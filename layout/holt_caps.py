@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 import os
 import re
-import sys
 
-from kit import Drawing, ROOT, db, um, write_gds
+from kit import Drawing, ROOT, db, instances, main, micron, um
 
 SCHEMATIC = os.path.join(ROOT, "ip", "holt_caps.sp")
 CELL = "holt_caps"
@@ -105,31 +104,17 @@ TRACKS = ["sense", "outp", "outn", "vss"]
 CUTS = {((4, 0), (5, 0)), ((0, 2), (0, 3))}
 
 
-def micron(text):
-    match = re.fullmatch(r"([0-9.]+)(u|e-6)?", text)
-    if match is None:
-        raise SystemExit(f"cannot read size {text} in {SCHEMATIC}")
-    return float(match.group(1)) * (1.0 if match.group(2) else 1e6)
-
-
 def read_schematic():
     capacitors, resistors = {}, {}
-    with open(SCHEMATIC) as deck:
-        for line in deck:
-            fields = line.split("$")[0].split()
-            if not fields or not fields[0].startswith("x"):
-                continue
-            params = dict(item.split("=") for item in fields if "=" in item)
-            nodes = [field for field in fields[1:] if "=" not in field]
-            model = nodes.pop()
-            if model == "cap_cmim":
-                if micron(params["w"]) != micron(params["l"]):
-                    raise SystemExit(f"{fields[0]}: unit is not square")
-                capacitors[fields[0]] = (nodes[0], nodes[1], micron(params["w"]))
-            elif model == "rhigh":
-                resistors[fields[0]] = (nodes[0], nodes[1], nodes[2], micron(params["w"]), micron(params["l"]))
-            else:
-                raise SystemExit(f"{fields[0]}: no layout for model {model}")
+    for name, nodes, model, params in instances(SCHEMATIC):
+        if model == "cap_cmim":
+            if micron(params["w"]) != micron(params["l"]):
+                raise SystemExit(f"{name}: unit is not square")
+            capacitors[name] = (nodes[0], nodes[1], micron(params["w"]))
+        elif model == "rhigh":
+            resistors[name] = (nodes[0], nodes[1], nodes[2], micron(params["w"]), micron(params["l"]))
+        else:
+            raise SystemExit(f"{name}: no layout for model {model}")
     return capacitors, resistors
 
 
@@ -443,13 +428,5 @@ def build(layout):
     return draw.cell
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: holt_caps.py OUT.gds")
-    layout = db.Layout()
-    build(layout)
-    write_gds(layout, sys.argv[1])
-
-
 if __name__ == "__main__":
-    main()
+    main(build)

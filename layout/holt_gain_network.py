@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 import os
 import re
-import sys
 
-from kit import Drawing, ROOT, db, um, write_gds
+from kit import Drawing, ROOT, db, instances, main, micron, um
 
 SCHEMATIC = os.path.join(ROOT, "ip", "holt_gain_network.sp")
 CELL = "holt_gain_network"
@@ -122,34 +121,19 @@ PORTS = ("outp outn vp vn vout vcm az az_b amp amp_b g0 g1 g2 g3 g4 "
          "g0_b g1_b g2_b g3_b g4_b vdd vss").split()
 
 
-def micron(text):
-    scale = {"u": 1.0, "n": 1e-3, "": 1e6}
-    match = re.fullmatch(r"([0-9.]+)([un]?)", text)
-    if match is None:
-        raise SystemExit(f"cannot read size {text} in {SCHEMATIC}")
-    return float(match.group(1)) * scale[match.group(2)]
-
-
 def read_schematic():
     transistors, capacitors = {}, {}
-    with open(SCHEMATIC) as deck:
-        for line in deck:
-            fields = line.split("$")[0].split()
-            if not fields or not fields[0].startswith("x"):
-                continue
-            params = {key: value for key, value in (item.split("=") for item in fields if "=" in item)}
-            nodes = [field for field in fields[1:] if "=" not in field]
-            model = nodes.pop()
-            if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-                kind = "n" if model == "sg13_hv_nmos" else "p"
-                transistors[fields[0]] = {"kind": kind, "w": micron(params["w"]), "l": micron(params["l"]),
-                                          "ng": int(params["ng"]), "nets": tuple(nodes[:3]), "bulk": nodes[3]}
-            elif model == "cap_cmim":
-                capacitors[fields[0]] = (nodes[0], nodes[1], micron(params["w"]), micron(params["l"]))
-            elif model == "cparasitic":
-                continue
-            else:
-                raise SystemExit(f"{fields[0]}: no layout for model {model}")
+    for name, nodes, model, params in instances(SCHEMATIC):
+        if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            kind = "n" if model == "sg13_hv_nmos" else "p"
+            transistors[name] = {"kind": kind, "w": micron(params["w"]), "l": micron(params["l"]),
+                                      "ng": int(params["ng"]), "nets": tuple(nodes[:3]), "bulk": nodes[3]}
+        elif model == "cap_cmim":
+            capacitors[name] = (nodes[0], nodes[1], micron(params["w"]), micron(params["l"]))
+        elif model == "cparasitic":
+            continue
+        else:
+            raise SystemExit(f"{name}: no layout for model {model}")
     return transistors, capacitors
 
 
@@ -556,13 +540,5 @@ def build(layout):
     return draw.cell
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: holt_gain_network.py OUT.gds")
-    layout = db.Layout()
-    build(layout)
-    write_gds(layout, sys.argv[1])
-
-
 if __name__ == "__main__":
-    main()
+    main(build)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import os
-import re
-import sys
 
-from kit import Drawing, ROOT, db, um, write_gds
+from kit import Drawing, ROOT, db, instances, main, micron, um
 
 SCHEMATIC = os.path.join(ROOT, "ip", "holt_ota.sp")
 CELL = "holt_ota"
@@ -168,25 +166,13 @@ TGO_MARGIN = 0.8
 IMPLANT_MARGIN = 0.5
 
 
-def micron(text):
-    scale = {"u": 1.0, "n": 1e-3, "": 1e6}
-    match = re.fullmatch(r"([0-9.]+)([un]?)", text)
-    if match is None:
-        raise SystemExit(f"cannot read size {text} in {SCHEMATIC}")
-    return float(match.group(1)) * scale[match.group(2)]
-
-
 def check_schematic():
     found = {}
-    with open(SCHEMATIC) as deck:
-        for line in deck:
-            fields = line.split("$")[0].split()
-            if not fields or not fields[0].startswith("x") or len(fields) < 6:
-                continue
-            params = dict(item.split("=") for item in fields[6:] if "=" in item)
-            kind = "n" if fields[5] == "sg13_hv_nmos" else "p"
-            found[fields[0]] = ((kind, micron(params["w"]), micron(params["l"]), int(params["ng"])),
-                                tuple(fields[1:4]))
+    for name, nodes, model, params in instances(SCHEMATIC):
+        if model not in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            raise SystemExit(f"{name}: no layout for model {model}")
+        kind = "n" if model == "sg13_hv_nmos" else "p"
+        found[name] = ((kind, micron(params["w"]), micron(params["l"]), int(params["ng"])), tuple(nodes[:3]))
     for name, (size, nets) in found.items():
         if name not in SIZES or abs(SIZES[name][1] - size[1]) > 1e-6 or SIZES[name][0] != size[0] \
                 or abs(SIZES[name][2] - size[2]) > 1e-6 or SIZES[name][3] != size[3]:
@@ -401,13 +387,5 @@ def build(layout):
     return draw.cell
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: holt_ota.py OUT.gds")
-    layout = db.Layout()
-    build(layout)
-    write_gds(layout, sys.argv[1])
-
-
 if __name__ == "__main__":
-    main()
+    main(build)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import os
-import re
-import sys
 
-from kit import Drawing, ROOT, db, um, write_gds
+from kit import Drawing, ROOT, db, instances, main, micron, um
 
 SCHEMATIC = os.path.join(ROOT, "ip", "holt_trim.sp")
 CELL = "holt_trim"
@@ -90,13 +88,6 @@ LEAD_X = 2.0                  # bst lead right of the capacitor's MIM edge
 TAB = 1.5
 
 
-def micron(text):
-    match = re.fullmatch(r"([0-9.]+)u", text)
-    if match is None:
-        raise SystemExit(f"cannot read size {text} in {SCHEMATIC}")
-    return float(match.group(1))
-
-
 def read_map():
     sites = {}
     for row, line in enumerate(MAP):
@@ -120,25 +111,18 @@ def read_map():
 
 def check_schematic():
     units, switches = {}, {}
-    with open(SCHEMATIC) as deck:
-        for line in deck:
-            fields = line.split("$")[0].split()
-            if not fields or not fields[0].startswith("x"):
-                continue
-            params = {key: value for key, value in (item.split("=") for item in fields if "=" in item)}
-            nodes = [field for field in fields[1:] if "=" not in field]
-            model = nodes.pop()
-            if model == "cap_cmim":
-                side = micron(params["w"])
-                if abs(micron(params["l"]) - side) > 1e-9 or nodes[0] != "inp":
-                    raise SystemExit(f"{fields[0]}: not a square capacitor on inp")
-                units.setdefault((nodes[1], side), []).append(fields[0])
-            elif model == "sg13_hv_nmos":
-                if micron(params["l"]) != LENGTH or "ng" in params or nodes[3] != "vss":
-                    raise SystemExit(f"{fields[0]}: size or bulk differs from the drawn switch")
-                switches[fields[0]] = (nodes[0], nodes[1], nodes[2], micron(params["w"]))
-            else:
-                raise SystemExit(f"{fields[0]}: no layout for model {model}")
+    for name, nodes, model, params in instances(SCHEMATIC):
+        if model == "cap_cmim":
+            side = micron(params["w"])
+            if abs(micron(params["l"]) - side) > 1e-9 or nodes[0] != "inp":
+                raise SystemExit(f"{name}: not a square capacitor on inp")
+            units.setdefault((nodes[1], side), []).append(name)
+        elif model == "sg13_hv_nmos":
+            if micron(params["l"]) != LENGTH or "ng" in params or nodes[3] != "vss":
+                raise SystemExit(f"{name}: size or bulk differs from the drawn switch")
+            switches[name] = (nodes[0], nodes[1], nodes[2], micron(params["w"]))
+        else:
+            raise SystemExit(f"{name}: no layout for model {model}")
     drawn = {(f"b{bit}", UNIT): 2 ** bit for bit in range(BITS)}
     drawn[("bst", SELFTEST)] = 1
     if {key: len(names) for key, names in units.items()} != drawn:
@@ -361,13 +345,5 @@ def build(layout):
     return draw.cell
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: holt_trim.py OUT.gds")
-    layout = db.Layout()
-    build(layout)
-    write_gds(layout, sys.argv[1])
-
-
 if __name__ == "__main__":
-    main()
+    main(build)

@@ -1,6 +1,7 @@
-"""Layer table and PCell loading of the kit, shared by the layout scripts."""
+"""Layer table, PCell loading and schematic reading of the kit, shared by the layout scripts."""
 
 import os
+import re
 import shutil
 import sys
 import tempfile
@@ -119,3 +120,40 @@ def write_gds(layout, path):
     options.gds2_write_timestamps = False
     options.write_context_info = False
     layout.write(path, options)
+
+
+def main(build):
+    """A layout script's command line, SCRIPT OUT.gds: draws the cell and writes it."""
+    if len(sys.argv) != 2:
+        raise SystemExit(f"usage: {os.path.basename(sys.argv[0])} OUT.gds")
+    layout = db.Layout()
+    build(layout)
+    write_gds(layout, sys.argv[1])
+
+
+# SCHEMATICS
+# Each layout script checks its cell against the hand-written subcircuit in ip/.
+
+def micron(text):
+    """A SPICE length, 2.5u, 500n, 2.5e-6 or 790e-9, in micrometres."""
+    match = re.fullmatch(r"([0-9.]+)(u|n|e-6|e-9)?", text)
+    if match is None:
+        raise SystemExit(f"cannot read the length {text}")
+    scale = {"u": 1.0, "e-6": 1.0, "n": 1e-3, "e-9": 1e-3, None: 1e6}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def instances(path):
+    """The device lines of a subcircuit as (name, nodes, model, parameters)."""
+    found = []
+    with open(path) as deck:
+        for line in deck:
+            fields = line.split("$")[0].split()
+            if not fields or not fields[0].startswith("x"):
+                continue
+            params = dict(item.split("=") for item in fields if "=" in item)
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if len(nodes) < 2:
+                raise SystemExit(f"cannot read the device line {line.strip()} in {path}")
+            found.append((fields[0], nodes[:-1], nodes[-1], params))
+    return found

@@ -1,30 +1,18 @@
 import math
-import os
-import subprocess
-import sys
 
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-SCRIPT = os.path.join(ROOT, "tools", "channel_figures.py")
+import figure_script
+
 TAU = 100e-9
 
 
 def run(figures, case, *options):
-    result = subprocess.run([sys.executable, SCRIPT, figures, os.path.join(HERE, "cases", case), *options],
-                            capture_output=True, text=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return result.returncode, values, result.stderr
+    return figure_script.run("channel_figures.py", figures, figure_script.case(case), *options)
 
 
 def channel(case):
-    code, values, errors = run("channel", case)
-    assert code == 0, errors
-    return values
+    return figure_script.figures("channel_figures.py", "channel", figure_script.case(case))
 
 
 def test_linear_ramp():

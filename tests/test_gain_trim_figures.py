@@ -1,28 +1,14 @@
-import os
-import subprocess
-import sys
-
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-SCRIPT = os.path.join(ROOT, "tools", "gain_trim_figures.py")
+import figure_script
 
 
 def run(*cases):
-    paths = [os.path.join(HERE, "cases", case) for case in cases]
-    result = subprocess.run([sys.executable, SCRIPT] + paths, capture_output=True, text=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return result.returncode, values, result.stderr
+    return figure_script.run("gain_trim_figures.py", *map(figure_script.case, cases))
 
 
 def figures(*cases):
-    code, values, errors = run(*cases)
-    assert code == 0, errors
-    return values
+    return figure_script.figures("gain_trim_figures.py", *map(figure_script.case, cases))
 
 
 def test_known_search_and_check():

@@ -1,28 +1,14 @@
-import os
-import subprocess
-import sys
-
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-SCRIPT = os.path.join(ROOT, "tools", "trim_weights_figures.py")
+import figure_script
 
 
 def run(case):
-    result = subprocess.run([sys.executable, SCRIPT, os.path.join(HERE, "cases", case)],
-                            capture_output=True, text=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return result.returncode, values, result.stderr
+    return figure_script.run("trim_weights_figures.py", figure_script.case(case))
 
 
 def figures(case):
-    code, values, errors = run(case)
-    assert code == 0, errors
-    return values
+    return figure_script.figures("trim_weights_figures.py", figure_script.case(case))
 
 
 def test_known_weights():
