@@ -184,7 +184,9 @@ Performance
 
 Every figure below comes from ``signoff run`` on ``signoff/holt.toml`` and on
 the configurations of the six drawn blocks, run by ``.ci/run`` in a clean
-clone at commit 5f034dc on 2026-12-24 (31 min 35 s on 8 cores). The drawn
+clone at commit bcaad03 on 2026-12-24 (27 min 24 s on 8 cores; the run at
+5f034dc, with the same decks and layouts, gave the same figures in 31 min
+35 s). The drawn
 blocks' configurations ended SIGNOFF PASS, and the channel's SIGNOFF OPEN,
 with the sequencer's layout checks as its open items (below). The tables were
 written by ``tools/datasheet_table.py`` from the results of that run. The
@@ -221,17 +223,6 @@ that the specification binds at typical alone.
 .. list-table::
    :header-rows: 1
    :widths: 30 14 10 10 10 10 16
-
-The model's gain is compared with the transistor channel run at -500 fF and
-+500 fF inside the same bench, and it never reads the channel bench. The two
-agree within 0.006 %, because the model's charge gain comes from the same
-integrator with the same load. What the comparison catches is a fault
-between the blocks, such as the crossed gain-stage inputs. Its
-INL comes from a sweep in steps of 1 fF, and its dynamic range from a
-full-scale sine of 1024 frames with the noise drawn at the corner's own
-temperature.
-
-The logic rows are run once, because no transistor corner bears on them.
 
    * - Figure
      - Limit
@@ -520,6 +511,58 @@ The logic rows are run once, because no transistor corner bears on them.
      - 0.784
      - 0.787
      - model
+
+The model's gain is compared with the transistor channel run at -500 fF and
++500 fF inside the same bench, and it never reads the channel bench. The two
+agree within 0.006 %, because the model's charge gain comes from the same
+integrator with the same load. What the comparison catches is a fault
+between the blocks, such as the crossed gain-stage inputs. Its
+INL comes from a sweep in steps of 1 fF, and its dynamic range from a
+full-scale sine of 1024 frames with the noise drawn at the corner's own
+temperature.
+
+The logic rows are run once, because no transistor corner bears on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 12 32
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - Failed checks of the sequencer bench
+     - 0
+     - 0
+     - RTL and model in Icarus
+   * - Frames checked whole
+     - at least 64
+     - 67
+     - RTL and model in Icarus
+   * - Unknown output bits after reset
+     - 0
+     - 0
+     - RTL in Icarus
+   * - Setup slack, slow corner (ns)
+     - at least 0
+     - 103.361
+     - routed netlist, OpenSTA
+   * - Hold slack, slow corner (ns)
+     - at least 0
+     - 0.3728
+     - routed netlist, OpenSTA
+   * - Setup slack, fast corner (ns)
+     - at least 0
+     - 104.258
+     - routed netlist, OpenSTA
+   * - Hold slack, fast corner (ns)
+     - at least 0
+     - 0.0968
+     - routed netlist, OpenSTA
+   * - Detailed-route violations
+     - 0
+     - 0
+     - routed layout
 
 Misses
 ~~~~~~

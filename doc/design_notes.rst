@@ -1169,6 +1169,9 @@ b42e7cc     30 min 13 s  1133 s        669 s       the PCell folder; two scratch
                                                    frame longer
 f518f1d     32 min 37 s  1305 s        638 s       the channel at -j 12, taken
                                                    back
+bcaad03     27 min 24 s  1102 s        535 s       layout scripts and unit tests
+                                                   reorganised, the same GDS
+                                                   and figures
 ==========  ===========  ============  ==========  ==============================
 
 The sign-off's own start fell from 79 s to about 25 s, because ``make
@@ -1187,7 +1190,7 @@ array alone for ``holt_trim`` and the channel bench at typical alone for
 CI, and the arrays' share is that their extractions slow every channel
 bench (Time of the channel bench).
 
-CI now misses the specification's aim of 30 minutes by 1 min 35 s. Two cuts
+CI at 5f034dc missed the specification's aim of 30 minutes by 1 min 35 s. Two cuts
 were tried and not kept. A maximum time step of 20 ns instead of 5 ns in the
 offset deck made ten samples at typical 6 % faster (166 s against 177 s, both
 run side by side) and moved the offset by 0.005 fF, because most time points
@@ -1197,12 +1200,16 @@ longer (f518f1d above): the fault group stayed at 638 s, because the
 machine was already full. The channel benches' wall times summed over the
 sign-off's rows at 5f034dc are 2627 s for the offset's 40 runs, 1175 s for
 the gain trim, 1121 s for the trim, 940 s for the model, 870 s for the
-channel and 754 s for the membrane bench. The aim stands in
-``signoff/pending`` until CI is back under it.
- The
-fault group is set by its longest fault, the crossed gain-stage inputs, which
-reruns the ``model`` bench at the four corners two at a time, beside five
-other faults.
+channel and 754 s for the membrane bench. The fault group is set by its
+longest fault, the crossed gain-stage inputs, which reruns the ``model``
+bench at the four corners two at a time, beside five other faults.
+
+At bcaad03, whose GDS, decks and figures equal those of 5f034dc, CI took
+27 min 24 s, with the rows 12 % and the faults 16 % faster. Only the editing
+of documents ran beside that run; what else the machine ran during the run at
+5f034dc is not recorded. Three runs of the same benches, one of them at
+-j 12, gave 27 min 24 s to 32 min 37 s, a spread larger than the margin under the aim, so the aim stands
+in ``signoff/pending`` as not held with margin.
 
 Held bias lines of the OTA
 --------------------------
