@@ -109,8 +109,11 @@ datasheet-runs: rtl layout extracted
 	signoff sim signoff/holt.toml channel --corner typical --at vdd=3.0,3.6 --out build/datasheet/vdd
 	signoff sim signoff/holt.toml channel --corner typical --at sen_pad=0.5p,2p --out build/datasheet/pad
 
-# Reads the results of make signoff and make datasheet-runs.
+# Reads the results of make signoff and make datasheet-runs: the performance tables go
+# between their markers in the datasheet and the README, and the curves into doc/.
 datasheet:
+	$(PYTHON) tools/datasheet_table.py --write doc/datasheet.rst build/signoff/holt $(DRAWN:%=build/signoff/%)
+	$(PYTHON) tools/datasheet_table.py --markdown --write README.md build/signoff/holt $(DRAWN:%=build/signoff/%)
 	$(PYTHON) tools/datasheet_plots.py build/signoff/holt build/datasheet doc
 
 # The drawn blocks' configurations are short, so they run on two cores beside the

@@ -1,14 +1,19 @@
 HOLT trim array alone, charge put on inp by each bit and the self-test capacitor in one excitation step
 * holt_switches drives refp and refn from its own schematic. Sign-off puts the listed
 * cell's netlist in place of its schematic.
+.include $ROOT/ip/holt_shifter.sp
+.include $ROOT/ip/holt_static_shifter.sp
 .include $ROOT/ip/holt_switches.sp
 .include $ROOT/ip/holt_trim.sp
 
-* SUPPLY AND REFERENCES
+* SUPPLIES AND REFERENCES
+* The references come through 1 kOhm of rppd, as in the channel benches.
 vsup vdd 0 {vdd}
+vlogic vddd 0 {vddd}
 vex_source vex_source 0 1.65
 xr_vex vex_source vex 0 rppd w=1u l=3.6u
-vcm vcm 0 1.5
+vcm_source vcm_source 0 1.5
+xr_vcm vcm_source vcm 0 rppd w=1u l=3.6u
 
 * SUMMING NODE
 * An ideal integrator holds inp at the output common mode, where the reset leaves it, and
@@ -26,32 +31,37 @@ cexp exp 0 3p
 cexn exn 0 3p
 
 * PLATE PHASES
-* Slots of 500 ns. The plates rest (exl) until 100 ns into a slot, are excited (exh) from
-* 110 ns to 300 ns and rest again from 310 ns.
-vexl exl 0 pwl(0 {vdd} 100n {vdd} 102n 0 310n 0 312n {vdd} 500n {vdd}) r=0
-vexlb exl_b 0 pwl(0 0 100n 0 102n {vdd} 310n {vdd} 312n 0 500n 0) r=0
-vexh exh 0 pwl(0 0 110n 0 112n {vdd} 300n {vdd} 302n 0 500n 0) r=0
-vexhb exh_b 0 pwl(0 {vdd} 110n {vdd} 112n 0 300n 0 302n {vdd} 500n {vdd}) r=0
+* Slots of 500 ns. At vddd the plates rest (exl) until 100 ns into a slot, are excited
+* (exh) from 110 ns to 300 ns and rest again from 310 ns. Each phase reaches holt_switches
+* as in the channel: 2 ns edges behind 500 ohm, as the sequencer's register outputs, a kit
+* buffer and holt_shifter.
+vexl exl_drive 0 pwl(0 {vddd} 100n {vddd} 102n 0 310n 0 312n {vddd} 500n {vddd}) r=0
+vexh exh_drive 0 pwl(0 0 110n 0 112n {vddd} 300n {vddd} 302n 0 500n 0) r=0
+rexl exl_drive exl_reg 500
+rexh exh_drive exh_reg 500
+xbuf_exl exl_buf exl_reg vddd 0 sg13g2_buf_2
+xbuf_exh exh_buf exh_reg vddd 0 sg13g2_buf_2
+xshift_exl exl_buf exl exl_b vddd vdd 0 holt_shifter
+xshift_exh exh_buf exh exh_b vddd vdd 0 holt_shifter
 
 * SELECTS
 * Slot 0 runs code 0, slots 1 to 6 select bits 0 to 5 alone, slot 7 the raising and
-* slot 8 the lowering self-test. A select changes only while the plates rest.
-vt0 t0 0 pwl(0 0 520n 0 522n {vdd} 980n {vdd} 982n 0)
-vt0_b t0_b 0 pwl(0 {vdd} 520n {vdd} 522n 0 980n 0 982n {vdd})
-vt1 t1 0 pwl(0 0 1020n 0 1022n {vdd} 1480n {vdd} 1482n 0)
-vt1_b t1_b 0 pwl(0 {vdd} 1020n {vdd} 1022n 0 1480n 0 1482n {vdd})
-vt2 t2 0 pwl(0 0 1520n 0 1522n {vdd} 1980n {vdd} 1982n 0)
-vt2_b t2_b 0 pwl(0 {vdd} 1520n {vdd} 1522n 0 1980n 0 1982n {vdd})
-vt3 t3 0 pwl(0 0 2020n 0 2022n {vdd} 2480n {vdd} 2482n 0)
-vt3_b t3_b 0 pwl(0 {vdd} 2020n {vdd} 2022n 0 2480n 0 2482n {vdd})
-vt4 t4 0 pwl(0 0 2520n 0 2522n {vdd} 2980n {vdd} 2982n 0)
-vt4_b t4_b 0 pwl(0 {vdd} 2520n {vdd} 2522n 0 2980n 0 2982n {vdd})
-vt5 t5 0 pwl(0 0 3020n 0 3022n {vdd} 3480n {vdd} 3482n 0)
-vt5_b t5_b 0 pwl(0 {vdd} 3020n {vdd} 3022n 0 3480n 0 3482n {vdd})
-vstp stp 0 pwl(0 0 3520n 0 3522n {vdd} 3980n {vdd} 3982n 0)
-vstp_b stp_b 0 pwl(0 {vdd} 3520n {vdd} 3522n 0 3980n 0 3982n {vdd})
-vstn stn 0 pwl(0 0 4020n 0 4022n {vdd} 4480n {vdd} 4482n 0)
-vstn_b stn_b 0 pwl(0 {vdd} 4020n {vdd} 4022n 0 4480n 0 4482n {vdd})
+* slot 8 the lowering self-test. A select changes only while the plates rest, 20 ns into
+* its slot at vddd, and reaches holt_trim through 500 ohm and holt_static_shifter, as in
+* the channel.
+.subckt select_drive out out_b vddd vdd vss rise=0 fall=0
+vdrive drive vss pwl(0 0 {rise} 0 {rise + 2n} {vddd} {fall} {vddd} {fall + 2n} 0)
+rdrive drive in 500
+xshift in out out_b vddd vdd vss holt_static_shifter
+.ends select_drive
+xsel_t0 t0 t0_b vddd vdd 0 select_drive rise=520n fall=980n
+xsel_t1 t1 t1_b vddd vdd 0 select_drive rise=1020n fall=1480n
+xsel_t2 t2 t2_b vddd vdd 0 select_drive rise=1520n fall=1980n
+xsel_t3 t3 t3_b vddd vdd 0 select_drive rise=2020n fall=2480n
+xsel_t4 t4 t4_b vddd vdd 0 select_drive rise=2520n fall=2980n
+xsel_t5 t5 t5_b vddd vdd 0 select_drive rise=3020n fall=3480n
+xsel_stp stp stp_b vddd vdd 0 select_drive rise=3520n fall=3980n
+xsel_stn stn stn_b vddd vdd 0 select_drive rise=4020n fall=4480n
 
 xdut inp refp refn t0 t1 t2 t3 t4 t5 t0_b t1_b t2_b t3_b t4_b t5_b stp stp_b stn stn_b 0 holt_trim
 

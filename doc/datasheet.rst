@@ -154,10 +154,12 @@ it.
 
 The integrator's bias lines are sampled in every reset phase, and the bias
 generator is still settling in the first frame after the supply comes up, so
-the first two samples after power-up are not valid, and the third and fourth
-are within a few tenths of a millivolt. With the supplies ramped from zero in
-200 ns and ``rst_n`` released at 100 ns, the output at dC = 0 referred to its
-final value was, in the offset bench run for nine frames with mismatch
+the first two samples after power-up are not valid. The error that the first
+frame leaves decays with the integrator's output common mode, with a time
+constant of about 1.4 us at slow_hot and 2 us at slow_cold, so the third and
+fourth samples are within a few tenths of a millivolt. With the supplies
+ramped from zero in 200 ns and ``rst_n`` released at 100 ns, the output at
+dC = 0 referred to its final value was, in the offset bench run for nine frames with mismatch
 sample 1 (design notes, Common-mode tail after power-up):
 
 ==========  ========  ========  ========  ========  ========
@@ -189,7 +191,8 @@ clone at commit bcaad03 on 2026-12-24 (27 min 24 s on 8 cores; the run at
 35 s). The drawn
 blocks' configurations ended SIGNOFF PASS, and the channel's SIGNOFF OPEN,
 with the sequencer's layout checks as its open items (below). The tables were
-written by ``tools/datasheet_table.py`` from the results of that run. The
+written by ``tools/datasheet_table.py`` from the results of that run
+(``make datasheet``), between the comment lines that mark them. The
 source column says what was simulated.
 
 - transistors, six blocks extracted: the whole channel or a block bench at
@@ -219,6 +222,8 @@ weights measured in the whole channel, and the self-test error is the largest
 departure of the step from 500 mV at dC = 0 and at the far end of the range. The start-up after a 100 us supply ramp
 is zero at every corner and is left out of the table. Blank cells are rows
 that the specification binds at typical alone.
+
+.. analog table, written by tools/datasheet_table.py
 
 .. list-table::
    :header-rows: 1
@@ -512,6 +517,8 @@ that the specification binds at typical alone.
      - 0.787
      - model
 
+.. end of the analog table
+
 The model's gain is compared with the transistor channel run at -500 fF and
 +500 fF inside the same bench, and it never reads the channel bench. The two
 agree within 0.006 %, because the model's charge gain comes from the same
@@ -522,6 +529,8 @@ full-scale sine of 1024 frames with the noise drawn at the corner's own
 temperature.
 
 The logic rows are run once, because no transistor corner bears on them.
+
+.. logic table, written by tools/datasheet_table.py
 
 .. list-table::
    :header-rows: 1
@@ -563,6 +572,8 @@ The logic rows are run once, because no transistor corner bears on them.
      - 0
      - 0
      - routed layout
+
+.. end of the logic table
 
 Misses
 ~~~~~~
@@ -710,10 +721,11 @@ fast_cold  4.024   8.025   16.027   32.044   64.194   -128.122  4.007      0.050
 
 The DNL of about 0.05 step is that of the drawn array, whose outer rows lack
 on one side the fringe of a neighbouring row's top-plate strip; the array
-alone gives the same figure (``trim_weights``, 0.045 to 0.054 step). Mismatch of the units is not in
-these runs, because the trim rows hold no samples. ``trim_weights`` with ten
-mismatch samples at typical gave 0.031 to 0.087 step on the array before its
-units were resized to 1.53 um (design notes, Layout of the trim array).
+alone gives the same figure (``trim_weights`` in the sign-off run above,
+0.045 to 0.054 step). Mismatch of the units is not in these runs, because the
+trim rows hold no samples. ``trim_weights`` with ten mismatch samples at
+typical gave 0.031 to 0.087 step on the array before its units were resized
+to 1.53 um (commit ebb1c5f; design notes, Layout of the trim array).
 
 .. image:: datasheet_trim.png
 

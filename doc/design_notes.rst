@@ -1835,6 +1835,21 @@ Trim step after extraction
    0.13 % (``signoff sim signoff/holt.toml trim --corner typical``), both at
    commit fccd5eb. The cell is then 5339 um^2 with 414.0 fF of wiring.
 
+Ideal drives in the array's bench
+   Until commit f627e5c the ``trim_weights`` deck drove the selects and the
+   plate phases of ``holt_switches`` straight from ideal sources at vdd and
+   held ``vcm`` with an ideal source, where the channel drives them through
+   ``holt_static_shifter``, a kit buffer and ``holt_shifter`` and brings
+   ``vcm`` through 1 kOhm of rppd. The deck now does as the channel does,
+   from 2 ns edges at vddd behind 500 ohm. The figures barely moved, because
+   the charge is read 190 ns after the excitation edge, when every drive has
+   settled: the DNL went from 0.04954, 0.04556, 0.04550 and 0.05416 step to
+   0.04954, 0.04549, 0.04544 and 0.05422 step at typical, slow_hot,
+   slow_cold and fast_cold (the clean-clone CI at commit f627e5c, then
+   ``signoff sim signoff/holt_trim.toml trim_weights --corner CORNER`` on
+   the working tree after it). The mismatch run above used the earlier
+   deck.
+
 Layout of the gain-stage network
 --------------------------------
 
@@ -2100,3 +2115,18 @@ own while the library loads, and removes it afterwards. The six layout
 scripts, each started twice at once (twelve processes), then wrote GDS files
 equal to those of a run one at a time under KLayout's ``LayoutDiff``, and
 left no folder behind.
+
+Tables of the datasheet placed by hand
+--------------------------------------
+
+``tools/datasheet_table.py`` printed the performance tables, and a script
+outside the project pasted them into the datasheet and the README. At commit
+dacef22 it had put the analog table's header above the model's prose, its
+rows below the logic sentence, and dropped the logic table, which the table
+check of the clean-clone CI at bcaad03 showed: 28 lines that the tool
+printed were not in the datasheet. The tables were put back by hand in
+f627e5c. Each table now stands between two comment lines, and ``make
+datasheet`` writes it there with ``datasheet_table.py --write``, which fails
+unless it finds each pair once. Written from the results of the clean-clone
+CI at f627e5c, the datasheet and the README came out unchanged, byte for
+byte.

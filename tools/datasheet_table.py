@@ -175,18 +175,47 @@ def logic_table(channel, table=list_table):
     return table(["Figure", "Limit", "Value", "Source"], rows, [40, 16, 12, 32])
 
 
+# PLACES IN A DOCUMENT
+# Each table stands between two comment lines of its own, which --write keeps.
+MARKERS = {
+    False: (".. {part} table, written by tools/datasheet_table.py", ".. end of the {part} table"),
+    True: ("<!-- {part} table, written by tools/datasheet_table.py -->", "<!-- end of the {part} table -->"),
+}
+
+
+def write_tables(path, tables, markdown):
+    """Puts each table between its markers in the document at path."""
+    with open(path) as handle:
+        text = handle.read()
+    for part, body in tables.items():
+        begin, end = (marker.format(part=part) for marker in MARKERS[markdown])
+        place = re.compile(rf"^{re.escape(begin)}\n.*?^{re.escape(end)}$", flags=re.MULTILINE | re.DOTALL)
+        found = len(place.findall(text))
+        if found != 1:
+            raise ResultError(f"{path}: {found} places for the {part} table")
+        text = place.sub(lambda _: f"{begin}\n\n{body}\n\n{end}", text)
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("channel", help="out folder of signoff run signoff/holt.toml")
     parser.add_argument("drawn", nargs="+", help="out folders of signoff run on the drawn blocks' configurations")
     parser.add_argument("--markdown", action="store_true", help="tables for the README")
+    parser.add_argument("--write", metavar="DOC", help="put the tables between their markers in DOC")
     args = parser.parse_args(argv)
     table = markdown_table if args.markdown else list_table
     try:
-        print(analog_table(args.channel, args.drawn, table))
-        print()
-        print(logic_table(args.channel, table))
-    except ResultError as error:
+        tables = {"analog": analog_table(args.channel, args.drawn, table),
+                  "logic": logic_table(args.channel, table)}
+        if args.write:
+            write_tables(args.write, tables, args.markdown)
+        else:
+            print(tables["analog"])
+            print()
+            print(tables["logic"])
+    except (ResultError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

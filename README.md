@@ -54,13 +54,15 @@ A frame is 32 slots of 125 ns and starts on each rising edge of `clk_frame`. The
 | `exh` | 15 to 31 and 0 to 1 | plates excited |
 | `valid` | 30 | output valid |
 
-While `rst_n` is low, `rst` is high and every other phase is low. After release the sequencer starts at slot 0 on the next frame edge that comes at least three `clk` periods later. In that first frame `rst` stays high through slot 0 and `exh` stays low until slot 15. The first two samples after power-up are not valid, because the bias generator is still settling: at slow_hot the first was 34 mV off its final value, the second 3.2 mV, the third 0.16 mV and the fourth 0.008 mV, and at slow_cold the third was 0.33 mV and the fourth 0.043 mV off (datasheet).
+While `rst_n` is low, `rst` is high and every other phase is low. After release the sequencer starts at slot 0 on the next frame edge that comes at least three `clk` periods later. In that first frame `rst` stays high through slot 0 and `exh` stays low until slot 15. The first two samples after power-up are not valid, because the bias generator is still settling in the first frame and the integrator's output common mode then settles with a time constant of about 1.4 us to 2 us: at slow_hot the first was 34 mV off its final value, the second 3.2 mV, the third 0.16 mV and the fourth 0.008 mV, and at slow_cold the third was 0.33 mV and the fourth 0.043 mV off (datasheet).
 
 `trim`, `st`, `st_neg` and `gain` are sampled at every frame start. A new setting is taken only when two successive samples agree, and it reaches the analog side in slot 4 of the next frame, while the integrator is reset and the plates rest, so a setting written in frame k applies from frame k+2. Reset clears the setting to trim code 0 with the self-test off and gain code 16, the state at which every row is held.
 
 ## Results
 
 The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the six configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit bcaad03 on 2026-12-24, which took 27 min 24 s on 8 cores. The same decks and layouts gave the same figures at commit 5f034dc in 31 min 35 s, so the specification's aim of 30 minutes is not held with margin (listed in `signoff/pending`). The configurations of the drawn OTA, amplifier, bias generator, feedback network, trim array and gain-stage network end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. In every transistor bench the six drawn blocks are their capacitance-only extractions: `holt_ota`, `holt_amp`, `holt_bias` and `holt_gain_network` with their parallel fingers merged (`make extracted`), `holt_caps` and `holt_trim` as the sign-off extracts them. The switches, the level shifters and the kit's buffers are schematics, and no bench sees the routes between the blocks yet. The sequencer runs in Icarus through `d_cosim` in the channel benches.
+
+<!-- analog table, written by tools/datasheet_table.py -->
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -105,11 +107,15 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 | Gain at code 31 of the model (% from code 16) |  | 11.84 | 11.81 | 11.81 | 11.87 | model |
 | Gain step of the model (% of the gain at code 16) |  | 0.785 | 0.784 | 0.784 | 0.787 | model |
 
+<!-- end of the analog table -->
+
 The offset is the 3 sigma range of ten mismatch samples about their mean. INL figures under about 0.006 % of span are at the resolution of the runs, whose relative tolerance is ngspice's own 1e-3 (design notes). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench runs `.noise` with the gain stage in amplify and in autozero and adds the integrator through the double sampling, the amplifier's noise at the output sample, and the sample that autozero stores. The noise rows run at 125 C at each corner, so slow_hot and slow_cold give the same figure, and the sensor-range row takes the worst of a 1.6 pF or 2.4 pF base with 0.5 pF or 2.0 pF on `sen`. The gain moves with the MIM capacitance at the other corners, which the function row allows, and the gain trim takes it out: the `gain_trim` bench measures the gain at codes 16 and 0, picks the code nearest 2.00 mV/fF and measures it again there. The start-up after a 100 us ramp is zero at every corner, because the outputs are settled when the ramp ends.
 
 The gain no longer depends on the capacitance that `sen` carries. Over a sensor base of 1.6 pF to 2.4 pF a side with 0.5 pF to 2.0 pF on `sen` it moves by 0.051 % at most (`sensor_range`), and a membrane sensor, whose C+ + C- grows by 236 fF at full scale, keeps the INL within 0.020 % of span (`membrane`); the held bias lines of the OTA raised that from 0.005 % (design notes). The trim step and DNL come from the six bit weights measured in the whole channel, and the self-test error is the largest departure of the 500 mV step at dC = 0 and at the far end of the range. Both are held at gain code 16 and scale with C1 at other codes.
 
 The model's parameters come from block runs that the `model` bench makes at the same corner (the integrator with the bench sensor and the gain stage's load, the gain stage from a differential source with C1 read at gain code 0, 16 and each bit alone, `.noise`, and an AC run of `holt_trim` for the trim and self-test weights). Its gain is compared with the transistor channel run at -500 fF and +500 fF in the same bench, and it never reads the channel bench.
+
+<!-- logic table, written by tools/datasheet_table.py -->
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
@@ -121,6 +127,8 @@ The model's parameters come from block runs that the `model` bench makes at the 
 | Setup slack, fast corner (ns) | at least 0 | 104.258 | routed netlist, OpenSTA |
 | Hold slack, fast corner (ns) | at least 0 | 0.0968 | routed netlist, OpenSTA |
 | Detailed-route violations | 0 | 0 | routed layout |
+
+<!-- end of the logic table -->
 
 The sequencer's bench runs the RTL and the model in Icarus over more than 64 frames, with four resets asserted in the middle of a frame and trim, self-test and gain settings written at random slots, torn writes across a frame capture among them. The flow is the stock OpenROAD flow on sg13g2_stdcell, timed after routing at the slow and fast Liberty corners with a 5 % derate.
 
@@ -141,7 +149,7 @@ make sequencer-reset  # the reset test, in Icarus
 make sequencer-flow   # the sequencer through the stock OpenROAD flow, with its slack
 make crossings        # the block benches at the three corner crossings, outside CI
 make datasheet-runs   # gain against temperature, supply and the pad capacitance on sen
-make datasheet        # the datasheet's curves, from make signoff and make datasheet-runs
+make datasheet        # the tables of the datasheet and README and the curves, from make signoff and make datasheet-runs
 make check            # unit tests beside signoff run on every configuration
 ```
 
