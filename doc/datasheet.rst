@@ -186,9 +186,9 @@ Performance
 
 Every figure below comes from ``signoff run`` on ``signoff/holt.toml`` and on
 the configurations of the six drawn blocks, run by ``.ci/run`` in a clean
-clone at commit bcaad03 on 2026-12-24 (27 min 24 s on 8 cores; the run at
-5f034dc, with the same decks and layouts, gave the same figures in 31 min
-35 s). The drawn
+clone at commit 6484565 on 2026-12-24 (26 min 2 s on 8 cores; five
+clean-clone runs of the same benches since commit 5f034dc took 26 min 2 s to
+31 min 35 s). The drawn
 blocks' configurations ended SIGNOFF PASS, and the channel's SIGNOFF OPEN,
 with the sequencer's layout checks as its open items (below). The tables were
 written by ``tools/datasheet_table.py`` from the results of that run
@@ -421,7 +421,7 @@ that the specification binds at typical alone.
    * - Offset-trim DNL from the drawn array's charges (step)
      - 0.5
      - 0.050
-     - 0.046
+     - 0.045
      - 0.045
      - 0.054
      - extracted trim array alone

@@ -1172,6 +1172,9 @@ f518f1d     32 min 37 s  1305 s        638 s       the channel at -j 12, taken
 bcaad03     27 min 24 s  1102 s        535 s       layout scripts and unit tests
                                                    reorganised, the same GDS
                                                    and figures
+f627e5c     26 min 16 s  1022 s        544 s       documents only
+6484565     26 min 2 s   1021 s        530 s       trim_weights through the
+                                                   shifters
 ==========  ===========  ============  ==========  ==============================
 
 The sign-off's own start fell from 79 s to about 25 s, because ``make
@@ -1207,9 +1210,9 @@ bench at the four corners two at a time, beside five other faults.
 At bcaad03, whose GDS, decks and figures equal those of 5f034dc, CI took
 27 min 24 s, with the rows 12 % and the faults 16 % faster. Only the editing
 of documents ran beside that run; what else the machine ran during the run at
-5f034dc is not recorded. Three runs of the same benches, one of them at
--j 12, gave 27 min 24 s to 32 min 37 s, a spread larger than the margin under the aim, so the aim stands
-in ``signoff/pending`` as not held with margin.
+5f034dc is not recorded. Five runs of the same benches, one of them at
+-j 12, gave 26 min 2 s to 32 min 37 s, a spread larger than the margin under
+the aim, so the aim stands in ``signoff/pending`` as not held with margin.
 
 Held bias lines of the OTA
 --------------------------

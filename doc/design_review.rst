@@ -298,11 +298,11 @@ each fault, the change it made to the design and the run that now covers it.
        ``holt_trim`` and the channel bench at typical alone for
        ``holt_gain_network``.
      - Not held with margin: the clean-clone CI took 31 min 35 s at commit
-       5f034dc and 27 min 24 s at bcaad03, with the same decks and
-       layouts, the six configurations taking about 20 minutes beside the
-       channel's rows. A shorter offset time step and a larger -j were
-       tried and not kept (design notes, Simulator tolerance and the time of
-       CI). The aim stands in ``signoff/pending``, and the macro's cost per
+       5f034dc and 26 min 2 s to 27 min 24 s in the three runs from
+       bcaad03 to 6484565, with the same benches, the six configurations
+       taking about 20 minutes beside the channel's rows. A shorter offset
+       time step and a larger -j were tried and not kept (design notes,
+       Simulator tolerance and the time of CI). The aim stands in ``signoff/pending``, and the macro's cost per
        microsecond is open for the macro.
 
 Sensitivity to the capacitance on sen

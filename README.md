@@ -60,7 +60,7 @@ While `rst_n` is low, `rst` is high and every other phase is low. After release 
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the six configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit bcaad03 on 2026-12-24, which took 27 min 24 s on 8 cores. The same decks and layouts gave the same figures at commit 5f034dc in 31 min 35 s, so the specification's aim of 30 minutes is not held with margin (listed in `signoff/pending`). The configurations of the drawn OTA, amplifier, bias generator, feedback network, trim array and gain-stage network end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. In every transistor bench the six drawn blocks are their capacitance-only extractions: `holt_ota`, `holt_amp`, `holt_bias` and `holt_gain_network` with their parallel fingers merged (`make extracted`), `holt_caps` and `holt_trim` as the sign-off extracts them. The switches, the level shifters and the kit's buffers are schematics, and no bench sees the routes between the blocks yet. The sequencer runs in Icarus through `d_cosim` in the channel benches.
+The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its source, the curves and the conditions. The tables below follow it. They hold the figures of `signoff run` on `signoff/holt.toml` and on the six configurations of the drawn blocks, run by `.ci/run` in a clean clone at commit 6484565 on 2026-12-24, which took 26 min 2 s on 8 cores. The same benches took from 26 min 2 s to 31 min 35 s in five clean-clone runs since commit 5f034dc, so the specification's aim of 30 minutes is not held with margin (listed in `signoff/pending`). The configurations of the drawn OTA, amplifier, bias generator, feedback network, trim array and gain-stage network end SIGNOFF PASS. The channel's ends SIGNOFF OPEN: every locked row of the channel is met at every corner where it applies, and the two open rows are the sequencer's layout checks (`sequencer_drc`, `sequencer_gate_level`), which are not built yet. In every transistor bench the six drawn blocks are their capacitance-only extractions: `holt_ota`, `holt_amp`, `holt_bias` and `holt_gain_network` with their parallel fingers merged (`make extracted`), `holt_caps` and `holt_trim` as the sign-off extracts them. The switches, the level shifters and the kit's buffers are schematics, and no bench sees the routes between the blocks yet. The sequencer runs in Icarus through `d_cosim` in the channel benches.
 
 <!-- analog table, written by tools/datasheet_table.py -->
 
@@ -92,7 +92,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure at every corner with its 
 | Drawn amplifier phase margin (deg) | 50 | 99.0 | 89.7 | 105.1 | 103.3 | extracted amplifier alone |
 | Drawn bias start-up after a 1 us ramp (us) | 20 | 1.93 | 2.80 | 2.20 | 1.39 | extracted bias alone |
 | Noise over the sensor range, drawn feedback network (uV rms) | 400 | 306.7 | 291.8 | 291.8 | 327.8 | extracted feedback network alone |
-| Offset-trim DNL from the drawn array's charges (step) | 0.5 | 0.050 | 0.046 | 0.045 | 0.054 | extracted trim array alone |
+| Offset-trim DNL from the drawn array's charges (step) | 0.5 | 0.050 | 0.045 | 0.045 | 0.054 | extracted trim array alone |
 | Gain with the drawn gain-stage network (mV/fF) | 1.94 to 2.06 at typical | 1.9870 |  |  |  | extracted gain-stage network alone |
 | Gain at the endpoints, model bench (mV/fF) |  | 1.9772 | 1.7970 | 1.8020 | 2.1943 | transistors, six blocks extracted |
 | Gain of the model (mV/fF) |  | 1.9772 | 1.7972 | 1.8023 | 2.1943 | model |
